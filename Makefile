@@ -1,0 +1,35 @@
+# crispcells build
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON ?= python3
+CELLS := $(shell awk -F'\t' '!/^\#/ && NF == 3 {print $$1}' cells/table.tsv)
+PACKAGE := $(wildcard crispcells/*.tcl)
+
+.PHONY: all layouts schematics signoff test clean
+
+all: layouts schematics signoff
+
+# Draw each cell in its own Magic run
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/table.tsv cells/build.tcl $(PACKAGE)
+	@mkdir -p build/log
+	@echo "layout: $*"
+	@$(MAGIC) cells/build.tcl $* < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
+
+# Write the schematic netlists from the same table
+schematics: build/schematic/.done
+
+build/schematic/.done: cells/table.tsv cells/table.py cells/schematic.py
+	$(PYTHON) cells/schematic.py build/schematic
+	@touch $@
+
+signoff: layouts schematics
+	signoff run signoff/crispcells.toml
+
+test: layouts schematics
+	tests/run
+
+clean:
+	rm -rf build

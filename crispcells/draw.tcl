@@ -1,0 +1,76 @@
+# Drawing helpers
+
+namespace eval crispcells {
+    variable per_um 0
+
+    # Magic design rules that the routing keeps to, in um
+    variable rule [dict create \
+        metal_space 0.14 \
+        via_size 0.26 \
+        via_extension 0.03 \
+        tap_contact_inset 0.12 \
+        mcon_inset 0.06 \
+        nwell_tap_enclosure 0.18 \
+        contact_gap 0.3]
+}
+
+# Read the internal grid of the loaded tech
+proc crispcells::begin {} {
+    variable per_um
+    box values 0 0 1um 1um
+    set per_um [lindex [box values] 2]
+}
+
+# Convert um to internal units
+proc crispcells::to_grid {um} {
+    variable per_um
+    return [expr {round($um * $per_um)}]
+}
+
+# Round um to the internal grid
+proc crispcells::on_grid {um} {
+    variable per_um
+    return [expr {round($um * $per_um) / double($per_um)}]
+}
+
+# Set the box in um
+proc crispcells::set_box {left bottom right top} {
+    box values [to_grid $left]i [to_grid $bottom]i [to_grid $right]i [to_grid $top]i
+}
+
+# Paint one layer over a box in um
+proc crispcells::paint_rect {layer left bottom right top} {
+    set_box $left $bottom $right $top
+    paint $layer
+}
+
+# Draw a via1 with the metal 1 and metal 2 it needs.
+# The cut area takes the size that Magic wants for one cut with its
+# enclosure. Metal 1 runs 0.03 um further along y and metal 2 along x,
+# which suits a vertical metal 1 wire crossing a horizontal metal 2 one.
+proc crispcells::paint_via1 {x y {height 0}} {
+    variable rule
+    set half [expr {[dict get $rule via_size] / 2.0}]
+    set half_height [expr {max($half, $height / 2.0)}]
+    set more [dict get $rule via_extension]
+    paint_rect m1 [expr {$x - $half}] [expr {$y - $half_height - $more}] \
+        [expr {$x + $half}] [expr {$y + $half_height + $more}]
+    paint_rect m2 [expr {$x - $half - $more}] [expr {$y - $half_height}] \
+        [expr {$x + $half + $more}] [expr {$y + $half_height}]
+    paint_rect via1 [expr {$x - $half}] [expr {$y - $half_height}] \
+        [expr {$x + $half}] [expr {$y + $half_height}]
+}
+
+# Label a port on a box in um
+proc crispcells::add_port {name layer index left bottom right top} {
+    set_box $left $bottom $right $top
+    label $name c $layer
+    port make $index
+}
+
+# Place an instance of a cell with its origin at x y in um
+proc crispcells::add_instance {cell name x y} {
+    set_box $x $y $x $y
+    getcell $cell child 0 0
+    identify $name
+}

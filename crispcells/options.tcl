@@ -1,0 +1,131 @@
+# Option checking
+
+# Parse -name value pairs against a table of rules.
+# Each rule is {name kind limits default unit}. A default of "required"
+# makes the option mandatory. Every value is checked before anything is
+# drawn, so a refused call leaves the cell as it was.
+proc crispcells::options {procedure rules arguments} {
+    set names {}
+    set values [dict create]
+    foreach rule $rules {
+        lassign $rule name kind limits default unit
+        lappend names -$name
+        if {$default ne "required"} {
+            dict set values $name $default
+        }
+    }
+
+    # Read the pairs
+    if {[llength $arguments] % 2 != 0} {
+        error "$procedure: options come in pairs, -name value; got: $arguments"
+    }
+    foreach {key value} $arguments {
+        if {[lsearch -exact $names $key] < 0} {
+            error "$procedure: unknown option $key; the options are [join $names {, }]"
+        }
+        dict set values [string range $key 1 end] $value
+    }
+
+    # Check each value against its rule
+    foreach rule $rules {
+        lassign $rule name kind limits default unit
+        if {![dict exists $values $name]} {
+            error "$procedure: -$name is required ([describe $kind $limits $unit])"
+        }
+        set value [dict get $values $name]
+        if {![accepts $kind $limits $value]} {
+            error "$procedure: -$name must be [describe $kind $limits $unit], got \"$value\""
+        }
+    }
+    return $values
+}
+
+# Say in words what a rule allows
+proc crispcells::describe {kind limits unit} {
+    set suffix [expr {$unit eq "" ? "" : " $unit"}]
+    switch -- $kind {
+        choice {
+            return "one of [join $limits {, }]"
+        }
+        real {
+            lassign $limits low high step
+            set text "a number from $low to $high$suffix"
+            if {$step ne ""} {
+                append text " on a $step$suffix grid"
+            }
+            return $text
+        }
+        integer {
+            lassign $limits low high
+            return "a whole number from $low to $high"
+        }
+        even {
+            lassign $limits low high
+            return "an even whole number from $low to $high"
+        }
+        flag {
+            return "0 or 1"
+        }
+        box {
+            return "four numbers {left bottom right top} in um, with right above left and top above bottom"
+        }
+        kit {
+            return "[join $limits {, }] and equal to the tech loaded in Magic ([tech name])"
+        }
+    }
+    error "crispcells::describe: unknown rule kind $kind"
+}
+
+# Tell whether a value keeps to a rule
+proc crispcells::accepts {kind limits value} {
+    switch -- $kind {
+        choice {
+            return [expr {[lsearch -exact $limits $value] >= 0}]
+        }
+        real {
+            lassign $limits low high step
+            if {![string is double -strict $value]} {
+                return 0
+            }
+            if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+                return 0
+            }
+            if {$step ne ""} {
+                set steps [expr {$value / $step}]
+                if {abs($steps - round($steps)) > 1e-6} {
+                    return 0
+                }
+            }
+            return 1
+        }
+        integer - even {
+            lassign $limits low high
+            if {![string is integer -strict $value]} {
+                return 0
+            }
+            if {$value < $low || $value > $high} {
+                return 0
+            }
+            return [expr {$kind eq "integer" || $value % 2 == 0}]
+        }
+        flag {
+            return [expr {$value in {0 1}}]
+        }
+        box {
+            if {[llength $value] != 4} {
+                return 0
+            }
+            foreach number $value {
+                if {![string is double -strict $number]} {
+                    return 0
+                }
+            }
+            lassign $value left bottom right top
+            return [expr {$right > $left && $top > $bottom}]
+        }
+        kit {
+            return [expr {[lsearch -exact $limits $value] >= 0 && $value eq [tech name]}]
+        }
+    }
+    error "crispcells::accepts: unknown rule kind $kind"
+}

@@ -1,0 +1,248 @@
+# Matched MOS pair
+
+namespace eval crispcells {
+    # Generator geometry of one finger, in um
+    variable finger [dict create \
+        column_half_width 0.13 \
+        stub_half_width 0.145]
+
+    # Routing sizes, in um
+    variable route [dict create \
+        gate_strip 0.3 \
+        trunk 0.4 \
+        trunk_space 0.3 \
+        row_space 0.14 \
+        ring_clearance 0.3 \
+        ring_width 0.5 \
+        via_margin 0.03]
+}
+
+# Draw two matched transistors A and B with dummies, routing and ring
+proc crispcells::pair {args} {
+    begin
+    set rules [list \
+        [list kit kit {sky130A} [tech name] {}] \
+        {device choice {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} required {}} \
+        {w real {1.2 20 0.01} required um} \
+        {l real {0.25 20 0.01} required um} \
+        {fingers even {2 32} required {}} \
+        {pattern choice {interdigitated common_centroid} interdigitated {}} \
+        {dummies integer {1 4} 1 {}} \
+        {ring flag {} 1 {}}]
+    set option [options crispcells::pair $rules $args]
+
+    # Refuse a length that the kit has no model for
+    set device [dict get $option device]
+    set kit_minimum [dict get [sky130::sky130_fd_pr__${device}_defaults] lmin]
+    set lowest [expr {max(0.25, $kit_minimum)}]
+    if {[dict get $option l] < $lowest - 1e-9} {
+        error "crispcells::pair: -l must be a number from $lowest to 20 um for $device, got \"[dict get $option l]\""
+    }
+
+    draw_pair $option
+}
+
+# List the rows of a pattern as strings of A and B
+proc crispcells::pair_rows {pattern fingers} {
+    set unit {A B B A}
+    if {$pattern eq "interdigitated"} {
+        set count [expr {2 * $fingers}]
+    } else {
+        set count $fingers
+    }
+    set row {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend row [lindex $unit [expr {$index % 4}]]
+    }
+    if {$pattern eq "interdigitated"} {
+        return [list $row]
+    }
+    return [list $row [string map {A B B A} $row]]
+}
+
+# Name the net of each diffusion strip in a row.
+# Strip j lies left of position j. Fingers share strips, so drains sit
+# at even offsets from the first finger and the source between them.
+proc crispcells::pair_strips {sequence dummies} {
+    set count [llength $sequence]
+    set strips {}
+    for {set strip 0} {$strip <= $count + 2 * $dummies} {incr strip} {
+        set offset [expr {$strip - $dummies}]
+        if {$offset < 0 || $offset > $count || $offset % 2 == 1} {
+            lappend strips S
+        } else {
+            lappend strips D[lindex $sequence [expr {min($offset, $count - 1)}]]
+        }
+    }
+    return $strips
+}
+
+# Make one finger cell with Magic's generator, gate contacts at both ends.
+# Return the cell and the span of its upper gate pad in metal 1, in um
+# from the gate centre, read back from what the generator drew.
+proc crispcells::pair_finger {device w l} {
+    variable per_um
+    set parameters [dict create w $w l $l nf 1 m 1 guard 0 topc 1 botc 1 full_metal 1 \
+        viasrc 100 viadrn 100 viagate 100]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$parameters]
+
+    # Measure the metal above the diffusion
+    pushstack $cell
+    select clear
+    set_box -$w [expr {$w / 2.0 + 0.01}] $w [expr {$w + 2.0}]
+    select area m1
+    lassign [select bbox] left bottom right top
+    select clear
+    popstack
+    return [list $cell [expr {$bottom / double($per_um)}] [expr {$top / double($per_um)}]]
+}
+
+# Draw a checked pair into the edit cell, centred on the origin
+proc crispcells::draw_pair {option} {
+    variable finger
+    variable route
+    variable rule
+    dict with option {}
+
+    # Derive the row geometry from the generator's rules
+    set pitch [expr {$l + 2 * [dict get $sky130::ruleset gate_to_diffcont]}]
+    set rows [pair_rows $pattern $fingers]
+    set positions [expr {[llength [lindex $rows 0]] + 2 * $dummies}]
+    set half_w [expr {$w / 2.0}]
+    lassign [pair_finger $device $w $l] finger_cell pad_bottom pad_top
+    set pad [expr {($pad_bottom + $pad_top) / 2.0}]
+    set pad_half [expr {($pad_top - $pad_bottom) / 2.0}]
+    set space [dict get $rule metal_space]
+    set gate_strip [dict get $route gate_strip]
+    set strip_inner [expr {$pad + $pad_half + $space}]
+    set strip_outer [expr {$strip_inner + $gate_strip}]
+    set row_pitch [expr {ceil((2 * $strip_outer + [dict get $route row_space]) * 100 - 1e-6) / 100.0}]
+
+    # Split each row's height into three metal 2 strips
+    set margin [dict get $route via_margin]
+    set usable [expr {$w - 2 * $margin}]
+    set strip_height [expr {floor(($usable - 2 * $space) / 3.0 * 100 + 1e-6) / 100.0}]
+    set strip_step [expr {$strip_height + $space}]
+    set strip_offset [dict create DA [expr {-$strip_step}] S 0 DB $strip_step]
+
+    # Place the trunks beside the rows, A nets left and B nets right
+    set column_half [dict get $finger column_half_width]
+    set row_edge [expr {$positions / 2.0 * $pitch + $column_half}]
+    set trunk [dict get $route trunk]
+    set trunk_space [dict get $route trunk_space]
+    set trunk_step [expr {$trunk + $trunk_space}]
+    set first [expr {$row_edge + $trunk_space + $trunk / 2.0}]
+    set trunk_x [dict create \
+        GA [expr {-$first}] GB $first \
+        DA [expr {-$first - $trunk_step}] DB [expr {$first + $trunk_step}] \
+        S [expr {-$first - 2 * $trunk_step}] S_right [expr {$first + 2 * $trunk_step}]]
+    set outer [expr {$first + 2 * $trunk_step + $trunk / 2.0}]
+
+    # Draw each row
+    set stub_half [dict get $finger stub_half_width]
+    set row_count [llength $rows]
+    set lowest 0
+    set highest 0
+    for {set row 0} {$row < $row_count} {incr row} {
+        set sequence [lindex $rows $row]
+        set y [expr {(($row_count - 1) / 2.0 - $row) * $row_pitch}]
+        set strips [pair_strips $sequence $dummies]
+
+        # Place fingers and dummies
+        for {set position 0} {$position < $positions} {incr position} {
+            set x [expr {($position - ($positions - 1) / 2.0) * $pitch}]
+            set index [expr {$position - $dummies}]
+            if {$index < 0 || $index >= [llength $sequence]} {
+                add_instance $finger_cell dummy_${row}_$position $x $y
+            } else {
+                add_instance $finger_cell finger_${row}_$position $x $y
+            }
+        }
+
+        # Join each diffusion strip to its metal 2 strip
+        for {set strip 0} {$strip <= $positions} {incr strip} {
+            set x [expr {($strip - $positions / 2.0) * $pitch}]
+            set net [lindex $strips $strip]
+            paint_via1 $x [expr {$y + [dict get $strip_offset $net]}] $strip_height
+        }
+
+        # Run the metal 2 strips from trunk to trunk
+        foreach net {DA S DB} {
+            set centre [expr {$y + [dict get $strip_offset $net]}]
+            paint_rect m2 [expr {-$outer}] [expr {$centre - $strip_height / 2.0}] \
+                $outer [expr {$centre + $strip_height / 2.0}]
+            foreach side [expr {$net eq "S" ? {S S_right} : $net}] {
+                paint_via1 [dict get $trunk_x $side] $centre $strip_height
+            }
+        }
+
+        # Tie each end's dummy gates and outer strips to the source
+        foreach {from to} [list 0 [expr {$dummies - 1}] [expr {$positions - $dummies}] [expr {$positions - 1}]] {
+            set low [expr {($from - ($positions - 1) / 2.0) * $pitch}]
+            set high [expr {($to - ($positions - 1) / 2.0) * $pitch}]
+            if {$from == 0} {
+                set blob_left [expr {$low - $pitch / 2.0 - $column_half}]
+                set blob_right [expr {$high + $stub_half}]
+                set first_strip 0
+            } else {
+                set blob_left [expr {$low - $stub_half}]
+                set blob_right [expr {$high + $pitch / 2.0 + $column_half}]
+                set first_strip [expr {$from + 1}]
+            }
+            foreach sign {1 -1} {
+                set near [expr {$y + $sign * $half_w}]
+                set far [expr {$y + $sign * ($pad + $pad_half)}]
+                set inner [expr {$y + $sign * ($pad - $pad_half)}]
+                paint_rect m1 $blob_left [expr {min($inner, $far)}] $blob_right [expr {max($inner, $far)}]
+                for {set strip $first_strip} {$strip < $first_strip + $dummies} {incr strip} {
+                    set x [expr {($strip - $positions / 2.0) * $pitch}]
+                    paint_rect m1 [expr {$x - $column_half}] [expr {min($near, $far)}] \
+                        [expr {$x + $column_half}] [expr {max($near, $far)}]
+                }
+            }
+        }
+
+        # Join gates A below the row and gates B above it
+        set bottom_inner [expr {$y - $strip_inner}]
+        set bottom_outer [expr {$y - $strip_outer}]
+        set top_inner [expr {$y + $strip_inner}]
+        set top_outer [expr {$y + $strip_outer}]
+        set gate_left [expr {[dict get $trunk_x GA] - $trunk / 2.0}]
+        set gate_right [expr {[dict get $trunk_x GB] + $trunk / 2.0}]
+        paint_rect m1 $gate_left $bottom_outer [expr {-$gate_left - $trunk - $space}] $bottom_inner
+        paint_rect m1 [expr {-$gate_right + $trunk + $space}] $top_inner $gate_right $top_outer
+        for {set index 0} {$index < [llength $sequence]} {incr index} {
+            set x [expr {($index + $dummies - ($positions - 1) / 2.0) * $pitch}]
+            if {[lindex $sequence $index] eq "A"} {
+                paint_rect m1 [expr {$x - $stub_half}] $bottom_outer [expr {$x + $stub_half}] [expr {$y - $pad}]
+            } else {
+                paint_rect m1 [expr {$x - $stub_half}] [expr {$y + $pad}] [expr {$x + $stub_half}] $top_outer
+            }
+        }
+        set lowest [expr {min($lowest, $bottom_outer)}]
+        set highest [expr {max($highest, $top_outer)}]
+    }
+
+    # Draw the trunks and label the ports
+    foreach {net side index} {DA DA 1 DB DB 2 GA GA 3 GB GB 4 S S 5 S S_right 5} {
+        set x [dict get $trunk_x $side]
+        paint_rect m1 [expr {$x - $trunk / 2.0}] $lowest [expr {$x + $trunk / 2.0}] $highest
+        add_port $net m1 $index [expr {$x - $trunk / 2.0}] $lowest [expr {$x + $trunk / 2.0}] $highest
+    }
+
+    # Cover p-type fingers with one well
+    set clearance [dict get $route ring_clearance]
+    set inner [list [expr {-$outer - $clearance}] [expr {$lowest - $clearance}] \
+        [expr {$outer + $clearance}] [expr {$highest + $clearance}]]
+    if {[string match pfet* $device]} {
+        paint_rect nwell {*}$inner
+    }
+
+    # Surround the pair with its ring and label the body
+    if {$ring} {
+        set kind [expr {[string match pfet* $device] ? "nwell" : "psub"}]
+        set ring_width [dict get $route ring_width]
+        lassign [draw_ring $kind $inner $ring_width] left bottom right top
+        add_port B m1 6 $left $bottom $right [expr {$bottom + $ring_width}]
+    }
+}
