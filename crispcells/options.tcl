@@ -76,15 +76,18 @@ proc crispcells::describe {kind limits unit} {
     error "crispcells::describe: unknown rule kind $kind"
 }
 
-# Tell whether a value keeps to a rule
+# Tell whether a value keeps to a rule.
+# Numbers must be plain decimals without leading zeros. Tcl also reads
+# NaN, Inf and hexadecimal, and takes 010 for octal 8 in expressions.
 proc crispcells::accepts {kind limits value} {
+    set decimal {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     switch -- $kind {
         choice {
             return [expr {[lsearch -exact $limits $value] >= 0}]
         }
         real {
             lassign $limits low high step
-            if {![string is double -strict $value]} {
+            if {![regexp $decimal $value]} {
                 return 0
             }
             if {$value < $low - 1e-9 || $value > $high + 1e-9} {
@@ -100,23 +103,24 @@ proc crispcells::accepts {kind limits value} {
         }
         integer - even {
             lassign $limits low high
-            if {![string is integer -strict $value]} {
+            if {![regexp {^[-+]?(0|[1-9][0-9]*)$} $value]} {
                 return 0
             }
-            if {$value < $low || $value > $high} {
+            scan $value %d number
+            if {$number < $low || $number > $high} {
                 return 0
             }
-            return [expr {$kind eq "integer" || $value % 2 == 0}]
+            return [expr {$kind eq "integer" || $number % 2 == 0}]
         }
         flag {
             return [expr {$value in {0 1}}]
         }
         box {
-            if {[llength $value] != 4} {
+            if {[catch {llength $value} count] || $count != 4} {
                 return 0
             }
             foreach number $value {
-                if {![string is double -strict $number]} {
+                if {![regexp $decimal $number]} {
                     return 0
                 }
             }

@@ -1,0 +1,266 @@
+"""Geometry check tests."""
+
+import re
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from checks import geometry
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CASES = ROOT / "tests" / "cases" / "geometry"
+SMALL = "pair_nfet_interdigitated_small"
+LARGE = "pair_nfet_interdigitated_large"
+PFET = "pair_pfet_centroid_medium"
+
+
+def copy_cell(cell, folder):
+    """Copy one built cell's GDS and flat extraction into a scratch build."""
+    extraction = BUILD / "ext" / cell / f"{cell}_flat.ext"
+    layout = BUILD / "gds" / f"{cell}.gds"
+    assert extraction.is_file() and layout.is_file(), f"build {cell} first (make layouts)"
+    (folder / "ext" / cell).mkdir(parents=True, exist_ok=True)
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    shutil.copy(extraction, folder / "ext" / cell)
+    shutil.copy(layout, folder / "gds")
+    return folder / "ext" / cell / f"{cell}_flat.ext", folder / "gds" / f"{cell}.gds"
+
+
+def run(capsys, folder, cell, table=None):
+    """Run the check on one cell and return its exit code and output."""
+    arguments = ["--build", str(folder), cell]
+    if table:
+        arguments += ["--table", str(table)]
+    code = geometry.main(arguments)
+    return code, capsys.readouterr().out
+
+
+def device_lines(text):
+    """Yield (line number, device) for each device record."""
+    for number, line in enumerate(text.splitlines()):
+        if line.startswith("device "):
+            yield number, geometry.read_device(line, number)
+
+
+def edit_devices(path, change):
+    """Rewrite device records; change(device, line) returns the new line or None to drop it."""
+    lines = path.read_text().splitlines()
+    kept = []
+    devices = dict(device_lines(path.read_text()))
+    for number, line in enumerate(lines):
+        if number in devices:
+            line = change(devices[number], line)
+            if line is None:
+                continue
+        kept.append(line)
+    path.write_text("\n".join(kept) + "\n")
+
+
+def swap_nets(line):
+    """Give a finger of A the nets of B, or the other way round."""
+    table = {'"GA"': '"GB"', '"GB"': '"GA"', '"DA"': '"DB"', '"DB"': '"DA"'}
+    return re.sub(r'"[GD][AB]"', lambda match: table[match.group(0)], line)
+
+
+def shift(line, units):
+    """Move a device record along x by whole extraction units."""
+    fields = line.split(" ")
+    fields[3] = str(int(fields[3]) + units)
+    fields[5] = str(int(fields[5]) + units)
+    return " ".join(fields)
+
+
+def fingers(path, name):
+    """Centre x of each finger of A or B, left to right."""
+    groups, _ = geometry.classify_pair([device for _, device in device_lines(path.read_text())])
+    return sorted(device.x for device in groups[name])
+
+
+def edit_layout(path, change):
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.top_cell())
+    layout.write(str(path))
+
+
+def test_every_library_cell_passes(capsys):
+    code = geometry.main(["--build", str(BUILD)])
+    output = capsys.readouterr().out
+    assert code == 0, output
+    assert "FAIL" not in output
+
+
+def test_aabb_pair_fails_with_hand_offset(tmp_path, capsys):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    a_fingers, b_fingers = fingers(extraction, "A"), fingers(extraction, "B")
+
+    # Make ABBA into AABB: the inner B on the left and the outer A on the right swap nets
+    moved = {b_fingers[0], a_fingers[-1]}
+    edit_devices(extraction, lambda device, line: swap_nets(line) if device.x in moved else line)
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+
+    # Compare with the hand figure: fingers at -1.185, -0.395 against 0.395, 1.185 um
+    assert "centroids of A and B are 1580.0 nm apart" in output
+
+
+def test_one_swapped_finger_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(LARGE, tmp_path)
+    a_fingers, b_fingers = fingers(extraction, "A"), fingers(extraction, "B")
+    moved = {a_fingers[0], b_fingers[0]}
+    edit_devices(extraction, lambda device, line: swap_nets(line) if device.x in moved else line)
+    code, output = run(capsys, tmp_path, LARGE)
+    assert code == 1
+    assert "centroids of A and B are 572.5 nm apart" in output
+
+
+def reported_offset(output):
+    match = re.search(r"centroid_offset_nm ([0-9.]+)|are ([0-9.]+) nm apart", output)
+    assert match, output
+    return float(match.group(1) or match.group(2))
+
+
+@pytest.mark.parametrize("name", ["A", "B"])
+@pytest.mark.parametrize("units, fails", [(9, True), (7, False)])
+def test_centroid_offset_at_the_limit(tmp_path, capsys, name, units, fails):
+    """Eight fingers moved by units of 5 nm in all: 9 gives 5.625 nm, 7 gives 4.375 nm."""
+    extraction, _ = copy_cell(LARGE, tmp_path)
+    group = fingers(extraction, name)
+    moves = {x: units // len(group) + (index < units % len(group)) for index, x in enumerate(group)}
+    edit_devices(extraction, lambda device, line: shift(line, moves[device.x]) if device.x in moves else line)
+    code, output = run(capsys, tmp_path, LARGE)
+    assert code == (1 if fails else 0), output
+    assert reported_offset(output) == pytest.approx(units * 5 / 8, abs=0.06)
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_missing_end_dummy_fails(tmp_path, capsys, end):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    devices = [device for _, device in device_lines(extraction.read_text())]
+    target = min(device.x for device in devices) if end == "left" else max(device.x for device in devices)
+    edit_devices(extraction, lambda device, line: None if device.x == target else line)
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert f"ends on the {end} in a matched finger" in output
+
+
+def test_missing_ring_fails(tmp_path, capsys):
+    _, layout = copy_cell(SMALL, tmp_path)
+    edit_layout(layout, lambda layout, top: top.shapes(layout.find_layer(*geometry.TAP)).clear())
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert "no tap ring" in output
+
+
+def test_ring_with_a_gap_fails(tmp_path, capsys):
+    _, layout = copy_cell(PFET, tmp_path)
+
+    # Cut a 1 um slot through the bottom side of the ring
+    def cut(layout, top):
+        index = layout.find_layer(*geometry.TAP)
+        tap = db.Region(top.shapes(index))
+        box = tap.bbox()
+        slot = db.Box(box.center().x - 500, box.bottom - 100, box.center().x + 500, box.bottom + 2000)
+        top.shapes(index).clear()
+        top.shapes(index).insert(tap - db.Region(slot))
+
+    edit_layout(layout, cut)
+    code, output = run(capsys, tmp_path, PFET)
+    assert code == 1
+    assert "no closed n-tap in n-well ring" in output
+
+
+def test_ring_of_the_wrong_kind_fails(tmp_path, capsys):
+    _, layout = copy_cell(SMALL, tmp_path)
+    edit_layout(layout, lambda layout, top: top.shapes(layout.find_layer(*geometry.PPLUS)).clear())
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert "no closed p-tap ring" in output
+
+
+def test_missing_extraction_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    extraction.unlink()
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert f"{SMALL}: FAIL: no extraction file" in output
+
+
+def test_missing_layout_fails(tmp_path, capsys):
+    _, layout = copy_cell(SMALL, tmp_path)
+    layout.unlink()
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert f"{SMALL}: FAIL: no GDS file" in output
+
+
+def test_garbled_layout_fails(tmp_path, capsys):
+    _, layout = copy_cell(SMALL, tmp_path)
+    layout.write_bytes(b"not a GDS stream\n" * 8)
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert "can't read the GDS" in output
+
+
+def test_empty_device_list_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    edit_devices(extraction, lambda device, line: None)
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert f"{SMALL}: FAIL: the extraction lists no devices" in output
+
+
+def test_truncated_device_line_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    edit_devices(extraction, lambda device, line: line.rsplit(" ", 3)[0])
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert "can't read the line" in output
+
+
+def test_missing_scale_line_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    extraction.write_text("\n".join(line for line in extraction.read_text().splitlines() if not line.startswith("scale ")))
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert "no scale line" in output
+
+
+def test_extraction_of_another_cell_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    shutil.copy(BUILD / "ext" / LARGE / f"{LARGE}_flat.ext", extraction)
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert "has no label in the GDS" in output or "lies on no gate of the GDS" in output
+
+
+def test_cell_with_no_groups_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    edit_devices(extraction, lambda device, line: line.replace('"GA"', '"X1"').replace('"GB"', '"X2"').replace('"S"', '"X3"'))
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert "no A fingers found" in output and "no B fingers found" in output
+
+
+def test_cell_missing_from_table_fails(tmp_path, capsys):
+    copy_cell(SMALL, tmp_path)
+    code, output = run(capsys, tmp_path, SMALL, table=CASES / "other_table.tsv")
+    assert code == 1
+    assert f"{SMALL}: FAIL: not in the cell table" in output
+
+
+def test_garbled_table_fails(tmp_path, capsys):
+    copy_cell(SMALL, tmp_path)
+    code, output = run(capsys, tmp_path, SMALL, table=CASES / "garbled_table.tsv")
+    assert code == 1
+    assert "expected cell, procedure and options" in output
+
+
+def test_unknown_procedure_fails(tmp_path, capsys):
+    copy_cell(SMALL, tmp_path)
+    code, output = run(capsys, tmp_path, SMALL, table=CASES / "unknown_procedure_table.tsv")
+    assert code == 1
+    assert "no geometry check for the procedure" in output

@@ -1,0 +1,132 @@
+# Pair and ring cases
+
+namespace eval tests {
+
+    # Start from calls that draw
+    set pair {-device nfet_01v8 -w 1.2 -l 0.5 -fingers 2}
+    set ring {-kind psub -box {0 0 4 4}}
+
+    # Prove the emptiness check
+    detects "empty check sees paint far from the origin" {
+        box values -3000um -3000um -2999um -2999um
+        paint m3
+    }
+    detects "empty check sees a lone label" {
+        box values 500um 500um 500.5um 500.5um
+        label probe c m1
+    }
+
+    # Draw a small pair and a ring
+    draws "pair draws a small nfet pair" pair $pair
+    draws "ring draws a psub ring" ring $ring
+
+    # Refuse a bad pair kit
+    refuse "pair -kit nokit" pair [changed $pair -kit nokit] -kit "sky130A"
+
+    # Refuse a bad pair device
+    refuse "pair -device missing" pair [omitted $pair -device] -device \
+        "one of nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt"
+    refuse "pair -device abc" pair [changed $pair -device abc] -device \
+        "one of nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt"
+    refuse "pair -device NFET_01V8" pair [changed $pair -device NFET_01V8] -device \
+        "one of nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt"
+
+    # Refuse a bad pair width
+    set allowed "from 1.2 to 20 um on a 0.01 um grid"
+    refuse "pair -w missing" pair [omitted $pair -w] -w $allowed
+    refuse "pair -w 1.19 below the range" pair [changed $pair -w 1.19] -w $allowed
+    refuse "pair -w 20.01 above the range" pair [changed $pair -w 20.01] -w $allowed
+    refuse "pair -w 0" pair [changed $pair -w 0] -w $allowed
+    refuse "pair -w -2" pair [changed $pair -w -2] -w $allowed
+    refuse "pair -w 1.234 off the grid" pair [changed $pair -w 1.234] -w $allowed
+    refuse "pair -w abc" pair [changed $pair -w abc] -w $allowed
+    refuse "pair -w empty" pair [changed $pair -w {}] -w $allowed
+    refuse "pair -w NaN" pair [changed $pair -w NaN] -w $allowed
+
+    # Refuse a bad pair length
+    set allowed "from 0.25 to 20 um on a 0.01 um grid"
+    refuse "pair -l missing" pair [omitted $pair -l] -l $allowed
+    refuse "pair -l 0.24 below the range" pair [changed $pair -l 0.24] -l $allowed
+    refuse "pair -l 20.01 above the range" pair [changed $pair -l 20.01] -l $allowed
+    refuse "pair -l 0.255 off the grid" pair [changed $pair -l 0.255] -l $allowed
+    refuse "pair -l abc" pair [changed $pair -l abc] -l $allowed
+
+    # Refuse a length below the kit minimum of the device.
+    # The kit models pfet_01v8_lvt from 0.35 um only, above the
+    # library's own floor of 0.25 um.
+    refuse "pair -l 0.34 for pfet_01v8_lvt" pair \
+        [changed $pair -device pfet_01v8_lvt -l 0.34] -l "from 0.35 to 20 um"
+
+    # Refuse a bad finger count
+    set allowed "an even whole number from 2 to 32"
+    refuse "pair -fingers missing" pair [omitted $pair -fingers] -fingers $allowed
+    refuse "pair -fingers 3 odd" pair [changed $pair -fingers 3] -fingers $allowed
+    refuse "pair -fingers 34 above the range" pair [changed $pair -fingers 34] -fingers $allowed
+    refuse "pair -fingers 0 below the range" pair [changed $pair -fingers 0] -fingers $allowed
+    refuse "pair -fingers 2.5" pair [changed $pair -fingers 2.5] -fingers $allowed
+    refuse "pair -fingers abc" pair [changed $pair -fingers abc] -fingers $allowed
+    refuse "pair -fingers 010 with a leading zero" pair [changed $pair -fingers 010] -fingers $allowed
+
+    # Refuse a bad pattern
+    set allowed "one of interdigitated, common_centroid"
+    refuse "pair -pattern centroid" pair [changed $pair -pattern centroid] -pattern $allowed
+    refuse "pair -pattern abc" pair [changed $pair -pattern abc] -pattern $allowed
+
+    # Refuse a bad dummy count
+    set allowed "a whole number from 1 to 4"
+    refuse "pair -dummies 0 below the range" pair [changed $pair -dummies 0] -dummies $allowed
+    refuse "pair -dummies 5 above the range" pair [changed $pair -dummies 5] -dummies $allowed
+    refuse "pair -dummies 1.5" pair [changed $pair -dummies 1.5] -dummies $allowed
+    refuse "pair -dummies abc" pair [changed $pair -dummies abc] -dummies $allowed
+    refuse "pair -dummies 0x2 in hexadecimal" pair [changed $pair -dummies 0x2] -dummies $allowed
+
+    # Refuse a bad ring flag
+    set allowed "0 or 1"
+    refuse "pair -ring 2" pair [changed $pair -ring 2] -ring $allowed
+    refuse "pair -ring -1" pair [changed $pair -ring -1] -ring $allowed
+    refuse "pair -ring yes" pair [changed $pair -ring yes] -ring $allowed
+    refuse "pair -ring abc" pair [changed $pair -ring abc] -ring $allowed
+
+    # Refuse a badly formed pair call
+    set allowed "the options are -kit, -device, -w, -l, -fingers, -pattern, -dummies, -ring"
+    refuse "pair with no options" pair {} -device \
+        "one of nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt"
+    refuse "pair unknown option -width" pair [changed $pair -width 2] -width $allowed
+    refuse "pair unknown option -foo" pair [changed $pair -foo 1] -foo $allowed
+    refuse "pair odd argument count" pair [concat $pair -dummies] -dummies "-name value"
+
+    # Refuse a bad ring kit
+    refuse "ring -kit nokit" ring [changed $ring -kit nokit] -kit "sky130A"
+
+    # Refuse a bad ring kind
+    set allowed "one of psub, nwell"
+    refuse "ring -kind pwell" ring [changed $ring -kind pwell] -kind $allowed
+    refuse "ring -kind abc" ring [changed $ring -kind abc] -kind $allowed
+
+    # Refuse a bad ring box
+    set allowed "four numbers {left bottom right top}"
+    refuse "ring -box missing" ring [omitted $ring -box] -box $allowed
+    refuse "ring -box three numbers" ring [changed $ring -box {0 0 4}] -box $allowed
+    refuse "ring -box five numbers" ring [changed $ring -box {0 0 4 4 4}] -box $allowed
+    refuse "ring -box abc" ring [changed $ring -box abc] -box $allowed
+    refuse "ring -box words" ring [changed $ring -box {a b c d}] -box $allowed
+    refuse "ring -box right left of left" ring [changed $ring -box {4 0 0 4}] -box $allowed
+    refuse "ring -box zero height" ring [changed $ring -box {0 2 4 2}] -box $allowed
+    refuse "ring -box NaN" ring [changed $ring -box {0 0 NaN 4}] -box $allowed
+    refuse "ring -box unbalanced brace" ring [changed $ring -box "\{0 0 4 4"] -box $allowed
+
+    # Refuse a bad ring width
+    set allowed "from 0.42 to 5 um on a 0.01 um grid"
+    refuse "ring -width 0.41 below the range" ring [changed $ring -width 0.41] -width $allowed
+    refuse "ring -width 5.01 above the range" ring [changed $ring -width 5.01] -width $allowed
+    refuse "ring -width 0" ring [changed $ring -width 0] -width $allowed
+    refuse "ring -width 0.425 off the grid" ring [changed $ring -width 0.425] -width $allowed
+    refuse "ring -width abc" ring [changed $ring -width abc] -width $allowed
+    refuse "ring -width NaN" ring [changed $ring -width NaN] -width $allowed
+
+    # Refuse a badly formed ring call
+    refuse "ring with no options" ring {} -box "four numbers {left bottom right top}"
+    set allowed "the options are -kit, -kind, -box, -width"
+    refuse "ring unknown option -w" ring [changed $ring -w 1] -w $allowed
+    refuse "ring odd argument count" ring [concat $ring -width] -width "-name value"
+}

@@ -1,0 +1,64 @@
+# crispcells
+
+crispcells is a library of matched layout primitives for the SKY130 process, written as Magic Tcl procedures. Each procedure draws its devices with Magic's own sky130 device generators and adds what they do not know: dummies, placement patterns, symmetric routing and guard rings. A low-noise CCD output front end will be laid out from these primitives alone and signed off after extraction.
+
+The library exists because stray capacitance on weighted MiM capacitors broke the first readout ASIC of a fine-pixel CCD vertex detector. Every primitive is drawn so that such strays either scale with the unit or sit on a grounded node. The front end's plan, with the rules it must keep, is in [doc/frontend.md](doc/frontend.md), and the project's design review is in [doc/design_review.rst](doc/design_review.rst).
+
+## What is built
+
+| procedure | what it draws | page |
+|---|---|---|
+| `crispcells::pair` | two matched nfet_01v8 or pfet_01v8 transistors (lvt variants too), interdigitated in one row or common-centroid in two rows, with dummies, symmetric routing and a ring | [doc/pair.md](doc/pair.md) |
+| `crispcells::ring` | a continuous psub or n-well tap ring with local interconnect and metal 1 strapping around a box | [doc/pair.md](doc/pair.md) |
+
+The library cells are listed in `cells/table.tsv`, one line a cell. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
+
+## Set-up
+
+You need a machine with the tools below on PATH and the sky130A kit under `$PDK_ROOT`. From a fresh clone, two commands do everything.
+
+    make         # build every cell and netlist, then run sign-off
+    make test    # run the tests
+
+`make` ends with the verdict of `signoff`. `make test` is what CI runs, through `.ci/run`, which also installs the Debian and Python packages it uses.
+
+## Tools
+
+| tool | what the project uses it for |
+|---|---|
+| Magic 8.3 with the sky130A tech | draws every cell, writes GDS and the extraction records |
+| Netgen | layout-versus-schematic matching, called by `signoff` |
+| KLayout Python module (PyPI package `klayout`) | reads GDS in the geometry check |
+| Python 3.11 with pytest | the schematic writer, the geometry check and its tests |
+| ngspice 45 | simulation; so far only the study decks in `benches/plan/` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification table and the planted faults |
+
+`signoff` is the sign-off of this project. It is run whole as `signoff run signoff/crispcells.toml`, and its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the library today.
+
+The schematic netlists for LVS are SPICE, written by `cells/schematic.py` from the same cell table that the layout scripts read. No xschem schematic exists yet.
+
+## Using the library in Magic
+
+Start Magic with the sky130A tech, put the repository on Tcl's package path and call a procedure in an empty cell. The pair is drawn centred on the origin.
+
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    % lappend auto_path /path/to/crispcells
+    % package require crispcells
+    % load my_pair
+    % crispcells::pair -device nfet_01v8 -w 2 -l 1 -fingers 4 -pattern common_centroid
+
+A bad option value stops the call with an error that names the option and its allowed range, and nothing is drawn.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `crispcells/` | the Tcl package |
+| `cells/` | the cell table, the build script and the schematic writer |
+| `checks/` | the geometry check and its tests |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks |
+| `tests/` | the test runner, Tcl tests, test cases and deliberate-bug patches |
+| `doc/` | user guide pages and the design review |
+
+Built files go to `build/` and are never committed.
