@@ -97,6 +97,15 @@ proc crispcells::pair_finger {device w l} {
     return [list $cell [expr {$bottom / double($per_um)}] [expr {$top / double($per_um)}]]
 }
 
+# Give the centre x of a finger position or of the diffusion left of it
+proc crispcells::finger_x {position positions pitch} {
+    return [expr {($position - ($positions - 1) / 2.0) * $pitch}]
+}
+
+proc crispcells::strip_x {strip positions pitch} {
+    return [expr {($strip - $positions / 2.0) * $pitch}]
+}
+
 # Draw a checked pair into the edit cell, centred on the origin
 proc crispcells::draw_pair {option} {
     variable finger
@@ -150,7 +159,7 @@ proc crispcells::draw_pair {option} {
 
         # Place fingers and dummies
         for {set position 0} {$position < $positions} {incr position} {
-            set x [expr {($position - ($positions - 1) / 2.0) * $pitch}]
+            set x [finger_x $position $positions $pitch]
             set index [expr {$position - $dummies}]
             if {$index < 0 || $index >= [llength $sequence]} {
                 add_instance $finger_cell dummy_${row}_$position $x $y
@@ -161,7 +170,7 @@ proc crispcells::draw_pair {option} {
 
         # Join each diffusion strip to its metal 2 strip
         for {set strip 0} {$strip <= $positions} {incr strip} {
-            set x [expr {($strip - $positions / 2.0) * $pitch}]
+            set x [strip_x $strip $positions $pitch]
             set net [lindex $strips $strip]
             paint_via1 $x [expr {$y + [dict get $strip_offset $net]}] $strip_height
         }
@@ -178,8 +187,8 @@ proc crispcells::draw_pair {option} {
 
         # Tie each end's dummy gates and outer strips to the source
         foreach {from to} [list 0 [expr {$dummies - 1}] [expr {$positions - $dummies}] [expr {$positions - 1}]] {
-            set low [expr {($from - ($positions - 1) / 2.0) * $pitch}]
-            set high [expr {($to - ($positions - 1) / 2.0) * $pitch}]
+            set low [finger_x $from $positions $pitch]
+            set high [finger_x $to $positions $pitch]
             if {$from == 0} {
                 set blob_left [expr {$low - $pitch / 2.0 - $column_half}]
                 set blob_right [expr {$high + $stub_half}]
@@ -195,7 +204,7 @@ proc crispcells::draw_pair {option} {
                 set inner [expr {$y + $sign * ($pad - $pad_half)}]
                 paint_rect m1 $blob_left [expr {min($inner, $far)}] $blob_right [expr {max($inner, $far)}]
                 for {set strip $first_strip} {$strip < $first_strip + $dummies} {incr strip} {
-                    set x [expr {($strip - $positions / 2.0) * $pitch}]
+                    set x [strip_x $strip $positions $pitch]
                     paint_rect m1 [expr {$x - $column_half}] [expr {min($near, $far)}] \
                         [expr {$x + $column_half}] [expr {max($near, $far)}]
                 }
@@ -212,7 +221,7 @@ proc crispcells::draw_pair {option} {
         paint_rect m1 $gate_left $bottom_outer [expr {-$gate_left - $trunk - $space}] $bottom_inner
         paint_rect m1 [expr {-$gate_right + $trunk + $space}] $top_inner $gate_right $top_outer
         for {set index 0} {$index < [llength $sequence]} {incr index} {
-            set x [expr {($index + $dummies - ($positions - 1) / 2.0) * $pitch}]
+            set x [finger_x [expr {$index + $dummies}] $positions $pitch]
             if {[lindex $sequence $index] eq "A"} {
                 paint_rect m1 [expr {$x - $stub_half}] $bottom_outer [expr {$x + $stub_half}] [expr {$y - $pad}]
             } else {

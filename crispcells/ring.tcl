@@ -4,7 +4,6 @@
 # interconnect and metal 1, and return its outer box in um
 proc crispcells::ring {args} {
     begin
-    variable rule
     set rules [list \
         [list kit kit {sky130A} [tech name] {}] \
         {kind choice {psub nwell} psub {}} \
