@@ -129,7 +129,7 @@ def labels(layout, top):
     return found
 
 
-def check_agreement(cell, extraction, layout, top):
+def check_agreement(extraction, layout, top):
     """Confirm that the .ext and the GDS describe the same layout."""
     problems = []
     texts = labels(layout, top)
@@ -247,7 +247,7 @@ def check_cell(cell, procedure, options, build):
         return [str(problem)], {}
     if not extraction.devices:
         return ["the extraction lists no devices"], {}
-    problems = check_agreement(cell, extraction, layout, top)
+    problems = check_agreement(extraction, layout, top)
     if problems:
         return problems, {}
     return CHECKS[procedure](cell, options, extraction, layout, top)
