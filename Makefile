@@ -21,7 +21,7 @@ build/gds/%.gds: cells/table.tsv cells/build.tcl $(PACKAGE)
 # Write the schematic netlists from the same table
 schematics: build/schematic/.done
 
-build/schematic/.done: cells/table.tsv cells/table.py cells/schematic.py
+build/schematic/.done: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py
 	$(PYTHON) cells/schematic.py build/schematic
 	@touch $@
 

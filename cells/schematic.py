@@ -4,20 +4,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from cells import table  # noqa: E402
+from cells import pattern, table  # noqa: E402
 
 PAIR_PORTS = "DA DB GA GB S B"
-
-
-def pair_rows(pattern, fingers):
-    """Rows of A and B fingers, left to right, top row first."""
-    unit = "ABBA"
-    if pattern == "interdigitated":
-        return ["".join(unit[index % 4] for index in range(2 * fingers))]
-    if pattern == "common_centroid":
-        top = "".join(unit[index % 4] for index in range(fingers))
-        return [top, top.translate(str.maketrans("AB", "BA"))]
-    raise table.TableError(f"unknown pair pattern {pattern}")
 
 
 def pair(cell, options):
@@ -27,7 +16,7 @@ def pair(cell, options):
     dummies = int(options.get("dummies", "1"))
     lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {PAIR_PORTS}"]
     count = 0
-    for sequence in pair_rows(options.get("pattern", "interdigitated"), int(options["fingers"])):
+    for sequence in pattern.pair_rows(options.get("pattern", "interdigitated"), int(options["fingers"])):
         # Add one device a finger
         for finger in sequence:
             count += 1

@@ -10,7 +10,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from cells import table  # noqa: E402
+from cells import pattern, table  # noqa: E402
 
 CENTROID_LIMIT_NM = 5.0
 
@@ -32,6 +32,8 @@ class Device:
     model: str
     x: float
     y: float
+    w: float
+    l: float
     gate: str
     terminals: tuple
     line: int
@@ -41,6 +43,7 @@ class Device:
 class Extraction:
     devices: list
     ports: dict
+    step: float
 
 
 def read_extraction(path):
@@ -49,7 +52,11 @@ def read_extraction(path):
         raise GeometryError(f"no extraction file {path}")
     scale = None
     devices, ports = [], {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise GeometryError(f"{path}: not a text file ({problem})") from None
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split(None, 1)
         if not words:
             continue
@@ -70,8 +77,10 @@ def read_extraction(path):
     for device in devices:
         device.x *= scale
         device.y *= scale
+        device.w *= scale
+        device.l *= scale
     ports = {name: [tuple(value * scale for value in box) for box in boxes] for name, boxes in ports.items()}
-    return Extraction(devices, ports)
+    return Extraction(devices, ports, scale)
 
 
 def read_device(line, number):
@@ -94,7 +103,7 @@ def read_device(line, number):
     gate, first, second = terminals[0], terminals[3], terminals[6]
     x = left + parameters["l"] / 2.0
     y = bottom + parameters["w"] / 2.0
-    return Device(fields[2], x, y, gate, (first, second), number)
+    return Device(fields[2], x, y, parameters["w"], parameters["l"], gate, (first, second), number)
 
 
 def read_layout(path, cell):
@@ -113,10 +122,11 @@ def read_layout(path, cell):
 
 
 def region(layout, top, layer):
+    """Merge a layer; shapes that touch only at a corner stay apart."""
     index = layout.find_layer(*layer)
     if index is None:
         return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
+    return db.Region(top.begin_shapes_rec(index)).merged(True, 0)
 
 
 def labels(layout, top):
@@ -188,6 +198,7 @@ def check_ring(layout, top, devices, device_kind):
     else:
         wanted = tap & region(layout, top, NPLUS) & region(layout, top, NWELL)
         kind = "n-tap in n-well"
+    wanted = wanted.merged(True, 0)
     for polygon in wanted.each():
         for hole in range(polygon.holes()):
             inner = db.Polygon(list(polygon.each_point_hole(hole)))
@@ -196,6 +207,39 @@ def check_ring(layout, top, devices, device_kind):
     if tap.is_empty():
         return "no tap ring: the GDS has no tap at all"
     return f"no closed {kind} ring surrounds the matched devices"
+
+
+def check_sizes(groups, w, l, step):
+    """Require the table's w and l on every device of the pair, to half a grid step."""
+    problems = []
+    for name, devices in groups.items():
+        label = "dummy" if name == "dummy" else f"finger {name}"
+        for device in devices:
+            if abs(device.w - w) > step / 2 or abs(device.l - l) > step / 2:
+                problems.append(f"{label} at x = {device.x:.3f} um has w = {device.w:g} um and l = {device.l:g} um, "
+                                f"where the table gives w = {w:g} um and l = {l:g} um")
+    return problems
+
+
+def check_pattern(groups, row_list, options):
+    """Compare each row, top row first, with the table's pattern and dummies."""
+    try:
+        wanted = pattern.pair_rows(options.get("pattern", "interdigitated"), int(options["fingers"]))
+    except pattern.PatternError as problem:
+        return [str(problem)]
+    ends = "d" * int(options.get("dummies", "1"))
+    wanted = [ends + row + ends for row in wanted]
+    names = {id(device): ("d" if name == "dummy" else name) for name, devices in groups.items() for device in devices}
+    found = ["".join(names[id(device)] for device in row) for row in reversed(row_list)]
+    if found == wanted:
+        return []
+    problems = []
+    for index in range(max(len(found), len(wanted))):
+        seen = found[index] if index < len(found) else "nothing"
+        expected = wanted[index] if index < len(wanted) else "nothing"
+        if seen != expected:
+            problems.append(f"row {index + 1} from the top reads {seen} where the table's pattern gives {expected} (d is a dummy)")
+    return problems
 
 
 def check_pair(cell, options, extraction, layout, top):
@@ -216,6 +260,9 @@ def check_pair(cell, options, extraction, layout, top):
         if offset > CENTROID_LIMIT_NM + 1e-9:
             problems.append(f"the centroids of A and B are {offset:.1f} nm apart, more than {CENTROID_LIMIT_NM:g} nm")
 
+    # Check the size of every finger and dummy
+    problems += check_sizes(groups, float(options["w"]), float(options["l"]), extraction.step)
+
     # Check both ends of every row
     members = groups["A"] + groups["B"] + groups["dummy"]
     row_list = rows(members)
@@ -224,6 +271,9 @@ def check_pair(cell, options, extraction, layout, top):
         for end, device in (("left", row[0]), ("right", row[-1])):
             if device not in groups["dummy"]:
                 problems.append(f"the row at y = {device.y:.3f} um ends on the {end} in a matched finger, not a tied-off dummy")
+
+    # Compare the order of every row with the declared pattern
+    problems += check_pattern(groups, row_list, options)
 
     # Check the ring around the matched fingers
     if groups["A"] or groups["B"]:

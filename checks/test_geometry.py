@@ -1,7 +1,9 @@
 """Geometry check tests."""
 
+import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -27,6 +29,19 @@ def copy_cell(cell, folder):
     shutil.copy(extraction, folder / "ext" / cell)
     shutil.copy(layout, folder / "gds")
     return folder / "ext" / cell / f"{cell}_flat.ext", folder / "gds" / f"{cell}.gds"
+
+
+def build_patched(folder, patch, cell):
+    """Build one cell from a copy of the sources with a case patch applied."""
+    for part in ("cells", "crispcells"):
+        shutil.copytree(ROOT / part, folder / part)
+    subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(CASES / patch)], check=True)
+    magic_rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc), str(folder / "cells" / "build.tcl"), cell],
+        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    assert f"build: {cell} done" in result.stdout, result.stdout[-2000:] + result.stderr[-2000:]
+    return folder / "build"
 
 
 def run(capsys, folder, cell, table=None):
@@ -264,3 +279,101 @@ def test_unknown_procedure_fails(tmp_path, capsys):
     code, output = run(capsys, tmp_path, SMALL, table=CASES / "unknown_procedure_table.tsv")
     assert code == 1
     assert "no geometry check for the procedure" in output
+
+
+def test_ring_open_at_one_corner_fails(tmp_path, capsys):
+    """The sides of the ring touch at one point only."""
+    build = build_patched(tmp_path, "ring_corner_open.patch", SMALL)
+    code, output = run(capsys, build, SMALL)
+    assert code == 1, output
+    assert "no closed p-tap ring" in output
+
+
+def cut_ring_corner(layout, top, overlap):
+    """Erase the bottom right 0.5 um corner of the ring, less overlap dbu of height."""
+    square = 500
+    box = db.Region(top.shapes(layout.find_layer(*geometry.TAP))).bbox()
+    corner = db.Region(db.Box(box.right - square, box.bottom, box.right, box.bottom + square - overlap))
+    for layer in (geometry.TAP, geometry.PPLUS, (67, 20), (67, 44), (68, 20), (66, 44)):
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        shapes = db.Region(top.shapes(index))
+        top.shapes(index).clear()
+        top.shapes(index).insert(shapes - corner)
+
+
+@pytest.mark.parametrize("overlap, fails", [(0, True), (1, False)])
+def test_ring_corner_at_the_limit(tmp_path, capsys, overlap, fails):
+    """A corner that touches at a point fails; one joined along 1 nm of edge passes."""
+    _, layout = copy_cell(SMALL, tmp_path)
+    edit_layout(layout, lambda layout, top: cut_ring_corner(layout, top, overlap))
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == (1 if fails else 0), output
+
+
+def test_wider_finger_fails(tmp_path, capsys):
+    """The third A finger of the large pair is 0.2 um wider at the same centre."""
+    build = build_patched(tmp_path, "finger_wider.patch", LARGE)
+    code, output = run(capsys, build, LARGE)
+    assert code == 1, output
+    assert re.search(r"finger A at x = -?[0-9.]+ um has w = 4\.2 um and l = 2 um, where the table gives w = 4 um and l = 2 um", output), output
+
+
+def resize(line, width_units, length_units):
+    """Give a device record another w and l, keeping its centre."""
+    fields = line.split(" ")
+    old_w = int(next(field for field in fields if field.startswith("w="))[2:])
+    old_l = int(next(field for field in fields if field.startswith("l="))[2:])
+    fields = [f"w={old_w + width_units}" if field.startswith("w=") else f"l={old_l + length_units}" if field.startswith("l=") else field for field in fields]
+    fields[3] = str(int(fields[3]) - length_units // 2)
+    fields[5] = str(int(fields[5]) - length_units // 2)
+    fields[4] = str(int(fields[4]) - width_units // 2)
+    fields[6] = str(int(fields[6]) - width_units // 2)
+    return " ".join(fields)
+
+
+def in_um(extraction, x):
+    """Centre x of a device record in um, as the check reports it."""
+    scale = next(float(line.split()[3]) * 1e-8 for line in extraction.read_text().splitlines() if line.startswith("scale "))
+    return f"{x * scale:.3f}"
+
+
+@pytest.mark.parametrize("width_units, length_units", [(-2, 0), (0, -2), (2, 0)])
+def test_finger_just_off_size_fails(tmp_path, capsys, width_units, length_units):
+    """One A finger 0.01 um narrower, shorter or wider than the table."""
+    extraction, _ = copy_cell(LARGE, tmp_path)
+    target = fingers(extraction, "A")[2]
+    edit_devices(extraction, lambda device, line: resize(line, width_units, length_units) if device.x == target else line)
+    code, output = run(capsys, tmp_path, LARGE)
+    assert code == 1, output
+    assert f"finger A at x = {in_um(extraction, target)} um" in output
+
+
+def test_dummy_of_another_size_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    target = min(device.x for _, device in device_lines(extraction.read_text()))
+    edit_devices(extraction, lambda device, line: resize(line, -2, 0) if device.x == target else line)
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1, output
+    assert f"dummy at x = {in_um(extraction, target)} um" in output
+
+
+def test_undecodable_extraction_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SMALL, tmp_path)
+    extraction.write_bytes(extraction.read_bytes()[:400] + bytes(range(128, 256)) * 4)
+    code, output = run(capsys, tmp_path, SMALL)
+    assert code == 1
+    assert f"{SMALL}: FAIL: {extraction}: not a text file" in output
+
+
+def test_centroid_rows_in_the_same_order_fail(tmp_path, capsys):
+    """ABBA over ABBA keeps the centroids together but is not the declared pattern."""
+    cell = "pair_nfet_centroid_medium"
+    extraction, _ = copy_cell(cell, tmp_path)
+    lowest = min(device.y for _, device in device_lines(extraction.read_text()))
+    edit_devices(extraction, lambda device, line: swap_nets(line) if device.y == lowest else line)
+    code, output = run(capsys, tmp_path, cell)
+    assert code == 1, output
+    assert "centroids of A and B" not in output
+    assert "where the table's pattern gives" in output

@@ -81,8 +81,12 @@ The areas below are the `area_um2` figures of `signoff run signoff/crispcells.to
 `checks/geometry.py` reads each cell's extraction records and GDS. It tells the fingers of A and B apart by their drain and gate nets, never by position. For each pair it confirms the following.
 
 - Each device has as many fingers as the table gives.
+- Every finger and dummy has the table's w and l, to half a step of the extraction grid (2.5 nm). A message names each finger that differs, with its position and size.
 - The centroids of A and B lie within 5 nm of each other.
 - Every row ends in a dummy whose gate is on S.
-- A closed tap ring of the right kind surrounds the fingers, a p-tap for an nfet pair and an n-tap in n-well for a pfet pair.
+- Every row, read left to right with its dummies, is the row that the table's pattern gives.
+- A closed tap ring of the right kind surrounds the fingers, a p-tap for an nfet pair and an n-tap in n-well for a pfet pair. Tap shapes that touch only at a corner do not count as joined, so a ring whose sides meet at one point is open.
+
+The check confirms the declared pattern as well as the centroids. Two rows in the same order (ABBA over ABBA) have the centroids of a common-centroid pair, but not its symmetry about the horizontal axis, and a layout that differs from its table is a fault whatever its centroids.
 
 Before any of this, it confirms that every port of the extraction has its label in the GDS and that every extracted device lies on a gate of the GDS, so that the two files describe the same layout. A missing or unreadable file, an empty device list or a pair with no fingers of A or B fails, and the message names the cell.
