@@ -1,11 +1,13 @@
 # crispcells build
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 CELLS := $(shell awk -F'\t' '!/^\#/ && NF == 3 {print $$1}' cells/table.tsv)
 PACKAGE := $(wildcard crispcells/*.tcl)
 
-.PHONY: all layouts schematics signoff test clean
+.PHONY: all layouts schematics signoff test venv clean
 
 all: layouts schematics signoff
 
@@ -22,14 +24,22 @@ build/gds/%.gds: cells/table.tsv cells/build.tcl $(PACKAGE)
 schematics: build/schematic/.done
 
 build/schematic/.done: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py
-	$(PYTHON) cells/schematic.py build/schematic
+	python3 cells/schematic.py build/schematic
 	@touch $@
 
-signoff: layouts schematics
-	signoff run signoff/crispcells.toml
+# Install the Python packages that the checks and tests import
+venv: $(VENV)/.done
 
-test: layouts schematics
-	tests/run
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+signoff: layouts schematics venv
+	$(WITH_VENV) signoff run signoff/crispcells.toml
+
+test: layouts schematics venv
+	$(WITH_VENV) PYTHON=$(PYTHON) tests/run
 
 clean:
 	rm -rf build

@@ -10,29 +10,31 @@ PAIR_PORTS = "DA DB GA GB S B"
 
 
 def pair(cell, options):
-    """A pair: every finger a device, and the dummies at each row end."""
+    """A pair: one device a finger and a dummy, on the strips on either side."""
     model = f"sky130_fd_pr__{options['device']}"
     size = f"w={options['w']} l={options['l']}"
     dummies = int(options.get("dummies", "1"))
+    style = options.get("pattern", "interdigitated")
     lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {PAIR_PORTS}"]
     count = 0
-    for sequence in pattern.pair_rows(options.get("pattern", "interdigitated"), int(options["fingers"])):
-        # Add one device a finger
-        for finger in sequence:
+    for row in pattern.pair_rows(style, int(options["fingers"])):
+        strips = pattern.pair_strips(row, style, dummies)
+        names = "d" * dummies + row + "d" * dummies
+        for position, name in enumerate(names):
             count += 1
-            lines.append(f"X{count} D{finger} G{finger} S B {model} {size}")
-
-        # Add the dummies: the inner one at each end shares the end finger's drain
-        for end in (sequence[0], sequence[-1]):
-            for index in range(dummies):
-                count += 1
-                drain = f"D{end}" if index == 0 else "S"
-                lines.append(f"X{count} {drain} S S B {model} {size}")
+            gate = "S" if name == "d" else f"G{name}"
+            lines.append(f"X{count} {strips[position]} {gate} {strips[position + 1]} B {model} {size}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"pair": pair}
+def ring(cell, options):
+    """A ring: one port on its tap and no devices."""
+    net = options.get("net", "B")
+    return f"* {cell}: written by cells/schematic.py from cells/table.tsv\n.subckt {cell} {net}\n.ends\n"
+
+
+WRITERS = {"pair": pair, "ring": ring}
 
 
 def main(folder):

@@ -186,19 +186,31 @@ def rows(devices):
 
 def check_ring(layout, top, devices, device_kind):
     """Find a closed tap ring of the right kind around all the devices."""
-    left = min(device.x for device in devices) / layout.dbu
-    right = max(device.x for device in devices) / layout.dbu
-    bottom = min(device.y for device in devices) / layout.dbu
-    top_edge = max(device.y for device in devices) / layout.dbu
-    group = db.Box(round(left), round(bottom), round(right), round(top_edge)).enlarged(1)
+    left = min(device.x for device in devices)
+    right = max(device.x for device in devices)
+    bottom = min(device.y for device in devices)
+    top_edge = max(device.y for device in devices)
+    kind = "psub" if device_kind == "nfet" else "nwell"
+    return ring_around(layout, top, (left, bottom, right, top_edge), kind, 1, "the matched devices")
+
+
+def body_tap(layout, top, ring_kind):
+    """Tap of one kind: p-tap on the substrate, or n-tap in n-well."""
     tap = region(layout, top, TAP)
-    if device_kind == "nfet":
+    if ring_kind == "psub":
         wanted = tap & region(layout, top, PPLUS)
-        kind = "p-tap"
     else:
         wanted = tap & region(layout, top, NPLUS) & region(layout, top, NWELL)
-        kind = "n-tap in n-well"
-    wanted = wanted.merged(True, 0)
+    return wanted.merged(True, 0)
+
+
+def ring_around(layout, top, box, ring_kind, margin, inside):
+    """Find a closed psub or nwell tap ring around a box in um, grown by margin dbu."""
+    left, bottom, right, top_edge = (value / layout.dbu for value in box)
+    group = db.Box(round(left), round(bottom), round(right), round(top_edge)).enlarged(margin)
+    tap = region(layout, top, TAP)
+    wanted = body_tap(layout, top, ring_kind)
+    kind = "p-tap" if ring_kind == "psub" else "n-tap in n-well"
     for polygon in wanted.each():
         for hole in range(polygon.holes()):
             inner = db.Polygon(list(polygon.each_point_hole(hole)))
@@ -206,7 +218,7 @@ def check_ring(layout, top, devices, device_kind):
                 return None
     if tap.is_empty():
         return "no tap ring: the GDS has no tap at all"
-    return f"no closed {kind} ring surrounds the matched devices"
+    return f"no closed {kind} ring surrounds {inside}"
 
 
 def check_sizes(groups, w, l, step):
@@ -244,6 +256,8 @@ def check_pattern(groups, row_list, options):
 
 def check_pair(cell, options, extraction, layout, top):
     """Check one pair cell and return its problems and figures."""
+    if not extraction.devices:
+        return ["the extraction lists no devices"], {}
     groups, problems = classify_pair(extraction.devices)
     fingers = int(options["fingers"])
     for name in ("A", "B"):
@@ -275,15 +289,36 @@ def check_pair(cell, options, extraction, layout, top):
     # Compare the order of every row with the declared pattern
     problems += check_pattern(groups, row_list, options)
 
-    # Check the ring around the matched fingers
-    if groups["A"] or groups["B"]:
+    # Check the ring around the matched fingers, or the body tap without one
+    kind = "psub" if options["device"].startswith("nfet") else "nwell"
+    if options.get("ring", "1") == "0":
+        if body_tap(layout, top, kind).is_empty():
+            problems.append("no body tap of the right kind, which -ring 0 draws below the pair")
+    elif groups["A"] or groups["B"]:
         ring = check_ring(layout, top, groups["A"] + groups["B"], options["device"].split("_")[0])
         if ring:
             problems.append(ring)
     return problems, figures
 
 
-CHECKS = {"pair": check_pair}
+def check_ring_cell(cell, options, extraction, layout, top):
+    """Check one ring cell: a closed ring of its kind around its box, and no devices."""
+    problems = []
+    if extraction.devices:
+        problems.append(f"the extraction lists {len(extraction.devices)} devices where a ring has none")
+    try:
+        box = [float(value) for value in options["box"].split()]
+    except (KeyError, ValueError):
+        return [f"the table gives no box of four numbers for the ring ({options.get('box')})"], {}
+    if len(box) != 4:
+        return [f"the table gives no box of four numbers for the ring ({options.get('box')})"], {}
+    ring = ring_around(layout, top, box, options.get("kind", "psub"), 0, "the table's box")
+    if ring:
+        problems.append(ring)
+    return problems, {"rings": 0 if ring else 1}
+
+
+CHECKS = {"pair": check_pair, "ring": check_ring_cell}
 
 
 def check_cell(cell, procedure, options, build):
@@ -295,8 +330,6 @@ def check_cell(cell, procedure, options, build):
         layout, top = read_layout(build / "gds" / f"{cell}.gds", cell)
     except GeometryError as problem:
         return [str(problem)], {}
-    if not extraction.devices:
-        return ["the extraction lists no devices"], {}
     problems = check_agreement(extraction, layout, top)
     if problems:
         return problems, {}

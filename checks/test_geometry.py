@@ -112,14 +112,14 @@ def test_aabb_pair_fails_with_hand_offset(tmp_path, capsys):
     extraction, _ = copy_cell(SMALL, tmp_path)
     a_fingers, b_fingers = fingers(extraction, "A"), fingers(extraction, "B")
 
-    # Make ABBA into AABB: the inner B on the left and the outer A on the right swap nets
-    moved = {b_fingers[0], a_fingers[-1]}
+    # Make AABBBBAA into AAAABBBB: the two left B and the two right A swap nets
+    moved = set(b_fingers[:2] + a_fingers[2:])
     edit_devices(extraction, lambda device, line: swap_nets(line) if device.x in moved else line)
     code, output = run(capsys, tmp_path, SMALL)
     assert code == 1
 
-    # Compare with the hand figure: fingers at -1.185, -0.395 against 0.395, 1.185 um
-    assert "centroids of A and B are 1580.0 nm apart" in output
+    # Compare with the hand figure: four pitches of 0.79 um between the halves
+    assert "centroids of A and B are 3160.0 nm apart" in output
 
 
 def test_one_swapped_finger_fails(tmp_path, capsys):
@@ -129,7 +129,9 @@ def test_one_swapped_finger_fails(tmp_path, capsys):
     edit_devices(extraction, lambda device, line: swap_nets(line) if device.x in moved else line)
     code, output = run(capsys, tmp_path, LARGE)
     assert code == 1
-    assert "centroids of A and B are 572.5 nm apart" in output
+
+    # Compare with the hand figure: one of eight fingers moves two pitches of 2.29 um each way
+    assert "centroids of A and B are 1145.0 nm apart" in output
 
 
 def reported_offset(output):

@@ -14,11 +14,55 @@ namespace eval crispcells {
         contact_gap 0.3]
 }
 
-# Read the internal grid of the loaded tech
-proc crispcells::begin {} {
+# Draw into the edit cell and leave Magic as it was.
+# Run a script in the caller's frame with internal units, after
+# refusing a missing or busy edit cell. Magic's device generator
+# switches units to internal, so snap, units and the box are put back
+# even when the script fails. Snap goes first, because setting it also
+# sets units.
+proc crispcells::drawing {procedure script} {
     variable per_um
-    box values 0 0 1um 1um
-    set per_um [lindex [box values] 2]
+    set saved_units [units]
+    set saved_snap [snap]
+    units internal
+    set saved_box [box values]
+    set status [catch {
+        require_empty_cell $procedure
+        box values 0 0 1um 1um
+        set per_um [lindex [box values] 2]
+        uplevel 1 $script
+    } result options]
+
+    # Restore the caller's state
+    box values {*}[lmap value $saved_box {string cat $value i}]
+    snap $saved_snap
+    units {*}$saved_units
+    return -options $options $result
+}
+
+# Refuse to draw without an edit cell or over existing geometry
+proc crispcells::require_empty_cell {procedure} {
+    set cell [cellname list self]
+    if {$cell eq "" || $cell eq "(UNNAMED)"} {
+        error "$procedure: no edit cell; create and load an empty cell first"
+    }
+    if {[llength [cellname list children $cell]] > 0} {
+        error "$procedure: the edit cell $cell already holds subcells; draw into an empty cell"
+    }
+
+    # Look for paint and labels inside the cell's box.
+    # An empty cell reports the nominal box 0 0 1 1, so the search
+    # covers the reported box grown by one unit on each side.
+    select top cell
+    lassign [select bbox] left bottom right top
+    select clear
+    box values [expr {$left - 1}]i [expr {$bottom - 1}]i [expr {$right + 1}]i [expr {$top + 1}]i
+    select area
+    lassign [what -list] layers labels
+    select clear
+    if {[llength $layers] > 0 || [llength $labels] > 0} {
+        error "$procedure: the edit cell $cell already holds geometry; draw into an empty cell"
+    }
 }
 
 # Convert um to internal units

@@ -67,7 +67,10 @@ proc crispcells::describe {kind limits unit} {
             return "0 or 1"
         }
         box {
-            return "four numbers {left bottom right top} in um, with right above left and top above bottom"
+            return "four numbers {left bottom right top} in um on a $limits um grid, with right above left and top above bottom"
+        }
+        name {
+            return "a net name of letters, digits and underscores that starts with a letter"
         }
         kit {
             return "[join $limits {, }] and equal to the tech loaded in Magic ([tech name])"
@@ -93,13 +96,7 @@ proc crispcells::accepts {kind limits value} {
             if {$value < $low - 1e-9 || $value > $high + 1e-9} {
                 return 0
             }
-            if {$step ne ""} {
-                set steps [expr {$value / $step}]
-                if {abs($steps - round($steps)) > 1e-6} {
-                    return 0
-                }
-            }
-            return 1
+            return [expr {$step eq "" || [on_step $value $step]}]
         }
         integer - even {
             lassign $limits low high
@@ -120,16 +117,27 @@ proc crispcells::accepts {kind limits value} {
                 return 0
             }
             foreach number $value {
-                if {![regexp $decimal $number]} {
+                if {![regexp $decimal $number] || ![on_step $number $limits]} {
                     return 0
                 }
             }
             lassign $value left bottom right top
             return [expr {$right > $left && $top > $bottom}]
         }
+        name {
+            return [regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]
+        }
         kit {
             return [expr {[lsearch -exact $limits $value] >= 0 && $value eq [tech name]}]
         }
     }
     error "crispcells::accepts: unknown rule kind $kind"
+}
+
+# Tell whether a number is a whole multiple of a step
+proc crispcells::on_step {value step} {
+    if {[catch {expr {abs($value / $step - round($value / $step)) <= 1e-6}} result]} {
+        return 0
+    }
+    return $result
 }

@@ -19,7 +19,6 @@ namespace eval crispcells {
 
 # Draw two matched transistors A and B with dummies, routing and ring
 proc crispcells::pair {args} {
-    begin
     set rules [list \
         [list kit kit {sky130A} [tech name] {}] \
         {device choice {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} required {}} \
@@ -39,20 +38,32 @@ proc crispcells::pair {args} {
         error "crispcells::pair: -l must be a number from $lowest to 20 um for $device, got \"[dict get $option l]\""
     }
 
-    draw_pair $option
+    # Refuse a single row that can't share diffusion symmetrically
+    set fingers [dict get $option fingers]
+    if {[dict get $option pattern] eq "interdigitated" && $fingers % 4 != 0} {
+        error "crispcells::pair: -fingers must be a multiple of 4 from 4 to 32 for -pattern interdigitated\
+            (use common_centroid for 2, 6, 10 and so on), got \"$fingers\""
+    }
+
+    drawing crispcells::pair {draw_pair $option}
 }
 
-# List the rows of a pattern as strings of A and B
+# List the rows of a pattern as strings of A and B.
+# One row shares each drain between a finger pair (AA BB BB AA), so both
+# drains have equal area and every end dummy touches a source. Two rows
+# alternate single fingers (ABBA over BAAB): each drain has more strips
+# in one row than in the other, and the two rows add up equal.
 proc crispcells::pair_rows {pattern fingers} {
-    set unit {A B B A}
     if {$pattern eq "interdigitated"} {
+        set unit {A A B B B B A A}
         set count [expr {2 * $fingers}]
     } else {
+        set unit {A B B A}
         set count $fingers
     }
     set row {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend row [lindex $unit [expr {$index % 4}]]
+        lappend row [lindex $unit [expr {$index % [llength $unit]}]]
     }
     if {$pattern eq "interdigitated"} {
         return [list $row]
@@ -61,14 +72,16 @@ proc crispcells::pair_rows {pattern fingers} {
 }
 
 # Name the net of each diffusion strip in a row.
-# Strip j lies left of position j. Fingers share strips, so drains sit
-# at even offsets from the first finger and the source between them.
-proc crispcells::pair_strips {sequence dummies} {
+# Strip j lies left of position j. In one row the drains lie between
+# the fingers of a pair, at odd offsets from the first finger; in two
+# rows they lie at even offsets, the end ones shared with a dummy.
+proc crispcells::pair_strips {sequence pattern dummies} {
     set count [llength $sequence]
+    set first_drain [expr {$pattern eq "interdigitated" ? 1 : 0}]
     set strips {}
     for {set strip 0} {$strip <= $count + 2 * $dummies} {incr strip} {
         set offset [expr {$strip - $dummies}]
-        if {$offset < 0 || $offset > $count || $offset % 2 == 1} {
+        if {$offset < 0 || $offset > $count || ($offset - $first_drain) % 2 != 0} {
             lappend strips S
         } else {
             lappend strips D[lindex $sequence [expr {min($offset, $count - 1)}]]
@@ -155,7 +168,7 @@ proc crispcells::draw_pair {option} {
     for {set row 0} {$row < $row_count} {incr row} {
         set sequence [lindex $rows $row]
         set y [expr {(($row_count - 1) / 2.0 - $row) * $row_pitch}]
-        set strips [pair_strips $sequence $dummies]
+        set strips [pair_strips $sequence $pattern $dummies]
 
         # Place fingers and dummies
         for {set position 0} {$position < $positions} {incr position} {
@@ -247,11 +260,12 @@ proc crispcells::draw_pair {option} {
         paint_rect nwell {*}$inner
     }
 
-    # Surround the pair with its ring and label the body
+    # Surround the pair with its ring, or tap the body below it
+    set kind [expr {[string match pfet* $device] ? "nwell" : "psub"}]
+    set ring_width [dict get $route ring_width]
     if {$ring} {
-        set kind [expr {[string match pfet* $device] ? "nwell" : "psub"}]
-        set ring_width [dict get $route ring_width]
-        lassign [draw_ring $kind $inner $ring_width] left bottom right top
-        add_port B m1 6 $left $bottom $right [expr {$bottom + $ring_width}]
+        draw_ring $kind $inner $ring_width B 6
+    } else {
+        draw_tap_bar $kind $inner $ring_width B 6
     }
 }

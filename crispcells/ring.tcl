@@ -3,70 +3,83 @@
 # Draw a continuous tap ring around a box, strapped with local
 # interconnect and metal 1, and return its outer box in um
 proc crispcells::ring {args} {
-    begin
     set rules [list \
         [list kit kit {sky130A} [tech name] {}] \
         {kind choice {psub nwell} psub {}} \
-        {box box {} required um} \
-        {width real {0.42 5 0.01} 0.5 um}]
+        {box box 0.005 required um} \
+        {width real {0.42 5 0.01} 0.5 um} \
+        {net name {} B {}}]
     set option [options crispcells::ring $rules $args]
-    return [draw_ring [dict get $option kind] [dict get $option box] [dict get $option width]]
+    dict with option {}
+    return [drawing crispcells::ring {draw_ring $kind $box $width $net 1}]
 }
 
-# Draw the ring with checked values
-proc crispcells::draw_ring {kind inner width} {
+# Pick the tap and contact layers of a ring kind
+proc crispcells::tap_layers {kind} {
+    if {$kind eq "psub"} {
+        return {psd psc}
+    }
+    return {nsd nsc}
+}
+
+# Paint one straight band of tap, local interconnect and metal 1.
+# Given ends, the contacts stop that far short of the band's ends, so
+# that bands meeting at a corner are each cut by Magic as one array.
+proc crispcells::draw_tap_band {kind direction left bottom right top {ends ""}} {
     variable rule
-    lassign $inner left bottom right top
-    set left [on_grid $left]
-    set bottom [on_grid $bottom]
-    set right [on_grid $right]
-    set top [on_grid $top]
+    lassign [tap_layers $kind] tap contact
+    foreach layer [list $tap li m1] {
+        paint_rect $layer $left $bottom $right $top
+    }
+    foreach {layer inset} [list $contact [dict get $rule tap_contact_inset] viali [dict get $rule mcon_inset]] {
+        set along [expr {$ends eq "" ? $inset : $ends}]
+        if {$direction eq "horizontal"} {
+            paint_rect $layer [expr {$left + $along}] [expr {$bottom + $inset}] \
+                [expr {$right - $along}] [expr {$top - $inset}]
+        } else {
+            paint_rect $layer [expr {$left + $inset}] [expr {$bottom + $along}] \
+                [expr {$right - $inset}] [expr {$top - $along}]
+        }
+    }
+}
+
+# Fill the well under an n-tap and all it surrounds
+proc crispcells::draw_tap_well {kind left bottom right top} {
+    variable rule
+    if {$kind eq "nwell"} {
+        set enclosure [dict get $rule nwell_tap_enclosure]
+        paint_rect nwell [expr {$left - $enclosure}] [expr {$bottom - $enclosure}] \
+            [expr {$right + $enclosure}] [expr {$top + $enclosure}]
+    }
+}
+
+# Draw the ring with checked values and label its net on the bottom side
+proc crispcells::draw_ring {kind inner width net index} {
+    variable rule
+    lassign [lmap value $inner {on_grid $value}] left bottom right top
     set outer_left [expr {$left - $width}]
     set outer_bottom [expr {$bottom - $width}]
     set outer_right [expr {$right + $width}]
     set outer_top [expr {$top + $width}]
+    draw_tap_well $kind $outer_left $outer_bottom $outer_right $outer_top
 
-    # Pick the tap layers
-    if {$kind eq "psub"} {
-        set tap psd
-        set contact psc
-    } else {
-        set tap nsd
-        set contact nsc
-    }
-
-    # Fill the well under an n-tap ring and all it surrounds
-    if {$kind eq "nwell"} {
-        set enclosure [dict get $rule nwell_tap_enclosure]
-        paint_rect nwell [expr {$outer_left - $enclosure}] [expr {$outer_bottom - $enclosure}] \
-            [expr {$outer_right + $enclosure}] [expr {$outer_top + $enclosure}]
-    }
-
-    # Paint tap, local interconnect and metal 1 on all four sides
-    set sides [list \
-        [list $outer_left $outer_bottom $outer_right $bottom] \
-        [list $outer_left $top $outer_right $outer_top] \
-        [list $outer_left $bottom $left $top] \
-        [list $right $bottom $outer_right $top]]
-    foreach side $sides {
-        foreach layer [list $tap li m1] {
-            paint_rect $layer {*}$side
-        }
-    }
-
-    # Cut contacts along each side.
-    # The side bands stop short of the top and bottom bands, so that
-    # Magic cuts each band as one straight array.
+    # Paint the top and bottom bands whole, the sides between them
     set gap [dict get $rule contact_gap]
-    foreach {layer inset} [list $contact [dict get $rule tap_contact_inset] viali [dict get $rule mcon_inset]] {
-        paint_rect $layer [expr {$outer_left + $inset}] [expr {$outer_bottom + $inset}] \
-            [expr {$outer_right - $inset}] [expr {$bottom - $inset}]
-        paint_rect $layer [expr {$outer_left + $inset}] [expr {$top + $inset}] \
-            [expr {$outer_right - $inset}] [expr {$outer_top - $inset}]
-        paint_rect $layer [expr {$outer_left + $inset}] [expr {$bottom + $gap}] \
-            [expr {$left - $inset}] [expr {$top - $gap}]
-        paint_rect $layer [expr {$right + $inset}] [expr {$bottom + $gap}] \
-            [expr {$outer_right - $inset}] [expr {$top - $gap}]
-    }
+    draw_tap_band $kind horizontal $outer_left $outer_bottom $outer_right $bottom
+    draw_tap_band $kind horizontal $outer_left $top $outer_right $outer_top
+    draw_tap_band $kind vertical $outer_left $bottom $left $top $gap
+    draw_tap_band $kind vertical $right $bottom $outer_right $top $gap
+
+    add_port $net m1 $index $outer_left $outer_bottom $outer_right $bottom
     return [list $outer_left $outer_bottom $outer_right $outer_top]
+}
+
+# Draw one band of tap below a box in place of a ring, and label it
+proc crispcells::draw_tap_bar {kind inner width net index} {
+    lassign [lmap value $inner {on_grid $value}] left bottom right top
+    set outer_bottom [expr {$bottom - $width}]
+    draw_tap_well $kind $left $outer_bottom $right $top
+    draw_tap_band $kind horizontal $left $outer_bottom $right $bottom
+    add_port $net m1 $index $left $outer_bottom $right $bottom
+    return [list $left $outer_bottom $right $top]
 }

@@ -3,7 +3,7 @@
 namespace eval tests {
 
     # Start from calls that draw
-    set pair {-device nfet_01v8 -w 1.2 -l 0.5 -fingers 2}
+    set pair {-device nfet_01v8 -w 1.2 -l 0.5 -fingers 4}
     set ring {-kind psub -box {0 0 4 4}}
 
     # Prove the emptiness check
@@ -67,6 +67,14 @@ namespace eval tests {
     refuse "pair -fingers abc" pair [changed $pair -fingers abc] -fingers $allowed
     refuse "pair -fingers 010 with a leading zero" pair [changed $pair -fingers 010] -fingers $allowed
 
+    # Refuse one row that can't share diffusion symmetrically
+    set allowed "a multiple of 4 from 4 to 32 for -pattern interdigitated"
+    refuse "pair -fingers 2 interdigitated" pair [changed $pair -fingers 2] -fingers $allowed
+    refuse "pair -fingers 6 interdigitated" pair [changed $pair -fingers 6] -fingers $allowed
+    refuse "pair -fingers 30 interdigitated" pair [changed $pair -fingers 30] -fingers $allowed
+    draws "pair -fingers 2 common_centroid" pair [changed $pair -fingers 2 -pattern common_centroid]
+    draws "pair -fingers 6 common_centroid" pair [changed $pair -fingers 6 -pattern common_centroid]
+
     # Refuse a bad pattern
     set allowed "one of interdigitated, common_centroid"
     refuse "pair -pattern centroid" pair [changed $pair -pattern centroid] -pattern $allowed
@@ -104,7 +112,10 @@ namespace eval tests {
     refuse "ring -kind abc" ring [changed $ring -kind abc] -kind $allowed
 
     # Refuse a bad ring box
-    set allowed "four numbers {left bottom right top}"
+    set allowed "four numbers {left bottom right top} in um on a 0.005 um grid"
+    refuse "ring -box off the grid" ring [changed $ring -box {-1.001 -1 1 1.0025}] -box $allowed
+    refuse "ring -box one number off the grid" ring [changed $ring -box {0 0 4 4.0025}] -box $allowed
+    refuse "ring -box 1e400" ring [changed $ring -box {0 0 1e400 4}] -box $allowed
     refuse "ring -box missing" ring [omitted $ring -box] -box $allowed
     refuse "ring -box three numbers" ring [changed $ring -box {0 0 4}] -box $allowed
     refuse "ring -box five numbers" ring [changed $ring -box {0 0 4 4 4}] -box $allowed
@@ -124,9 +135,41 @@ namespace eval tests {
     refuse "ring -width abc" ring [changed $ring -width abc] -width $allowed
     refuse "ring -width NaN" ring [changed $ring -width NaN] -width $allowed
 
+    # Refuse a bad ring net
+    set allowed "a net name of letters, digits and underscores that starts with a letter"
+    refuse "ring -net empty" ring [changed $ring -net {}] -net $allowed
+    refuse "ring -net 1VSS" ring [changed $ring -net 1VSS] -net $allowed
+    refuse "ring -net with a space" ring [changed $ring -net {V SS}] -net $allowed
+
     # Refuse a badly formed ring call
     refuse "ring with no options" ring {} -box "four numbers {left bottom right top}"
-    set allowed "the options are -kit, -kind, -box, -width"
+    set allowed "the options are -kit, -kind, -box, -width, -net"
     refuse "ring unknown option -w" ring [changed $ring -w 1] -w $allowed
     refuse "ring odd argument count" ring [concat $ring -width] -width "-name value"
+
+    # Keep the caller's units, snap and box
+    keeps_state "pair keeps units, snap and box" pair $pair
+    keeps_state "pair with -ring 0 keeps units, snap and box" pair [changed $pair -device pfet_01v8 -ring 0]
+    keeps_state "refused pair keeps units, snap and box" pair [changed $pair -w 0]
+    keeps_state "ring keeps units, snap and box" ring $ring
+
+    # Refuse a missing or busy edit cell
+    set message "no edit cell"
+    refuse_without_cell "pair with no edit cell" pair $pair $message
+    refuse_without_cell "ring with no edit cell" ring $ring $message
+    set message "already holds"
+    refuse_busy "pair over metal" pair $pair {box values 0 0 1um 1um; paint m1} $message
+    refuse_busy "pair over a lone label" pair $pair {box values 40um 40um 40.5um 40.5um; label probe c m2} $message
+    refuse_busy "pair twice" pair $pair [list crispcells::pair {*}$pair] $message
+    refuse_busy "pair over a larger pair" pair $pair \
+        [list crispcells::pair {*}[changed $pair -w 4 -l 2 -fingers 8]] $message
+    refuse_busy "ring over a pair" ring $ring [list crispcells::pair {*}$pair] $message
+
+    # Give the body a port in every case
+    has_label "nfet pair has a body port" pair $pair B
+    has_label "pfet pair has a body port" pair [changed $pair -device pfet_01v8] B
+    has_label "nfet pair with -ring 0 has a body port" pair [changed $pair -ring 0] B
+    has_label "pfet pair with -ring 0 has a body port" pair [changed $pair -device pfet_01v8 -ring 0] B
+    has_label "ring has a port" ring $ring B
+    has_label "ring names its port" ring [changed $ring -net VSS] VSS
 }

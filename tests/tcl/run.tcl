@@ -125,6 +125,73 @@ proc tests::draws {name procedure arguments} {
     record $name $problems
 }
 
+# Read the state that every procedure must leave as it found it
+proc tests::state {} {
+    return [list [units] [snap] [box values]]
+}
+
+# Expect units, snap and box unchanged by a call, drawn or refused,
+# from Magic's start-up state and from a state set by the user
+proc tests::keeps_state {name procedure arguments} {
+    set problems {}
+    foreach {start_units start_snap start_box} {default lambda {3 5 7 9} microns user {1.5 2.5 3.5 4.5}} {
+        fresh_cell
+        units $start_units
+        snap $start_snap
+        box values {*}$start_box
+        set before [state]
+        catch {crispcells::$procedure {*}$arguments}
+        set after [state]
+        if {$after ne $before} {
+            lappend problems "state went from \"$before\" to \"$after\""
+        }
+    }
+    snap lambda
+    units default
+    record $name $problems
+}
+
+# Expect a refusal when no cell is loaded
+proc tests::refuse_without_cell {name procedure arguments wanted} {
+    load
+    set problems {}
+    if {[catch {crispcells::$procedure {*}$arguments} message] != 1} {
+        lappend problems "no error was raised"
+    } elseif {[string first $wanted $message] < 0} {
+        lappend problems "message \"$message\" does not say \"$wanted\""
+    }
+    record $name $problems
+}
+
+# Expect a refusal over existing contents, which stay as they were
+proc tests::refuse_busy {name procedure arguments script wanted} {
+    set cell [fresh_cell]
+    namespace eval :: $script
+    set before [lsort [contents $cell]]
+    set problems {}
+    if {[catch {crispcells::$procedure {*}$arguments} message] != 1} {
+        lappend problems "no error was raised"
+    } elseif {[string first $wanted $message] < 0} {
+        lappend problems "message \"$message\" does not say \"$wanted\""
+    }
+    if {[lsort [contents $cell]] ne $before} {
+        lappend problems "the cell's contents changed"
+    }
+    record $name $problems
+}
+
+# Expect a port of a given name on metal 1
+proc tests::has_label {name procedure arguments port} {
+    set cell [fresh_cell]
+    set problems {}
+    if {[catch {crispcells::$procedure {*}$arguments} message]} {
+        lappend problems "error \"$message\""
+    } elseif {[lsearch -exact [contents $cell] "label $port"] < 0} {
+        lappend problems "no label $port"
+    }
+    record $name $problems
+}
+
 # Prove that the emptiness check sees what a script draws
 proc tests::detects {name script} {
     set cell [fresh_cell]

@@ -4,7 +4,9 @@
 
 `crispcells::pair` draws two matched transistors, A and B, into the cell you are editing, centred on the origin. Every finger is one device from Magic's sky130 generator, with a gate contact at both ends, and neighbouring fingers share their diffusion. The pair adds what the generator does not draw: the placement pattern, dummy fingers, the routing and a guard ring.
 
-In the interdigitated pattern all fingers sit in one row in the order ABBA, repeated. In the common-centroid pattern the fingers are split over two rows, ABBA over BAAB, so that A and B share their centroid in both directions. Each row ends in dummy fingers whose gates and outer diffusion are tied to the shared source S. The innermost dummy at each end shares its other diffusion with the drain of the end finger, so it is an off transistor from that drain to S.
+In the interdigitated pattern all fingers sit in one row in finger pairs, AA BB BB AA, repeated. The two fingers of a pair share their drain, and sources lie between the pairs, so both drains have the same number of diffusion strips and every end dummy touches a source. In the common-centroid pattern the fingers are split over two rows, ABBA over BAAB, so that A and B share their centroid in both directions. Each row ends in dummy fingers whose gates and outer diffusion are tied to the shared source S.
+
+A single row with shared diffusion can't be both symmetric and matched for every finger count. With ABBA, drain A gets one more strip than drain B and both end dummies touch drain A, which gave up to 32 % more capacitance on DA than on DB in the first library cells. The finger pairs need a multiple of four fingers for each device to put A and B on one centroid, so the interdigitated pattern accepts 4, 8 and so on up to 32, and refuses other counts. Use the common-centroid pattern for 2, 6, 10 and so on. In its two rows each drain has one more strip in one row than in the other, the end dummies of the top row touch drain A and those of the bottom row drain B, and the two rows add up equal.
 
 The routing is the same for both devices, mirrored about the row. Three metal 2 strips run over each row, with the drain of A below, S in the middle and the drain of B above. The gates of A are joined by a metal 1 strip below the row and the gates of B by one above it. Metal 1 trunks beside the rows carry the ports, with the nets of A on the left, those of B on the right and S on both sides. Every strip runs the full width of the pair, so the wiring of A and B has the same length.
 
@@ -15,15 +17,21 @@ The routing is the same for both devices, mirrored about the row. Three metal 2 
 | `-device` | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | required |
 | `-w` | width of one finger, 1.2 to 20 um on a 0.01 um grid | required |
 | `-l` | gate length, 0.25 to 20 um on a 0.01 um grid, and at least the kit's minimum for the device (0.35 um for pfet_01v8_lvt) | required |
-| `-fingers` | fingers of each device, an even number from 2 to 32 | required |
+| `-fingers` | fingers of each device, an even number from 2 to 32, and a multiple of 4 for the interdigitated pattern | required |
 | `-pattern` | interdigitated or common_centroid | interdigitated |
 | `-dummies` | dummy fingers at each row end, 1 to 4 | 1 |
-| `-ring` | 1 draws the guard ring, 0 leaves it to the block around the pair | 1 |
+| `-ring` | 1 draws the guard ring, 0 draws one band of tap below the pair in its place and leaves the guard ring to the block around it | 1 |
 | `-kit` | sky130A, which must be the tech loaded in Magic | the loaded tech |
 
 The width floor leaves room for the three metal 2 strips over the row. The length floor keeps the gate contacts of neighbouring fingers apart, since every finger has contacts at both ends.
 
 A value outside these ranges stops the call with an error that names the option and its range. The check comes before any drawing, so the cell is left as it was.
+
+### What every call keeps
+
+- You draw into an empty cell that you have loaded. A call with no edit cell, or with an edit cell that already holds paint, labels or subcells, stops with an error and draws nothing. Draw each pair into a cell of its own and place that cell in your block.
+- Magic's units, snap and box are left as you set them, also when the call fails. Magic's device generator switches units to internal, so the procedures save and restore them.
+- The body always has a port B on metal 1, on the ring or on the tap band that `-ring 0` draws.
 
 ### Ports
 
@@ -32,20 +40,23 @@ A value outside these ranges stops the call with an error that names the option 
 | DA, DB | drains of A and B |
 | GA, GB | gates of A and B |
 | S | the shared source, also tied to the dummies |
-| B | the body, on the guard ring (drawn only with `-ring 1`) |
+| B | the body, on the bottom side of the guard ring, or on the tap band below the pair with `-ring 0` |
 
 An nfet pair sits in a p-tap ring on the substrate. A pfet pair sits in one n-well that also holds its n-tap ring.
 
 ## The ring
 
-`crispcells::ring` draws a continuous tap ring around a box and returns the ring's outer box. Tap, local interconnect and metal 1 run unbroken around all four sides, with contacts cut along each side. An n-well ring also fills its inside with n-well.
+`crispcells::ring` draws a continuous tap ring around a box and returns the ring's outer box. Tap, local interconnect and metal 1 run unbroken around all four sides, with contacts cut along each side. An n-well ring also fills its inside with n-well. The ring's net is a port on the metal 1 of its bottom side. It keeps the same rules as the pair: an empty edit cell, and Magic's units, snap and box left as they were.
 
 | option | allowed values | default |
 |---|---|---|
 | `-kind` | psub or nwell | psub |
-| `-box` | the inner edge of the ring, `{left bottom right top}` in um | required |
+| `-box` | the inner edge of the ring, `{left bottom right top}` in um on the 0.005 um manufacturing grid | required |
 | `-width` | width of each side, 0.42 to 5 um on a 0.01 um grid | 0.5 |
+| `-net` | name of the ring's port | B |
 | `-kit` | as for the pair | the loaded tech |
+
+A box value off the manufacturing grid is refused, as the pair refuses an off-grid width.
 
 ## Library cells
 
