@@ -19,11 +19,15 @@ build/gds/%.gds: cells/table.tsv cells/build.tcl $(PACKAGE)
 	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
 
 # Write the schematic netlists from the same table
-schematics: build/schematic/.done
+schematics: build/schematic/.done build/benches/paircap.sp
 
 build/schematic/.done: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py
 	$(PYTHON) cells/schematic.py build/schematic
 	@touch $@
+
+# Write the pair capacitance deck, which signoff runs, from the same table
+build/benches/paircap.sp: cells/table.tsv cells/table.py benches/paircap_deck.py
+	$(PYTHON) benches/paircap_deck.py $@
 
 signoff: layouts schematics
 	signoff run signoff/crispcells.toml

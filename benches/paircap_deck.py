@@ -1,0 +1,131 @@
+"""Pair capacitance deck writer."""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from cells import table  # noqa: E402
+
+FREQUENCY = "1meg"
+PORTS = ("DA", "DB", "GA", "GB", "S", "B")
+MEASURED = ("DA", "DB", "GA", "GB")
+
+# Hold both devices off, gates on the source, drains at half the supply
+BIAS = {
+    "nfet": {"DA": "drain", "DB": "drain", "GA": "0", "GB": "0", "S": "0", "B": "0"},
+    "pfet": {"DA": "drain", "DB": "drain", "GA": "vdd", "GB": "vdd", "S": "vdd", "B": "vdd"},
+}
+LEVEL = {"drain": "{vdd/2}", "0": "0", "vdd": "{vdd}"}
+
+
+def pair_cells(path=table.TABLE):
+    """Return {cell: kind} for every pair cell of the table, in table order."""
+    cells = {}
+    for cell, (procedure, options) in table.read(path).items():
+        if procedure != "pair":
+            continue
+        device = options.get("device", "")
+        kind = device.split("_")[0]
+        if kind not in BIAS:
+            raise table.TableError(f"{cell}: no bias for device {device or '(none)'}")
+        cells[cell] = kind
+    if not cells:
+        raise table.TableError(f"{path}: the cell table lists no pair cell")
+    return cells
+
+
+def instances(cell, kind):
+    """Four copies of one cell, each with one port driven and its own source."""
+    lines = [f"* {cell}, {kind} pair"]
+    for driven in MEASURED:
+        name = f"{cell}_{driven}".lower()
+        nodes = [f"n_{name}" if port == driven else BIAS[kind][port] for port in PORTS]
+        lines.append(f"X{name} {' '.join(nodes)} {cell}")
+        lines.append(f"V{name} n_{name} 0 dc {LEVEL[BIAS[kind][driven]]} ac 1")
+    return lines
+
+
+def measures(cell):
+    """Control lines that print each measured net's capacitance in fF."""
+    lines = []
+    for driven in MEASURED:
+        name = f"{cell}_{driven}".lower()
+        figure = f"cap_ff_{driven.lower()}_{cell}"
+
+        # Reverse the source's current, which ngspice counts flowing out of the net
+        lines.append(f"let {figure} = -imag(i(v{name})) / (2 * pi * hertz) * 1e15")
+        lines.append(f"print {figure}")
+    return lines
+
+
+def deck(cells, include=None, vdd=None):
+    """The whole deck, for the cells given as {cell: kind}."""
+    lines = [
+        "Capacitance mismatch of the pair cells",
+        "",
+        "* Hold both devices of every pair off, with their gates on the source, so",
+        "* that each net carries only junction, overlap and wiring capacitance.",
+        "* Both drains sit at half the supply, the front end's common mode.",
+    ]
+
+    # Add the parameter and netlist of a run outside signoff
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    if include is not None:
+        lines.append(f".include {include}")
+
+    # Set the supply and the drain bias
+    lines += ["", "Vsupply vdd 0 {vdd}", "Vdrain drain 0 {vdd/2}"]
+
+    # Drive each measured net in its own copy of the cell
+    for cell, kind in cells.items():
+        lines += [""] + instances(cell, kind)
+
+    # Measure at one frequency and print each capacitance
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set noaskquit",
+        "set numdgt=8",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let hertz = real(frequency)",
+    ]
+    for cell in cells:
+        lines += measures(cell)
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Write the pair capacitance deck from the cell table.")
+    parser.add_argument("output", help="deck to write")
+    parser.add_argument("--table", default=str(table.TABLE), help="cell table")
+    parser.add_argument("--cell", action="append", help="one cell only (repeatable)")
+    parser.add_argument("--include", help="netlist to include, for a run outside signoff")
+    parser.add_argument("--vdd", help="supply in V, for a run outside signoff")
+    options = parser.parse_args(arguments)
+    try:
+        cells = pair_cells(options.table)
+    except table.TableError as problem:
+        print(f"paircap deck: FAIL: {problem}")
+        return 1
+    if options.cell:
+        unknown = [cell for cell in options.cell if cell not in cells]
+        if unknown:
+            print(f"paircap deck: FAIL: not a pair cell of the table: {', '.join(unknown)}")
+            return 1
+        cells = {cell: cells[cell] for cell in options.cell}
+
+    # Write the deck
+    output = Path(options.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(deck(cells, options.include, options.vdd))
+    print(f"paircap deck: {output} with {len(cells)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

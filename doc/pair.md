@@ -90,3 +90,43 @@ The areas below are the `area_um2` figures of `signoff run signoff/crispcells.to
 The check confirms the declared pattern as well as the centroids. Two rows in the same order (ABBA over ABBA) have the centroids of a common-centroid pair, but not its symmetry about the horizontal axis, and a layout that differs from its table is a fault whatever its centroids.
 
 Before any of this, it confirms that every port of the extraction has its label in the GDS and that every extracted device lies on a gate of the GDS, so that the two files describe the same layout. A missing or unreadable file, an empty device list or a pair with no fingers of A or B fails, and the message names the cell.
+
+## Capacitance mismatch
+
+`signoff` runs the bench `paircap` on the extracted netlist of every pair cell at each corner. `make schematics` writes its deck, `build/benches/paircap.sp`, from `cells/table.tsv` with `benches/paircap_deck.py`, so a pair cell added to the table is measured with no other edit. The cell still needs its row `pair_cap_CELL` in `signoff/crispcells.toml`, and `benches/test_paircap.py` fails until it has one.
+
+The deck measures the capacitance of DA, DB, GA and GB by an AC analysis at 1 MHz. Each port is driven with AC 1 in its own copy of the cell, while every other port is held at its DC bias with AC 0. The capacitance is Im(I) / (2 pi f) of the current into the driven port.
+
+| port | nfet pair | pfet pair |
+|---|---|---|
+| DA, DB | vdd/2 | vdd/2 |
+| GA, GB | 0 | vdd |
+| S | 0 | vdd |
+| B | 0 | vdd |
+
+Both devices are off, with their gates on the source. Each net then carries only its junction, overlap and wiring capacitance, which the layout sets. An on device would add its channel capacitance, which is the same for A and B by construction and would dilute a layout asymmetry. The off state also holds at every corner whatever the threshold voltage. The drains sit at vdd/2, the front end's common mode, so both drain junctions see the same reverse bias.
+
+`benches/paircap.py` reads the deck's output and prints three figures for each cell, each as 100 |C_A - C_B| / mean in %.
+
+| figure | what it compares |
+|---|---|
+| `drain_mismatch_pct_CELL` | DA and DB |
+| `gate_mismatch_pct_CELL` | GA and GB |
+| `mismatch_pct_CELL` | the worse of the two, which the row `pair_cap_CELL` holds to 1 % |
+
+A missing output file, a missing cell or net, or a value that is not a positive number stops the script with an error that names it, and no figure is printed.
+
+The figures below are those of `signoff run signoff/crispcells.toml` at the tt corner, run on the committed sources. The largest drain figures come at ss_hot, up to 1.0 points above tt.
+
+| cell | drain (%) | gate (%) |
+|---|---|---|
+| pair_nfet_interdigitated_small | 31.6 | 3.20 |
+| pair_nfet_interdigitated_medium | 22.1 | 0.78 |
+| pair_nfet_interdigitated_large | 13.3 | 0.12 |
+| pair_pfet_interdigitated_small | 25.8 | 3.43 |
+| pair_pfet_interdigitated_medium | 18.5 | 0.71 |
+| pair_pfet_interdigitated_large | 11.3 | 0.10 |
+| every common-centroid cell | 0 | 0 |
+
+The interdigitated cells miss the row. In the pattern ABBA both end strips of diffusion, which the inner dummies share, are drains of A, so DA has one more strip than DB. In the small cells GA also couples more to S than GB does. These rows stand open in `signoff/pending`. The common-centroid cells are mirror images about the row's axis, and their capacitances of A and B agree in all nine printed digits.
+
