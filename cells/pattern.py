@@ -5,32 +5,35 @@ class PatternError(Exception):
     pass
 
 
-def pair_rows(pattern, fingers):
-    """Rows of A and B fingers, left to right, top row first."""
+def pair_rows(pattern, fingers, dummies):
+    """Rows of A, B and d for a dummy, left to right, top row first."""
+    ends = "d" * dummies
     if pattern == "interdigitated":
         if fingers % 4:
             raise PatternError(f"an interdigitated pair needs fingers in multiples of 4, not {fingers}")
-        unit, count = "AABBBBAA", 2 * fingers
-        return ["".join(unit[index % len(unit)] for index in range(count))]
+        islands = ["AABB" if index % 2 == 0 else "BBAA" for index in range(fingers // 2)]
+        return [ends + (ends + ends).join(islands) + ends]
     if pattern == "common_centroid":
-        top = "".join("ABBA"[index % 4] for index in range(fingers))
-        return [top, top.translate(str.maketrans("AB", "BA"))]
+        core = "".join("ABBA"[index % 4] for index in range(fingers))
+        return [ends + core + ends, ends + core.translate(str.maketrans("AB", "BA")) + ends]
     raise PatternError(f"unknown pair pattern {pattern}")
 
 
-def pair_strips(row, pattern, dummies):
-    """Net of each diffusion strip of a row, dummies included, left to right.
+def pair_strips(row, pattern):
+    """Net of each diffusion strip of a row, left to right.
 
-    One row puts each drain between the fingers of a pair, at odd offsets
-    from the first finger; two rows put drains at even offsets, the end
-    ones shared with a dummy.
+    Two fingers of one device share their drain. A finger beside a dummy
+    shares its source with it in one row, and its drain in two rows.
+    Every other strip is the source.
     """
-    first_drain = 1 if pattern == "interdigitated" else 0
     strips = []
-    for strip in range(len(row) + 2 * dummies + 1):
-        offset = strip - dummies
-        if offset < 0 or offset > len(row) or (offset - first_drain) % 2:
-            strips.append("S")
+    for strip in range(len(row) + 1):
+        left = row[strip - 1] if strip > 0 else "d"
+        right = row[strip] if strip < len(row) else "d"
+        if left == right and left != "d":
+            strips.append("D" + left)
+        elif pattern == "common_centroid" and 0 < strip < len(row) and (left == "d") != (right == "d"):
+            strips.append("D" + (right if left == "d" else left))
         else:
-            strips.append("D" + row[min(offset, len(row) - 1)])
+            strips.append("S")
     return strips

@@ -17,10 +17,9 @@ def pair(cell, options):
     style = options.get("pattern", "interdigitated")
     lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {PAIR_PORTS}"]
     count = 0
-    for row in pattern.pair_rows(style, int(options["fingers"])):
-        strips = pattern.pair_strips(row, style, dummies)
-        names = "d" * dummies + row + "d" * dummies
-        for position, name in enumerate(names):
+    for row in pattern.pair_rows(style, int(options["fingers"]), dummies):
+        strips = pattern.pair_strips(row, style)
+        for position, name in enumerate(row):
             count += 1
             gate = "S" if name == "d" else f"G{name}"
             lines.append(f"X{count} {strips[position]} {gate} {strips[position + 1]} B {model} {size}")

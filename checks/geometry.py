@@ -236,11 +236,9 @@ def check_sizes(groups, w, l, step):
 def check_pattern(groups, row_list, options):
     """Compare each row, top row first, with the table's pattern and dummies."""
     try:
-        wanted = pattern.pair_rows(options.get("pattern", "interdigitated"), int(options["fingers"]))
+        wanted = pattern.pair_rows(options.get("pattern", "interdigitated"), int(options["fingers"]), int(options.get("dummies", "1")))
     except pattern.PatternError as problem:
         return [str(problem)]
-    ends = "d" * int(options.get("dummies", "1"))
-    wanted = [ends + row + ends for row in wanted]
     names = {id(device): ("d" if name == "dummy" else name) for name, devices in groups.items() for device in devices}
     found = ["".join(names[id(device)] for device in row) for row in reversed(row_list)]
     if found == wanted:

@@ -112,14 +112,14 @@ def test_aabb_pair_fails_with_hand_offset(tmp_path, capsys):
     extraction, _ = copy_cell(SMALL, tmp_path)
     a_fingers, b_fingers = fingers(extraction, "A"), fingers(extraction, "B")
 
-    # Make AABBBBAA into AAAABBBB: the two left B and the two right A swap nets
+    # Make AABB dd BBAA into AAAA dd BBBB: the two left B and the two right A swap nets
     moved = set(b_fingers[:2] + a_fingers[2:])
     edit_devices(extraction, lambda device, line: swap_nets(line) if device.x in moved else line)
     code, output = run(capsys, tmp_path, SMALL)
     assert code == 1
 
-    # Compare with the hand figure: four pitches of 0.79 um between the halves
-    assert "centroids of A and B are 3160.0 nm apart" in output
+    # Compare with the hand figure: six pitches of 0.79 um between the halves
+    assert "centroids of A and B are 4740.0 nm apart" in output
 
 
 def test_one_swapped_finger_fails(tmp_path, capsys):

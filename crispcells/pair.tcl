@@ -48,46 +48,69 @@ proc crispcells::pair {args} {
     drawing crispcells::pair {draw_pair $option}
 }
 
-# List the rows of a pattern as strings of A and B.
-# One row shares each drain between a finger pair (AA BB BB AA), so both
-# drains have equal area and every end dummy touches a source. Two rows
-# alternate single fingers (ABBA over BAAB): each drain has more strips
-# in one row than in the other, and the two rows add up equal.
-proc crispcells::pair_rows {pattern fingers} {
+# List the rows of a pattern, left to right and top row first, as
+# lists of A, B and d for a dummy.
+# One row is cut into islands of two finger pairs, AABB and BBAA in
+# turn, each between dummies. A pair shares its drain, so both drains
+# have equal area, and every finger of A or B has one neighbour of its
+# own device and one dummy or finger of the other, so both gates see
+# the same surroundings. Two rows alternate single fingers (ABBA over
+# BAAB): each drain has more strips in one row than in the other, and
+# the two rows add up equal.
+proc crispcells::pair_rows {pattern fingers dummies} {
+    set ends [lrepeat $dummies d]
     if {$pattern eq "interdigitated"} {
-        set unit {A A B B B B A A}
-        set count [expr {2 * $fingers}]
-    } else {
-        set unit {A B B A}
-        set count $fingers
+        set row $ends
+        for {set island 0} {$island < $fingers / 2} {incr island} {
+            if {$island > 0} {
+                lappend row {*}$ends {*}$ends
+            }
+            lappend row {*}[expr {$island % 2 ? {B B A A} : {A A B B}}]
+        }
+        return [list [concat $row $ends]]
     }
-    set row {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend row [lindex $unit [expr {$index % [llength $unit]}]]
+    set core {}
+    for {set index 0} {$index < $fingers} {incr index} {
+        lappend core [lindex {A B B A} [expr {$index % 4}]]
     }
-    if {$pattern eq "interdigitated"} {
-        return [list $row]
-    }
-    return [list $row [string map {A B B A} $row]]
+    return [list [concat $ends $core $ends] [concat $ends [string map {A B B A} $core] $ends]]
 }
 
 # Name the net of each diffusion strip in a row.
-# Strip j lies left of position j. In one row the drains lie between
-# the fingers of a pair, at odd offsets from the first finger; in two
-# rows they lie at even offsets, the end ones shared with a dummy.
-proc crispcells::pair_strips {sequence pattern dummies} {
-    set count [llength $sequence]
-    set first_drain [expr {$pattern eq "interdigitated" ? 1 : 0}]
+# Strip j lies left of position j. Two fingers of one device share
+# their drain. A finger beside a dummy shares its source with it in one
+# row, and its drain in two rows. Every other strip is the source.
+proc crispcells::pair_strips {row pattern} {
     set strips {}
-    for {set strip 0} {$strip <= $count + 2 * $dummies} {incr strip} {
-        set offset [expr {$strip - $dummies}]
-        if {$offset < 0 || $offset > $count || ($offset - $first_drain) % 2 != 0} {
-            lappend strips S
+    for {set strip 0} {$strip <= [llength $row]} {incr strip} {
+        set left [expr {$strip > 0 ? [lindex $row [expr {$strip - 1}]] : "d"}]
+        set right [expr {$strip < [llength $row] ? [lindex $row $strip] : "d"}]
+        if {$left eq $right && $left ne "d"} {
+            lappend strips D$left
+        } elseif {$pattern eq "common_centroid" && $strip > 0 && $strip < [llength $row]
+                && ($left eq "d") != ($right eq "d")} {
+            lappend strips D[expr {$left eq "d" ? $right : $left}]
         } else {
-            lappend strips D[lindex $sequence [expr {min($offset, $count - 1)}]]
+            lappend strips S
         }
     }
     return $strips
+}
+
+# List the runs of dummies in a row as {first last} positions
+proc crispcells::dummy_runs {row} {
+    set runs {}
+    set start -1
+    for {set position 0} {$position <= [llength $row]} {incr position} {
+        set dummy [expr {$position < [llength $row] && [lindex $row $position] eq "d"}]
+        if {$dummy && $start < 0} {
+            set start $position
+        } elseif {!$dummy && $start >= 0} {
+            lappend runs [list $start [expr {$position - 1}]]
+            set start -1
+        }
+    }
+    return $runs
 }
 
 # Make one finger cell with Magic's generator, gate contacts at both ends.
@@ -128,8 +151,8 @@ proc crispcells::draw_pair {option} {
 
     # Derive the row geometry from the generator's rules
     set pitch [expr {$l + 2 * [dict get $sky130::ruleset gate_to_diffcont]}]
-    set rows [pair_rows $pattern $fingers]
-    set positions [expr {[llength [lindex $rows 0]] + 2 * $dummies}]
+    set rows [pair_rows $pattern $fingers $dummies]
+    set positions [llength [lindex $rows 0]]
     set half_w [expr {$w / 2.0}]
     lassign [pair_finger $device $w $l] finger_cell pad_bottom pad_top
     set pad [expr {($pad_bottom + $pad_top) / 2.0}]
@@ -168,17 +191,13 @@ proc crispcells::draw_pair {option} {
     for {set row 0} {$row < $row_count} {incr row} {
         set sequence [lindex $rows $row]
         set y [expr {(($row_count - 1) / 2.0 - $row) * $row_pitch}]
-        set strips [pair_strips $sequence $pattern $dummies]
+        set strips [pair_strips $sequence $pattern]
 
         # Place fingers and dummies
         for {set position 0} {$position < $positions} {incr position} {
             set x [finger_x $position $positions $pitch]
-            set index [expr {$position - $dummies}]
-            if {$index < 0 || $index >= [llength $sequence]} {
-                add_instance $finger_cell dummy_${row}_$position $x $y
-            } else {
-                add_instance $finger_cell finger_${row}_$position $x $y
-            }
+            set kind [expr {[lindex $sequence $position] eq "d" ? "dummy" : "finger"}]
+            add_instance $finger_cell ${kind}_${row}_$position $x $y
         }
 
         # Join each diffusion strip to its metal 2 strip
@@ -198,25 +217,29 @@ proc crispcells::draw_pair {option} {
             }
         }
 
-        # Tie each end's dummy gates and outer strips to the source
-        foreach {from to} [list 0 [expr {$dummies - 1}] [expr {$positions - $dummies}] [expr {$positions - 1}]] {
-            set low [finger_x $from $positions $pitch]
-            set high [finger_x $to $positions $pitch]
+        # Tie each run of dummies, gates and inner strips, to the source.
+        # A run at a row end also ties its outer strips; a run inside the
+        # row has the strips between its dummies.
+        foreach run [dummy_runs $sequence] {
+            lassign $run from to
+            set blob_left [expr {[finger_x $from $positions $pitch] - $stub_half}]
+            set blob_right [expr {[finger_x $to $positions $pitch] + $stub_half}]
+            set first_strip [expr {$from + 1}]
+            set last_strip $to
             if {$from == 0} {
-                set blob_left [expr {$low - $pitch / 2.0 - $column_half}]
-                set blob_right [expr {$high + $stub_half}]
+                set blob_left [expr {[strip_x 0 $positions $pitch] - $column_half}]
                 set first_strip 0
-            } else {
-                set blob_left [expr {$low - $stub_half}]
-                set blob_right [expr {$high + $pitch / 2.0 + $column_half}]
-                set first_strip [expr {$from + 1}]
+            }
+            if {$to == $positions - 1} {
+                set blob_right [expr {[strip_x $positions $positions $pitch] + $column_half}]
+                set last_strip $positions
             }
             foreach sign {1 -1} {
                 set near [expr {$y + $sign * $half_w}]
                 set far [expr {$y + $sign * ($pad + $pad_half)}]
                 set inner [expr {$y + $sign * ($pad - $pad_half)}]
                 paint_rect m1 $blob_left [expr {min($inner, $far)}] $blob_right [expr {max($inner, $far)}]
-                for {set strip $first_strip} {$strip < $first_strip + $dummies} {incr strip} {
+                for {set strip $first_strip} {$strip <= $last_strip} {incr strip} {
                     set x [strip_x $strip $positions $pitch]
                     paint_rect m1 [expr {$x - $column_half}] [expr {min($near, $far)}] \
                         [expr {$x + $column_half}] [expr {max($near, $far)}]
@@ -233,12 +256,15 @@ proc crispcells::draw_pair {option} {
         set gate_right [expr {[dict get $trunk_x GB] + $trunk / 2.0}]
         paint_rect m1 $gate_left $bottom_outer [expr {-$gate_left - $trunk - $space}] $bottom_inner
         paint_rect m1 [expr {-$gate_right + $trunk + $space}] $top_inner $gate_right $top_outer
-        for {set index 0} {$index < [llength $sequence]} {incr index} {
-            set x [finger_x [expr {$index + $dummies}] $positions $pitch]
-            if {[lindex $sequence $index] eq "A"} {
-                paint_rect m1 [expr {$x - $stub_half}] $bottom_outer [expr {$x + $stub_half}] [expr {$y - $pad}]
-            } else {
-                paint_rect m1 [expr {$x - $stub_half}] [expr {$y + $pad}] [expr {$x + $stub_half}] $top_outer
+        for {set position 0} {$position < $positions} {incr position} {
+            set x [finger_x $position $positions $pitch]
+            switch -- [lindex $sequence $position] {
+                A {
+                    paint_rect m1 [expr {$x - $stub_half}] $bottom_outer [expr {$x + $stub_half}] [expr {$y - $pad}]
+                }
+                B {
+                    paint_rect m1 [expr {$x - $stub_half}] [expr {$y + $pad}] [expr {$x + $stub_half}] $top_outer
+                }
             }
         }
         set lowest [expr {min($lowest, $bottom_outer)}]

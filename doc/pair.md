@@ -4,9 +4,13 @@
 
 `crispcells::pair` draws two matched transistors, A and B, into the cell you are editing, centred on the origin. Every finger is one device from Magic's sky130 generator, with a gate contact at both ends, and neighbouring fingers share their diffusion. The pair adds what the generator does not draw: the placement pattern, dummy fingers, the routing and a guard ring.
 
-In the interdigitated pattern all fingers sit in one row in finger pairs, AA BB BB AA, repeated. The two fingers of a pair share their drain, and sources lie between the pairs, so both drains have the same number of diffusion strips and every end dummy touches a source. In the common-centroid pattern the fingers are split over two rows, ABBA over BAAB, so that A and B share their centroid in both directions. Each row ends in dummy fingers whose gates and outer diffusion are tied to the shared source S.
+In the interdigitated pattern all fingers sit in one row, cut into islands of two finger pairs, AABB and BBAA in turn, with dummies between the islands and at the row ends. The two fingers of a pair share their drain, and every dummy touches a source. So both drains have the same number of diffusion strips, and every finger of A or B has one neighbour of its own device and, on its other side, a dummy or a finger of the other device. For four fingers of each device the row reads d AABB dd BBAA d, where d is a dummy.
 
-A single row with shared diffusion can't be both symmetric and matched for every finger count. With ABBA, drain A gets one more strip than drain B and both end dummies touch drain A, which gave up to 32 % more capacitance on DA than on DB in the first library cells. The finger pairs need a multiple of four fingers for each device to put A and B on one centroid, so the interdigitated pattern accepts 4, 8 and so on up to 32, and refuses other counts. Use the common-centroid pattern for 2, 6, 10 and so on. In its two rows each drain has one more strip in one row than in the other, the end dummies of the top row touch drain A and those of the bottom row drain B, and the two rows add up equal.
+In the common-centroid pattern the fingers are split over two rows, ABBA over BAAB, so that A and B share their centroid in both directions. In each row one drain has one more strip than the other, and the end dummies touch the drain of the end finger, A in the top row and B in the bottom row. The two rows add up equal.
+
+Each run of dummies has its gates and inner diffusion tied to the shared source S.
+
+A single row with shared diffusion and ends that repeat the same device can't be matched. The first library cells used ABBA in one row. Drain A then had one more strip than drain B, both end dummies touched drain A, and the small cells had 32 % more capacitance on DA than on DB. Finger pairs in the order AA BB BB AA mend the drains, but leave only A beside the end dummies, and that gave GA 1.8 % more capacitance than GB in the small cell. The islands give A and B the same neighbours. They need a multiple of four fingers for each device, so the interdigitated pattern accepts 4, 8 and so on up to 32 and refuses other counts. Use the common-centroid pattern for 2, 6, 10 and so on.
 
 The routing is the same for both devices, mirrored about the row. Three metal 2 strips run over each row, with the drain of A below, S in the middle and the drain of B above. The gates of A are joined by a metal 1 strip below the row and the gates of B by one above it. Metal 1 trunks beside the rows carry the ports, with the nets of A on the left, those of B on the right and S on both sides. Every strip runs the full width of the pair, so the wiring of A and B has the same length.
 
@@ -19,7 +23,7 @@ The routing is the same for both devices, mirrored about the row. Three metal 2 
 | `-l` | gate length, 0.25 to 20 um on a 0.01 um grid, and at least the kit's minimum for the device (0.35 um for pfet_01v8_lvt) | required |
 | `-fingers` | fingers of each device, an even number from 2 to 32, and a multiple of 4 for the interdigitated pattern | required |
 | `-pattern` | interdigitated or common_centroid | interdigitated |
-| `-dummies` | dummy fingers at each row end, 1 to 4 | 1 |
+| `-dummies` | dummy fingers at each row end, and on each side of an island in the interdigitated pattern, 1 to 4 | 1 |
 | `-ring` | 1 draws the guard ring, 0 draws one band of tap below the pair in its place and leaves the guard ring to the block around it | 1 |
 | `-kit` | sky130A, which must be the tech loaded in Magic | the loaded tech |
 
