@@ -3,7 +3,10 @@
 namespace eval crispcells {
     variable per_um 0
 
-    # Magic design rules that the routing keeps to, in um
+    # Magic design rules that the routing keeps to, in um and um2.
+    # Metal wider than wide_metal needs wide_metal_space. The latch-up
+    # reach keeps a margin below the 14.9 um that Magic checks from a
+    # tap contact.
     variable rule [dict create \
         metal_space 0.14 \
         via_size 0.26 \
@@ -11,7 +14,14 @@ namespace eval crispcells {
         tap_contact_inset 0.12 \
         mcon_inset 0.06 \
         nwell_tap_enclosure 0.18 \
-        contact_gap 0.3]
+        contact_gap 0.3 \
+        contact_width 0.17 \
+        metal1_area 0.083 \
+        wide_metal 3.0 \
+        tap_space 0.27 \
+        wide_metal_space 0.28 \
+        metal1_hole_area 0.14 \
+        latchup_reach 14]
 }
 
 # Read the internal grid of the loaded tech

@@ -14,6 +14,7 @@ namespace eval crispcells {
         row_space 0.14 \
         ring_clearance 0.3 \
         ring_width 0.5 \
+        middle_tap 0.42 \
         via_margin 0.03]
 }
 
@@ -121,6 +122,7 @@ proc crispcells::draw_pair {option} {
     lassign [pair_finger $device $w $l] finger_cell pad_bottom pad_top
     set pad [expr {($pad_bottom + $pad_top) / 2.0}]
     set pad_half [expr {($pad_top - $pad_bottom) / 2.0}]
+    set pad_width [expr {ceil([dict get $rule metal1_area] / (2 * $pad_half) * 100 - 1e-6) / 100.0}]
     set space [dict get $rule metal_space]
     set gate_strip [dict get $route gate_strip]
     set strip_inner [expr {$pad + $pad_half + $space}]
@@ -131,6 +133,9 @@ proc crispcells::draw_pair {option} {
     set margin [dict get $route via_margin]
     set usable [expr {$w - 2 * $margin}]
     set strip_height [expr {floor(($usable - 2 * $space) / 3.0 * 100 + 1e-6) / 100.0}]
+
+    # Keep each strip narrow enough for the plain metal spacing
+    set strip_height [expr {min($strip_height, [dict get $rule wide_metal])}]
     set strip_step [expr {$strip_height + $space}]
     set strip_offset [dict create DA [expr {-$strip_step}] S 0 DB $strip_step]
 
@@ -165,6 +170,17 @@ proc crispcells::draw_pair {option} {
                 add_instance $finger_cell dummy_${row}_$position $x $y
             } else {
                 add_instance $finger_cell finger_${row}_$position $x $y
+            }
+        }
+
+        # Widen the gate pads to the metal 1 minimum area.
+        # The generator draws them narrower for lengths under 0.41 um,
+        # and a pad with no stub would stand alone.
+        for {set position $dummies} {$position < $positions - $dummies} {incr position} {
+            set x [finger_x $position $positions $pitch]
+            foreach sign {1 -1} {
+                paint_rect m1 [expr {$x - $pad_width / 2.0}] [expr {$y + $sign * $pad - $pad_half}] \
+                    [expr {$x + $pad_width / 2.0}] [expr {$y + $sign * $pad + $pad_half}]
             }
         }
 
@@ -230,6 +246,25 @@ proc crispcells::draw_pair {option} {
         }
         set lowest [expr {min($lowest, $bottom_outer)}]
         set highest [expr {max($highest, $top_outer)}]
+    }
+
+    # Tap the gap between two rows that reach past the ring's latch-up
+    # range. The inner diffusion edge of each row lies farthest from the
+    # ring. The tap runs under the gate strips, clear of the gate pads.
+    set gap [dict get $route ring_clearance]
+    set inset [dict get $rule tap_contact_inset]
+    set reach [expr {$highest + $gap + $inset - ($row_pitch / 2.0 - $half_w)}]
+    if {$row_count == 2 && $reach > [dict get $rule latchup_reach]} {
+        set tap_half [expr {[dict get $route middle_tap] / 2.0}]
+        set tap_end [expr {$outer + $gap - ($ring ? 0 : [dict get $rule nwell_tap_enclosure])}]
+        if {[string match pfet* $device]} {
+            set layers {nsd nsc}
+        } else {
+            set layers {psd psc}
+        }
+        paint_rect [lindex $layers 0] [expr {-$tap_end}] [expr {-$tap_half}] $tap_end $tap_half
+        paint_rect li [expr {-$tap_end}] [expr {-$tap_half}] $tap_end $tap_half
+        paint_rect [lindex $layers 1] [expr {-$outer}] [expr {$inset - $tap_half}] $outer [expr {$tap_half - $inset}]
     }
 
     # Draw the trunks and label the ports

@@ -21,6 +21,18 @@ proc crispcells::draw_ring {kind inner width} {
     set bottom [on_grid $bottom]
     set right [on_grid $right]
     set top [on_grid $top]
+
+    # Refuse an inside too small for the tap and metal 1 spacing
+    set least [dict get $rule tap_space]
+    if {$width > [dict get $rule wide_metal]} {
+        set least [dict get $rule wide_metal_space]
+    }
+    set hole_area [dict get $rule metal1_hole_area]
+    if {$right - $left < $least - 1e-9 || $top - $bottom < $least - 1e-9 ||
+        ($right - $left) * ($top - $bottom) < $hole_area - 1e-9} {
+        error "crispcells::ring: -box must be at least $least um wide and high and $hole_area um2\
+            in area for a -width of $width um, got \"$inner\""
+    }
     set outer_left [expr {$left - $width}]
     set outer_bottom [expr {$bottom - $width}]
     set outer_right [expr {$right + $width}]
@@ -56,13 +68,17 @@ proc crispcells::draw_ring {kind inner width} {
 
     # Cut contacts along each side.
     # The side bands stop short of the top and bottom bands, so that
-    # Magic cuts each band as one straight array.
+    # Magic cuts each band as one straight array. A side too short for
+    # one contact is left to the top and bottom bands.
     set gap [dict get $rule contact_gap]
     foreach {layer inset} [list $contact [dict get $rule tap_contact_inset] viali [dict get $rule mcon_inset]] {
         paint_rect $layer [expr {$outer_left + $inset}] [expr {$outer_bottom + $inset}] \
             [expr {$outer_right - $inset}] [expr {$bottom - $inset}]
         paint_rect $layer [expr {$outer_left + $inset}] [expr {$top + $inset}] \
             [expr {$outer_right - $inset}] [expr {$outer_top - $inset}]
+        if {$top - $bottom - 2 * $gap < [dict get $rule contact_width] - 1e-9} {
+            continue
+        }
         paint_rect $layer [expr {$outer_left + $inset}] [expr {$bottom + $gap}] \
             [expr {$left - $inset}] [expr {$top - $gap}]
         paint_rect $layer [expr {$right + $inset}] [expr {$bottom + $gap}] \

@@ -115,6 +115,26 @@ namespace eval tests {
     refuse "ring -box NaN" ring [changed $ring -box {0 0 NaN 4}] -box $allowed
     refuse "ring -box unbalanced brace" ring [changed $ring -box "\{0 0 4 4"] -box $allowed
 
+    # Refuse a ring box too small inside
+    set allowed "at least 0.27 um wide and high and 0.14 um2 in area"
+    refuse "ring -box {0 0 0.1 0.1}" ring [changed $ring -box {0 0 0.1 0.1}] -box $allowed
+    refuse "ring -box 0.26 um wide" ring [changed $ring -box {0 0 0.26 5}] -box $allowed
+    refuse "ring -box 0.26 um high" ring [changed $ring -box {0 0 5 0.26}] -box $allowed
+    refuse "ring -box 0.27 by 0.51 um" ring [changed $ring -box {0 0 0.27 0.51}] -box $allowed
+    refuse "ring -box 0.51 by 0.27 um" ring [changed $ring -box {0 0 0.51 0.27}] -box $allowed
+    draws "ring draws a 0.27 by 0.52 um box" ring [changed $ring -box {0 0 0.27 0.52}]
+    draws "ring draws a 0.52 by 0.27 um box" ring [changed $ring -box {0 0 0.52 0.27}]
+
+    # Refuse a box too narrow beside a wide ring.
+    # Metal 1 over 3 um wide needs 0.28 um of space.
+    set allowed "at least 0.28 um wide and high and 0.14 um2 in area"
+    refuse "ring -box 0.27 um wide with -width 3.01" ring \
+        [changed $ring -box {0 0 0.27 5} -width 3.01] -box $allowed
+    refuse "ring -box 0.27 um high with -width 5" ring \
+        [changed $ring -box {0 0 5 0.27} -width 5] -box $allowed
+    draws "ring draws a 0.27 um wide box with -width 3" ring [changed $ring -box {0 0 0.27 5} -width 3]
+    draws "ring draws a 0.28 um wide box with -width 5" ring [changed $ring -box {0 0 0.28 5} -width 5]
+
     # Refuse a bad ring width
     set allowed "from 0.42 to 5 um on a 0.01 um grid"
     refuse "ring -width 0.41 below the range" ring [changed $ring -width 0.41] -width $allowed

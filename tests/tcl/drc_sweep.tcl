@@ -1,0 +1,239 @@
+# DRC sweep over option ranges
+
+namespace eval sweep {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+    variable passed 0
+    variable failed 0
+    variable cells 0
+}
+
+# Count a case and print its line
+proc sweep::record {name problems seconds} {
+    variable passed
+    variable failed
+    set took [format "%.1f s" $seconds]
+    if {[llength $problems] == 0} {
+        incr passed
+        puts "ok   $name ($took)"
+    } else {
+        incr failed
+        puts "FAIL $name ($took): [join $problems {; }]"
+    }
+    flush stdout
+}
+
+# Run the full DRC over the loaded cell and list its errors by rule.
+# The cell is flat, as in sign-off, so that a generated device is judged
+# with the paint around it. Markers lie beside the shapes they flag, so
+# the checked area reaches well past the cell.
+proc sweep::errors {} {
+    drc euclidean on
+    drc style drc(full)
+    if {[drc list style] ne "drc(full)"} {
+        error "the DRC style is [drc list style], not drc(full)"
+    }
+    select top cell
+    lassign [select bbox] left bottom right top
+    select clear
+    box values ${left}i ${bottom}i ${right}i ${top}i
+    box grow center 10um
+    drc check
+    drc catchup
+
+    # Count the errors
+    set total 0
+    foreach entry [drc listall count total] {
+        incr total [lindex $entry end]
+    }
+
+    # Name their rules, with values in um
+    set units [units]
+    units microns print
+    set rules {}
+    foreach {why boxes} [drc listall why] {
+        lappend rules [list [llength $boxes] $why]
+    }
+    units {*}$units
+    if {$total > 0 && [llength $rules] == 0} {
+        lappend rules [list $total "errors with no rule named"]
+    }
+    return $rules
+}
+
+# Drop the errors of some rules, named by their tags such as LU.2
+proc sweep::without {rules tags} {
+    set kept {}
+    foreach rule $rules {
+        set tag ""
+        regexp {\(([^()]+)\)\s*$} [lindex $rule 1] -> tag
+        if {$tag ni $tags} {
+            lappend kept $rule
+        }
+    }
+    return $kept
+}
+
+# Say the errors in words
+proc sweep::described {rules} {
+    set words {}
+    foreach rule $rules {
+        lappend words "[lindex $rule 0] x [lindex $rule 1]"
+    }
+    return $words
+}
+
+# Tell whether the loaded cell holds anything.
+# An empty cell reports the nominal bounding box 0 0 1 1.
+proc sweep::drawn {} {
+    select top cell
+    lassign [select bbox] left bottom right top
+    select clear
+    return [expr {$right - $left > 1 || $top - $bottom > 1}]
+}
+
+# Draw one call into a fresh cell, flatten it and check it.
+# The rules named in ignored are left out of the count.
+proc sweep::check {procedure arguments {ignored {}}} {
+    variable cells
+    set cell sweep_[incr cells]
+    set problems {}
+    set microseconds [lindex [time {
+        cellname create $cell
+        load $cell -silent
+        if {[catch {crispcells::$procedure {*}$arguments} message]} {
+            lappend problems "error \"$message\""
+        } elseif {![drawn]} {
+            lappend problems "nothing was drawn"
+        } else {
+            flatten ${cell}_flat
+            load ${cell}_flat -silent
+            set problems [described [without [errors] $ignored]]
+        }
+    }] 0]
+    set name "$procedure $arguments"
+    if {[llength $ignored] > 0} {
+        append name " without [join $ignored {, }]"
+    }
+    record $name $problems [expr {$microseconds / 1e6}]
+}
+
+# Prove that the count sees a spacing error beyond the far corner of
+# the largest pair, and only that error
+proc sweep::detects {name} {
+    variable cells
+    set cell sweep_[incr cells]
+    set problems {}
+    set microseconds [lindex [time {
+        cellname create $cell
+        load $cell -silent
+        crispcells::pair -device nfet_01v8 -w 20 -l 20 -fingers 32 -pattern interdigitated -dummies 4
+        select top cell
+        lassign [select bbox] left bottom right top
+        select clear
+        set um $crispcells::per_um
+        foreach {from to} {1 2 2.1 3.1} {
+            box values [expr {$right + round($from * $um)}]i [expr {$top + $um}]i \
+                [expr {$right + round($to * $um)}]i [expr {$top + 2 * $um}]i
+            paint m1
+        }
+        flatten ${cell}_flat
+        load ${cell}_flat -silent
+        set rules [errors]
+    }] 0]
+    set tags {}
+    foreach rule $rules {
+        lappend tags [lindex $rule 1]
+    }
+    if {[llength $rules] != 1 || ![string match *(met1.2)* [lindex $tags 0]]} {
+        lappend problems "expected met1.2 alone, found ([join [described $rules] {, }])"
+    }
+    record $name $problems [expr {$microseconds / 1e6}]
+}
+
+# Check one pair call with the options that differ from a base call.
+# A pair drawn without its ring leaves the taps to the block around it,
+# so the tap rules are left out.
+proc sweep::pair {args} {
+    set base {-device nfet_01v8 -w 2 -l 0.5 -fingers 2 -pattern interdigitated -dummies 1 -ring 1}
+    set arguments [dict merge $base $args]
+    set ignored {}
+    if {[dict get $arguments -ring] == 0} {
+        set ignored {LU.2 LU.3 nwell.4}
+    }
+    check pair $arguments $ignored
+}
+
+# Load the package and run the cases.
+# Magic exits 0 after a script error, so any error here must end in
+# an explicit exit 1.
+set sweep::status [catch {
+    lappend auto_path $sweep::root
+    package require crispcells
+    puts "crispcells DRC sweep in [tech name] from $sweep::root"
+    drc off
+    sweep::detects "the sweep sees two metal 1 squares 0.1 um apart beyond a large pair"
+
+    # Sweep the width from the floor past the 3 um strip limit to the top
+    sweep::pair -w 1.2 -l 0.25
+    sweep::pair -w 1.2 -pattern common_centroid -device pfet_01v8
+    sweep::pair -w 9.36
+    sweep::pair -w 9.37 -device pfet_01v8
+    sweep::pair -w 9.4 -pattern common_centroid -device nfet_01v8_lvt
+    sweep::pair -w 10 -fingers 6 -pattern common_centroid
+    sweep::pair -w 20 -fingers 4 -device pfet_01v8_lvt -l 0.35
+
+    # Sweep common-centroid widths around the tap between the rows
+    sweep::pair -w 12.75 -pattern common_centroid
+    sweep::pair -w 12.76 -pattern common_centroid -device pfet_01v8
+    sweep::pair -w 20 -l 0.25 -pattern common_centroid -device nfet_01v8_lvt -dummies 4
+    sweep::pair -w 20 -pattern common_centroid -device pfet_01v8 -ring 0
+
+    # Sweep the length from the floor to the top
+    sweep::pair -w 2 -l 0.25 -fingers 4
+    sweep::pair -w 2 -l 0.25 -fingers 4 -pattern common_centroid -device pfet_01v8
+    sweep::pair -w 2 -l 0.3 -fingers 4 -device nfet_01v8_lvt
+    sweep::pair -w 2 -l 0.35 -fingers 4 -device pfet_01v8_lvt
+    sweep::pair -w 2 -l 0.35 -fingers 4 -pattern common_centroid -device pfet_01v8_lvt -dummies 4
+    sweep::pair -w 2 -l 0.4 -fingers 4 -pattern common_centroid
+    sweep::pair -w 2 -l 0.41 -fingers 4 -device pfet_01v8
+    sweep::pair -w 1.2 -l 20
+    sweep::pair -w 5 -l 20 -pattern common_centroid -device pfet_01v8
+
+    # Sweep the finger count, dummies and ring
+    sweep::pair -w 1.2 -l 0.25 -fingers 32 -dummies 4
+    sweep::pair -w 1.2 -l 0.25 -fingers 32 -pattern common_centroid -dummies 4 -ring 0
+    sweep::pair -w 3 -l 0.35 -fingers 8 -dummies 4 -device pfet_01v8_lvt -ring 0
+    sweep::pair -w 4 -l 1 -fingers 6 -pattern common_centroid -dummies 2 -device nfet_01v8_lvt -ring 0
+
+    # Sweep the far corner of every range
+    sweep::pair -w 20 -l 20 -fingers 32 -dummies 4 -device pfet_01v8
+    sweep::pair -w 20 -l 20 -fingers 32 -pattern common_centroid -dummies 4
+
+    # Sweep ring boxes from the smallest inside to a large one
+    foreach kind {psub nwell} {
+        sweep::check ring [list -kind $kind -box {0 0 0.27 0.52} -width 0.42]
+        sweep::check ring [list -kind $kind -box {0 0 0.52 0.27} -width 3]
+        sweep::check ring [list -kind $kind -box {0 0 0.28 0.5} -width 5]
+        sweep::check ring [list -kind $kind -box {-0.19 -0.19 0.19 0.19} -width 5]
+        sweep::check ring [list -kind $kind -box {0 0 0.76 0.76} -width 0.5]
+        sweep::check ring [list -kind $kind -box {0.0025 0 0.7775 2.5} -width 0.42]
+        sweep::check ring [list -kind $kind -box {-100 -60 100 60} -width 5]
+    }
+
+    if {$sweep::passed + $sweep::failed == 0} {
+        error "no case ran"
+    }
+} sweep::message]
+
+# Print the verdict and set the exit code
+if {$sweep::status != 0} {
+    puts "sweep broke: $sweep::message"
+    puts stderr $::errorInfo
+    exit 1
+}
+puts "$sweep::passed passed, $sweep::failed failed"
+if {$sweep::failed > 0} {
+    exit 1
+}
+exit 0

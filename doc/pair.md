@@ -6,7 +6,7 @@
 
 In the interdigitated pattern all fingers sit in one row in the order ABBA, repeated. In the common-centroid pattern the fingers are split over two rows, ABBA over BAAB, so that A and B share their centroid in both directions. Each row ends in dummy fingers whose gates and outer diffusion are tied to the shared source S. The innermost dummy at each end shares its other diffusion with the drain of the end finger, so it is an off transistor from that drain to S.
 
-The routing is the same for both devices, mirrored about the row. Three metal 2 strips run over each row, with the drain of A below, S in the middle and the drain of B above. The gates of A are joined by a metal 1 strip below the row and the gates of B by one above it. Metal 1 trunks beside the rows carry the ports, with the nets of A on the left, those of B on the right and S on both sides. Every strip runs the full width of the pair, so the wiring of A and B has the same length.
+The routing is the same for both devices, mirrored about the row. Three metal 2 strips run over each row, with the drain of A below, S in the middle and the drain of B above. The gates of A are joined by a metal 1 strip below the row and the gates of B by one above it. Metal 1 trunks beside the rows carry the ports, with the nets of A on the left, those of B on the right and S on both sides. Every strip runs the full width of the pair, so the wiring of A and B has the same length. A metal 2 strip is at most 3 um tall, so that the strips keep the narrow-metal spacing, and in a wider finger they sit in the middle of the row.
 
 ### Options
 
@@ -34,7 +34,7 @@ A value outside these ranges stops the call with an error that names the option 
 | S | the shared source, also tied to the dummies |
 | B | the body, on the guard ring (drawn only with `-ring 1`) |
 
-An nfet pair sits in a p-tap ring on the substrate. A pfet pair sits in one n-well that also holds its n-tap ring.
+An nfet pair sits in a p-tap ring on the substrate. A pfet pair sits in one n-well that also holds its n-tap ring. In a common-centroid pair with fingers wider than 12.75 um, the inner edges of the rows lie too far from the ring for the latch-up rules, so a tap strip of the same kind runs between the two rows. It joins the ring at both sides, and with `-ring 0` it stops just inside the pair.
 
 ## The ring
 
@@ -43,7 +43,7 @@ An nfet pair sits in a p-tap ring on the substrate. A pfet pair sits in one n-we
 | option | allowed values | default |
 |---|---|---|
 | `-kind` | psub or nwell | psub |
-| `-box` | the inner edge of the ring, `{left bottom right top}` in um | required |
+| `-box` | the inner edge of the ring, `{left bottom right top}` in um, at least 0.27 um wide and high (0.28 um with a `-width` above 3 um) and 0.14 um2 in area | required |
 | `-width` | width of each side, 0.42 to 5 um on a 0.01 um grid | 0.5 |
 | `-kit` | as for the pair | the loaded tech |
 
