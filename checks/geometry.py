@@ -185,13 +185,15 @@ def rows(devices):
 
 
 def check_ring(layout, top, devices, device_kind):
-    """Find a closed tap ring of the right kind around all the devices."""
-    left = min(device.x for device in devices)
-    right = max(device.x for device in devices)
-    bottom = min(device.y for device in devices)
-    top_edge = max(device.y for device in devices)
+    """Find a closed tap ring of the right kind around every device.
+
+    A tap strip across the ring, which a tall pair needs for latch-up,
+    splits its inside in two, so each device may sit in its own hole of
+    the one ring.
+    """
     kind = "psub" if device_kind == "nfet" else "nwell"
-    return ring_around(layout, top, (left, bottom, right, top_edge), kind, 1, "the matched devices")
+    boxes = [(device.x, device.y, device.x, device.y) for device in devices]
+    return ring_around(layout, top, boxes, kind, 1, "the matched devices")
 
 
 def body_tap(layout, top, ring_kind):
@@ -204,18 +206,18 @@ def body_tap(layout, top, ring_kind):
     return wanted.merged(True, 0)
 
 
-def ring_around(layout, top, box, ring_kind, margin, inside):
-    """Find a closed psub or nwell tap ring around a box in um, grown by margin dbu."""
-    left, bottom, right, top_edge = (value / layout.dbu for value in box)
-    group = db.Box(round(left), round(bottom), round(right), round(top_edge)).enlarged(margin)
+def ring_around(layout, top, boxes, ring_kind, margin, inside):
+    """Find one closed psub or nwell tap ring with every box, in um and grown by margin dbu, inside its holes."""
+    groups = [db.Box(*(round(value / layout.dbu) for value in box)).enlarged(margin) for box in boxes]
     tap = region(layout, top, TAP)
     wanted = body_tap(layout, top, ring_kind)
     kind = "p-tap" if ring_kind == "psub" else "n-tap in n-well"
     for polygon in wanted.each():
-        for hole in range(polygon.holes()):
-            inner = db.Polygon(list(polygon.each_point_hole(hole)))
-            if db.Region(inner).covering(db.Region(group)).count():
-                return None
+        holes = db.Region([db.Polygon(list(polygon.each_point_hole(hole))) for hole in range(polygon.holes())])
+        if holes.is_empty():
+            continue
+        if all(holes.covering(db.Region(group)).count() for group in groups):
+            return None
     if tap.is_empty():
         return "no tap ring: the GDS has no tap at all"
     return f"no closed {kind} ring surrounds {inside}"
@@ -310,7 +312,7 @@ def check_ring_cell(cell, options, extraction, layout, top):
         return [f"the table gives no box of four numbers for the ring ({options.get('box')})"], {}
     if len(box) != 4:
         return [f"the table gives no box of four numbers for the ring ({options.get('box')})"], {}
-    ring = ring_around(layout, top, box, options.get("kind", "psub"), 0, "the table's box")
+    ring = ring_around(layout, top, [box], options.get("kind", "psub"), 0, "the table's box")
     if ring:
         problems.append(ring)
     return problems, {"rings": 0 if ring else 1}

@@ -379,3 +379,52 @@ def test_centroid_rows_in_the_same_order_fail(tmp_path, capsys):
     assert code == 1, output
     assert "centroids of A and B" not in output
     assert "where the table's pattern gives" in output
+
+
+RING = "ring_corner_least"
+WITHOUT_RING = "pair_corner_least"
+
+
+def test_ring_cell_with_a_gap_fails(tmp_path, capsys):
+    _, layout = copy_cell(RING, tmp_path)
+
+    # Cut a slot through the left side of the ring
+    def cut(layout, top):
+        index = layout.find_layer(*geometry.TAP)
+        tap = db.Region(top.shapes(index))
+        box = tap.bbox()
+        slot = db.Box(box.left - 100, box.center().y - 50, box.left + 1000, box.center().y + 50)
+        top.shapes(index).clear()
+        top.shapes(index).insert(tap - db.Region(slot))
+
+    edit_layout(layout, cut)
+    code, output = run(capsys, tmp_path, RING)
+    assert code == 1, output
+    assert "no closed p-tap ring surrounds the table's box" in output
+
+
+def test_ring_cell_with_a_device_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(RING, tmp_path)
+    copy_cell(SMALL, tmp_path)
+    device = next(line for line in (tmp_path / "ext" / SMALL / f"{SMALL}_flat.ext").read_text().splitlines() if line.startswith("device "))
+    extraction.write_text(extraction.read_text() + device + "\n")
+    code, output = run(capsys, tmp_path, RING)
+    assert code == 1, output
+    assert "lists 1 devices where a ring has none" in output or "lies on no gate of the GDS" in output
+
+
+def test_ring_cell_with_a_garbled_box_fails(tmp_path, capsys):
+    copy_cell(RING, tmp_path)
+    garbled = tmp_path / "table.tsv"
+    garbled.write_text(f"{RING}\tring\t-kind psub -box {{0 0 abc 0.52}}\n")
+    code, output = run(capsys, tmp_path, RING, table=garbled)
+    assert code == 1, output
+    assert "no box of four numbers" in output
+
+
+def test_pair_without_ring_and_without_body_tap_fails(tmp_path, capsys):
+    _, layout = copy_cell(WITHOUT_RING, tmp_path)
+    edit_layout(layout, lambda layout, top: top.shapes(layout.find_layer(*geometry.TAP)).clear())
+    code, output = run(capsys, tmp_path, WITHOUT_RING)
+    assert code == 1, output
+    assert "no body tap of the right kind" in output

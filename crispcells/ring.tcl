@@ -33,6 +33,12 @@ proc crispcells::draw_tap_band {kind direction left bottom right top {ends ""}} 
     }
     foreach {layer inset} [list $contact [dict get $rule tap_contact_inset] viali [dict get $rule mcon_inset]] {
         set along [expr {$ends eq "" ? $inset : $ends}]
+
+        # Leave a band too short for one contact to its neighbours
+        set length [expr {$direction eq "horizontal" ? $right - $left : $top - $bottom}]
+        if {$length - 2 * $along < [dict get $rule contact_width] - 1e-9} {
+            continue
+        }
         if {$direction eq "horizontal"} {
             paint_rect $layer [expr {$left + $along}] [expr {$bottom + $inset}] \
                 [expr {$right - $along}] [expr {$top - $inset}]
@@ -57,6 +63,18 @@ proc crispcells::draw_tap_well {kind left bottom right top} {
 proc crispcells::draw_ring {kind inner width net index} {
     variable rule
     lassign [lmap value $inner {on_grid $value}] left bottom right top
+
+    # Refuse an inside too small for the tap and metal 1 spacing
+    set least [dict get $rule tap_space]
+    if {$width > [dict get $rule wide_metal]} {
+        set least [dict get $rule wide_metal_space]
+    }
+    set hole_area [dict get $rule metal1_hole_area]
+    if {$right - $left < $least - 1e-9 || $top - $bottom < $least - 1e-9 ||
+        ($right - $left) * ($top - $bottom) < $hole_area - 1e-9} {
+        error "crispcells::ring: -box must be at least $least um wide and high and $hole_area um2\
+            in area for a -width of $width um, got \"$inner\""
+    }
     set outer_left [expr {$left - $width}]
     set outer_bottom [expr {$bottom - $width}]
     set outer_right [expr {$right + $width}]
@@ -74,12 +92,16 @@ proc crispcells::draw_ring {kind inner width net index} {
     return [list $outer_left $outer_bottom $outer_right $outer_top]
 }
 
-# Draw one band of tap below a box in place of a ring, and label it
-proc crispcells::draw_tap_bar {kind inner width net index} {
+# Draw a band of tap above and below a box in place of a ring.
+# The well or the substrate joins the two bands, and both carry the
+# label, so that the nets along the top and the bottom of the box see
+# the same body metal.
+proc crispcells::draw_tap_bars {kind inner width net index} {
     lassign [lmap value $inner {on_grid $value}] left bottom right top
-    set outer_bottom [expr {$bottom - $width}]
-    draw_tap_well $kind $left $outer_bottom $right $top
-    draw_tap_band $kind horizontal $left $outer_bottom $right $bottom
-    add_port $net m1 $index $left $outer_bottom $right $bottom
-    return [list $left $outer_bottom $right $top]
+    foreach {band_bottom band_top} [list [expr {$bottom - $width}] $bottom $top [expr {$top + $width}]] {
+        draw_tap_well $kind $left $band_bottom $right $band_top
+        draw_tap_band $kind horizontal $left $band_bottom $right $band_top
+        add_port $net m1 $index $left $band_bottom $right $band_top
+    }
+    return [list $left [expr {$bottom - $width}] $right [expr {$top + $width}]]
 }

@@ -11,7 +11,15 @@ The library exists because stray capacitance on weighted MiM capacitors broke th
 | `crispcells::pair` | two matched nfet_01v8 or pfet_01v8 transistors (lvt variants too), interdigitated in one row or common-centroid in two rows, with dummies, symmetric routing and a ring | [doc/pair.md](doc/pair.md) |
 | `crispcells::ring` | a continuous psub or n-well tap ring with local interconnect and metal 1 strapping around a box | [doc/pair.md](doc/pair.md) |
 
-The library cells are listed in `cells/table.tsv`, one line a cell. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
+The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
+
+Every procedure keeps these rules.
+
+- It draws a DRC-clean cell for every value that its options accept. A DRC sweep in the tests draws each procedure across its ranges, and `signoff` checks the library cells.
+- It checks every option before it draws, and refuses a missing edit cell or one that already holds geometry.
+- It leaves Magic's units, snap and box as it found them.
+- It gives the body a port on metal 1.
+- Matched nets have the same diffusion and the same neighbours. The extracted capacitance of each matched net agrees with its partner's within 1 %, which the bench `paircap` holds for every pair cell.
 
 ## Set-up
 
@@ -47,7 +55,7 @@ Start Magic with the sky130A tech, put the repository on Tcl's package path and 
     % load my_pair
     % crispcells::pair -device nfet_01v8 -w 2 -l 1 -fingers 4 -pattern common_centroid
 
-A bad option value stops the call with an error that names the option and its allowed range, and nothing is drawn.
+A bad option value stops the call with an error that names the option and its allowed range, and nothing is drawn. Draw each primitive into a cell of its own and place that cell in your block, because a call into a cell that already holds geometry is refused.
 
 ## Layout of the repository
 
