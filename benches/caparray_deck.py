@@ -1,0 +1,177 @@
+"""Capacitor array deck writer."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from cells import table  # noqa: E402
+
+FREQUENCY = "1meg"
+GROUND = "G"
+BOTTOM = "BOT"
+
+
+@dataclass(frozen=True)
+class Array:
+    """One capacitor array cell of the table, its weights in port order."""
+
+    weights: tuple
+    floating: bool
+
+    @property
+    def tops(self):
+        """Top plate ports, most significant first, as the cell orders them."""
+        return tuple(f"T{bit}" for bit in reversed(range(len(self.weights))))
+
+    @property
+    def ports(self):
+        return self.tops + ((BOTTOM,) if self.floating else ()) + (GROUND,)
+
+    @property
+    def driven(self):
+        """Ports driven in turn, each in its own copy of the cell."""
+        return self.tops + ((BOTTOM,) if self.floating else ())
+
+
+def parse(cell, options):
+    """Return the Array of one caparray line, or raise TableError."""
+    words = options.get("weights", "").split()
+    if not words:
+        raise table.TableError(f"{cell}: no -weights")
+    try:
+        weights = tuple(int(word) for word in words)
+    except ValueError:
+        raise table.TableError(f"{cell}: -weights {{{options['weights']}}} is not a list of whole numbers") from None
+    if any(weight <= 0 for weight in weights):
+        raise table.TableError(f"{cell}: -weights {{{options['weights']}}} holds a weight below 1")
+    bottom = options.get("bottom", "ground")
+    if bottom not in ("ground", BOTTOM):
+        raise table.TableError(f"{cell}: -bottom {bottom} is neither ground nor {BOTTOM}")
+    return Array(weights, bottom == BOTTOM)
+
+
+def caparray_cells(path=table.TABLE):
+    """Return {cell: Array} for every caparray cell of the table, in table order."""
+    cells = {cell: parse(cell, options)
+             for cell, (procedure, options) in table.read(path).items() if procedure == "caparray"}
+    if not cells:
+        raise table.TableError(f"{path}: the cell table lists no caparray cell")
+    return cells
+
+
+def copy_name(cell, port):
+    return f"{cell}_{port}".lower()
+
+
+def node(copy, port):
+    return f"n_{copy}_{port}".lower()
+
+
+def instances(cell, array):
+    """One copy of the cell for each driven port, every port on its own source."""
+    kind = "floating" if array.floating else "grounded"
+    lines = [f"* {cell}, {kind}, weights {' '.join(map(str, array.weights))}"]
+    for driven in array.driven:
+        copy = copy_name(cell, driven)
+        lines.append(f"X{copy} {' '.join(node(copy, port) for port in array.ports)} {cell}")
+        for port in array.ports:
+            stimulus = " ac 1" if port == driven else ""
+            lines.append(f"V{copy}_{port.lower()} {node(copy, port)} 0 dc 0{stimulus}")
+    return lines
+
+
+def figure(name, source, sign):
+    """Two control lines that print one capacitance in fF."""
+    return [f"let {name} = {sign}imag(i(v{source})) / (2 * pi * hertz) * 1e15", f"print {name}"]
+
+
+def measures(cell, array):
+    """Control lines that print each capacitance of one cell in fF.
+
+    ngspice counts a source's current flowing in at its positive node, so the
+    current of the driving source is reversed and that of a receiving one is not.
+    """
+    lines = []
+    for driven in array.driven:
+        copy = copy_name(cell, driven)
+        port = driven.lower()
+
+        # Take everything on the driven plate
+        lines += figure(f"cap_ff_{port}_{cell}", f"{copy}_{port}", "-")
+        if not array.floating:
+            continue
+
+        # Split a floating cell's plate into ground and the capacitors
+        lines += figure(f"cap_ff_{port}_g_{cell}", f"{copy}_g", "")
+        if driven == BOTTOM:
+            for top in array.tops:
+                lines += figure(f"cap_ff_{port}_{top.lower()}_{cell}", f"{copy}_{top.lower()}", "")
+    return lines
+
+
+def deck(cells, include=None):
+    """The whole deck, for the cells given as {cell: Array}."""
+    lines = [
+        "Capacitance of the capacitor array cells",
+        "",
+        "* Each copy of a cell has one port driven with AC 1 and every other port on",
+        "* its own 0 V source, so the current in each source is the capacitance",
+        "* between the driven port and that port.",
+    ]
+
+    # Add the netlist of a run outside signoff
+    if include is not None:
+        lines.append(f".include {include}")
+
+    # Drive each port in its own copy of the cell
+    for cell, array in cells.items():
+        lines += [""] + instances(cell, array)
+
+    # Measure at one frequency and print each capacitance
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set noaskquit",
+        "set numdgt=8",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let hertz = real(frequency)",
+    ]
+    for cell, array in cells.items():
+        lines += measures(cell, array)
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Write the capacitor array deck from the cell table.")
+    parser.add_argument("output", help="deck to write")
+    parser.add_argument("--table", default=str(table.TABLE), help="cell table")
+    parser.add_argument("--cell", action="append", help="one cell only (repeatable)")
+    parser.add_argument("--include", help="netlist to include, for a run outside signoff")
+    options = parser.parse_args(arguments)
+    try:
+        cells = caparray_cells(options.table)
+    except table.TableError as problem:
+        print(f"caparray deck: FAIL: {problem}")
+        return 1
+    if options.cell:
+        unknown = [cell for cell in options.cell if cell not in cells]
+        if unknown:
+            print(f"caparray deck: FAIL: not a caparray cell of the table: {', '.join(unknown)}")
+            return 1
+        cells = {cell: cells[cell] for cell in options.cell}
+
+    # Write the deck
+    output = Path(options.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(deck(cells, options.include))
+    print(f"caparray deck: {output} with {len(cells)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,314 @@
+"""Capacitor array bench tests."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from benches import caparray, caparray_deck
+from cells import table
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "caparray"
+CASE_TABLE = CASES / "table.tsv"
+STAND_IN = CASES / "standin.spice"
+CONFIGURATION = ROOT / "signoff" / "crispcells.toml"
+LIMITS = ROOT / "signoff" / "crispcells.limits.toml"
+
+
+def run_post(folder, table=CASE_TABLE, log_case=None):
+    """Run the post script as signoff does, on a case copied to run.log."""
+    if log_case is not None:
+        shutil.copy(CASES / log_case, folder / "run.log")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run(
+        [sys.executable, "benches/caparray.py", "--table", str(table)],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    print(f"post on {log_case}: exit {result.returncode}")
+    return result
+
+
+def figures(text):
+    """Return {name: value} for each 'name = number' line."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def post_figures(folder, log_case):
+    result = run_post(folder, log_case=log_case)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
+def rows():
+    """Return {name: spec row} of the configuration and its locked limits."""
+    found = {}
+    for path in (CONFIGURATION, LIMITS):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            found[row["name"]] = row
+    return found
+
+
+def limit(row):
+    """Return the one max of a locked or own row, checking its figure."""
+    spec = rows()[row]
+    assert set(spec) & {"min", "max"} == {"max"}, f"{row} is not a lone max"
+    return spec["max"]
+
+
+def test_ratio_error_just_past_and_just_inside_the_limit(tmp_path):
+    found = post_figures(tmp_path, "limit_ratio.txt")
+
+    # Check bit 5 of the small array just past the limit
+    assert found["ratio_error_pct_s"] == pytest.approx(1.01, rel=1e-5)
+    assert limit("cap_ratio_s") < found["ratio_error_pct_s"]
+
+    # Check bit 5 of the medium array just inside it
+    assert found["ratio_error_pct_m"] == pytest.approx(0.99, rel=1e-5)
+    assert found["ratio_error_pct_m"] < limit("cap_ratio_m")
+    assert found["ratio_error_pct_l"] == 0
+
+
+def test_dnl_just_past_and_just_inside_the_limit(tmp_path):
+    found = post_figures(tmp_path, "limit_dnl.txt")
+
+    # Check the step into code 32, from a long bit 5, on both sides of the limit
+    assert found["dnl_lsb_s"] == pytest.approx(0.505, rel=1e-5)
+    assert found["dnl_code_s"] == 32
+    assert limit("cap_dnl_s") < found["dnl_lsb_s"]
+    assert found["dnl_lsb_m"] == pytest.approx(0.495, rel=1e-5)
+    assert found["dnl_lsb_m"] < limit("cap_dnl_m")
+    assert found["dnl_lsb_l"] == pytest.approx(0, abs=1e-9)
+
+
+def test_pair_mismatch_just_past_and_just_inside_the_limit(tmp_path):
+    found = post_figures(tmp_path, "limit_ratio.txt")
+    past = found["pair_mismatch_pct_caparray_pair_small"]
+    inside = found["pair_mismatch_pct_caparray_pair_medium"]
+    assert past == pytest.approx(100 * 10.1 / 1005.05, rel=1e-5)
+    assert inside == pytest.approx(100 * 9.9 / 1004.95, rel=1e-5)
+    assert limit("cap_mismatch_caparray_pair_small") < past
+    assert inside < limit("cap_mismatch_caparray_pair_medium")
+
+
+def test_the_worst_bit_is_picked_in_either_order(tmp_path):
+    found = post_figures(tmp_path, "order_ratio.txt")
+
+    # Check a worst bit 1 in the small array and a worst bit 5 in the medium one
+    assert found["ratio_error_pct_t1_s"] == pytest.approx(2.0, rel=1e-5)
+    assert found["ratio_error_pct_t5_s"] == pytest.approx(0.1, rel=1e-5)
+    assert found["ratio_error_pct_s"] == pytest.approx(2.0, rel=1e-5)
+    assert found["ratio_error_pct_t1_m"] == pytest.approx(0.1, rel=1e-5)
+    assert found["ratio_error_pct_t5_m"] == pytest.approx(2.0, rel=1e-5)
+    assert found["ratio_error_pct_m"] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_the_worst_dnl_is_picked_in_either_sign(tmp_path):
+    found = post_figures(tmp_path, "order_dnl.txt")
+
+    # Check a worst positive step into code 32 beside a negative one into 16.
+    # Bits of 15.9 and 32.3 units sum to 63.2, so the LSB is 63.2 / 63 units.
+    lsb = 63.2 / 63
+    assert found["dnl_signed_lsb_s"] == pytest.approx(1.4 / lsb - 1, rel=1e-5)
+    assert found["dnl_lsb_s"] == pytest.approx(1.4 / lsb - 1, rel=1e-5)
+    assert found["dnl_code_s"] == 32
+
+    # Check a worst negative step into code 16 beside a positive one into 32
+    lsb = 62.5 / 63
+    assert found["dnl_signed_lsb_m"] == pytest.approx(0.7 / lsb - 1, rel=1e-5)
+    assert found["dnl_lsb_m"] == pytest.approx(1 - 0.7 / lsb, rel=1e-5)
+    assert found["dnl_code_m"] == 16
+
+
+def test_the_first_prototype_fails_both_rows(tmp_path):
+    found = post_figures(tmp_path, "prototype.txt")
+    for size in "sml":
+        ratio, dnl = found[f"ratio_error_pct_{size}"], found[f"dnl_lsb_{size}"]
+        print(f"prototype 34.5:19:9.5:5.5:3:1.5, size {size}: ratio error {ratio:.2f} %, "
+              f"DNL {found[f'dnl_signed_lsb_{size}']:.3f} LSB")
+
+        # Check bit 5, 34.5 against 32 times 1.5, and the step into code 32
+        assert ratio == pytest.approx(100 * (1 - 34.5 / 48), rel=1e-5)
+        assert ratio == pytest.approx(28, abs=0.5)
+        assert found[f"dnl_signed_lsb_{size}"] == pytest.approx((34.5 - 38.5) * 63 / 73 - 1, rel=1e-5)
+        assert found[f"dnl_signed_lsb_{size}"] == pytest.approx(-4.5, abs=0.1)
+        assert ratio > limit(f"cap_ratio_{size}")
+        assert dnl > limit(f"cap_dnl_{size}")
+
+
+def test_an_exact_array_gives_zero(tmp_path):
+    found = post_figures(tmp_path, "exact.txt")
+    for size in "sml":
+        assert found[f"ratio_error_pct_{size}"] == 0
+        assert found[f"dnl_lsb_{size}"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("log_case, message", [
+    (None, "no ngspice output"),
+    ("missing_bit.txt", "caparray_binary_medium: no value for cap_ff_t3_caparray_binary_medium"),
+    ("missing_cell.txt", "caparray_binary_large: no value for cap_ff_t0_caparray_binary_large"),
+    ("missing_pair.txt", "caparray_pair_large: no value for cap_ff_bot_t0_caparray_pair_large"),
+    ("garbled.txt", "cap_ff_t2_caparray_binary_small has no number: '4.0O000000e+02'"),
+    ("empty_value.txt", "cap_ff_t0_caparray_binary_large has no number: ''"),
+    ("negative.txt", "cap_ff_t4_caparray_binary_medium is -1.60000000e+03, not a positive"),
+    ("zero.txt", "cap_ff_bot_g_caparray_pair_small is 0.00000000e+00, not a positive"),
+    ("nan.txt", "cap_ff_t5_caparray_binary_small is nan, not a positive"),
+    ("printed_twice.txt", "cap_ff_t1_caparray_binary_small is printed twice"),
+])
+def test_bad_output_fails_with_no_figure(tmp_path, log_case, message):
+    result = run_post(tmp_path, log_case=log_case)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not figures(result.stdout), f"figures printed despite the failure: {result.stdout}"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("caparray_binary_small\t", "caparray_binary_tiny\t"),
+     "size s: the cell table has no caparray cell caparray_binary_small"),
+    (lambda text: text.replace("-unit 10 -weights {32 16 8 4 2 1}", "-unit 10 -weights {16 16 8 4 2 1}"),
+     "size m: caparray_binary_medium is not a grounded array of weights 32 16 8 4 2 1"),
+    (lambda text: text.replace("-unit 20 -weights {32 16 8 4 2 1} -bottom ground",
+                               "-unit 20 -weights {32 16 8 4 2 1} -bottom BOT"),
+     "caparray_binary_large: a floating cell needs two equal weights"),
+    (lambda text: text.replace("-weights {1 1} -bottom BOT", "-weights {1 x} -bottom BOT"),
+     "-weights {1 x} is not a list of whole numbers"),
+    (lambda text: text.replace("-bottom BOT", "-bottom VSS"), "-bottom VSS is neither ground nor BOT"),
+])
+def test_bad_table_fails_with_no_figure(tmp_path, edit, message):
+    edited = tmp_path / "table.tsv"
+    edited.write_text(edit(CASE_TABLE.read_text()))
+    result = run_post(tmp_path, table=edited, log_case="exact.txt")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_missing_signoff_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "benches/caparray.py"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
+    assert not figures(result.stdout)
+
+
+def deck_copies(text, cell, array):
+    """Check one cell's copies in a deck: one driven port each, every port on its own source."""
+    copies = re.findall(rf"^X{cell}_(\w+) (.*) {cell}$", text, re.MULTILINE)
+    assert [driven for driven, _ in copies] == [port.lower() for port in array.driven], cell
+    for driven, nodes in copies:
+        expected = [f"n_{cell}_{driven}_{port}".lower() for port in array.ports]
+        assert nodes.split() == expected, f"{cell} driven at {driven}"
+        for port in array.ports:
+            stimulus = " ac 1" if port.lower() == driven else ""
+            source = rf"^V{cell}_{driven}_{port.lower()} n_{cell}_{driven}_{port.lower()} 0 dc 0{stimulus}$"
+            assert len(re.findall(source, text, re.MULTILINE)) == 1, f"{cell} driven at {driven}, port {port}"
+
+
+def test_deck_covers_every_caparray_cell_of_the_table(tmp_path):
+    cells = caparray_deck.caparray_cells()
+    print(f"caparray cells of the table: {', '.join(cells)}")
+
+    # Check that the post script finds its three arrays in the table
+    assert set(caparray.SIZES.values()) <= set(cells)
+    assert all(cells[cell].weights == caparray.BINARY and not cells[cell].floating
+               for cell in caparray.SIZES.values())
+    assert caparray.pair_cells(cells), "the table has no floating pair"
+
+    # Check the copies and sources of each cell
+    deck = tmp_path / "caparray.sp"
+    assert caparray_deck.main([str(deck)]) == 0
+    text = deck.read_text()
+    assert "set num_threads=1" in text
+    for cell, array in cells.items():
+        deck_copies(text, cell, array)
+        for driven in array.driven:
+            assert f"print cap_ff_{driven.lower()}_{cell}" in text
+
+
+def test_deck_writer_refuses_a_table_without_arrays(tmp_path):
+    table_path = tmp_path / "table.tsv"
+    table_path.write_text("# no arrays\npair_only\tpair\t-device nfet_01v8 -w 2 -l 1 -fingers 4\n")
+    assert caparray_deck.main([str(tmp_path / "caparray.sp"), "--table", str(table_path)]) == 1
+    assert not (tmp_path / "caparray.sp").exists()
+
+
+def stand_in_capacitors():
+    """Return {cell: [(node, node, fF)]} of the stand-in netlist."""
+    found, cell = {}, None
+    for line in STAND_IN.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            cell = words[1]
+            found[cell] = []
+        elif words and words[0][0] in "Cc":
+            assert words[3].endswith("f"), line
+            found[cell].append((words[1], words[2], float(words[3][:-1])))
+    return found
+
+
+def between(parts, first, second=None):
+    """Sum the capacitors on first, or between first and second."""
+    return sum(farad for one, other, farad in parts
+               if first in (one, other) and (second is None or second in (one, other)))
+
+
+def test_stand_in_run_gives_its_capacitors(tmp_path):
+    # Run the deck on the stand-in with ngspice
+    deck = tmp_path / "caparray.sp"
+    assert caparray_deck.main([str(deck), "--table", str(CASE_TABLE), "--include", str(STAND_IN)]) == 0
+    print(f"running ngspice on {deck.name} with the stand-in cells")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    (tmp_path / "run.log").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0 and "rror" not in result.stdout + result.stderr, result.stdout[-2000:]
+    post = run_post(tmp_path)
+    assert post.returncode == 0, post.stderr
+    found = figures(post.stdout)
+    parts = stand_in_capacitors()
+
+    # Compare every bit with the sum of its capacitors
+    for size, cell in caparray.SIZES.items():
+        bits = [between(parts[cell], f"T{bit}") for bit in range(6)]
+        errors = [100 * abs(bits[bit] / bits[0] / 2 ** bit - 1) for bit in range(1, 6)]
+        print(f"{cell}: bits {bits} fF, worst ratio error {max(errors):.4f} %")
+        assert found[f"ratio_error_pct_{size}"] == pytest.approx(max(errors), rel=1e-5)
+
+    # Compare every pair figure with its capacitors
+    for cell in caparray.pair_cells(caparray_deck.caparray_cells(CASE_TABLE)):
+        c1, c0 = between(parts[cell], "T1", "BOT"), between(parts[cell], "T0", "BOT")
+        assert found[f"pair_cap_ff_t1_{cell}"] == pytest.approx(c1, rel=1e-5)
+        assert found[f"pair_cap_ff_t0_{cell}"] == pytest.approx(c0, rel=1e-5)
+        assert found[f"pair_mismatch_pct_{cell}"] == pytest.approx(100 * abs(c1 - c0) / ((c1 + c0) / 2), rel=1e-5)
+        assert found[f"bottom_ground_ff_{cell}"] == pytest.approx(between(parts[cell], "BOT", "G"), rel=1e-5)
+        assert found[f"top_ground_ff_t1_{cell}"] == pytest.approx(between(parts[cell], "T1", "G"), rel=1e-5)
+        assert found[f"top_ground_ff_t0_{cell}"] == pytest.approx(between(parts[cell], "T0", "G"), rel=1e-5)
+
+
+def test_bench_and_rows_are_configured():
+    configuration = tomllib.loads(CONFIGURATION.read_text())
+    benches = {bench["name"]: bench for bench in configuration.get("bench", [])}
+    assert benches["caparray"]["deck"] == "build/benches/caparray.sp"
+    assert benches["caparray"]["post"] == "python3 benches/caparray.py"
+
+    # Check a mismatch row for every floating pair of the table
+    found = rows()
+    for cell in caparray.pair_cells(caparray_deck.caparray_cells()):
+        row = found.get(f"cap_mismatch_{cell}")
+        assert row, f"no row cap_mismatch_{cell}"
+        assert row["figure"] == f"caparray.pair_mismatch_pct_{cell}"
+        assert row["max"] == 1.0 and row.get("about")
+
+    # Check that make schematics writes the deck that signoff reads
+    for target in ("schematics", "signoff"):
+        result = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, result.stderr
+        assert "benches/caparray_deck.py build/benches/caparray.sp" in result.stdout, f"make {target} does not write the deck"
