@@ -88,13 +88,17 @@ def dnl_lsb(capacitances):
     return [outputs[code] - outputs[code - 1] - 1 for code in range(1, codes)]
 
 
-def array_figures(size, cell, cells, values, path):
+def check_sizes(cells):
+    """Refuse a table whose arrays of the three sizes are missing or differ."""
+    for size, cell in SIZES.items():
+        if cell not in cells:
+            raise BenchError(f"size {size}: the cell table has no caparray cell {cell}")
+        if cells[cell].floating or cells[cell].weights != BINARY:
+            raise BenchError(f"size {size}: {cell} is not a grounded array of weights {' '.join(map(str, BINARY))}")
+
+
+def array_figures(size, cell, values, path):
     """Return the printed figures of one binary array."""
-    if cell not in cells:
-        raise BenchError(f"size {size}: the cell table has no caparray cell {cell}")
-    array = cells[cell]
-    if array.floating or array.weights != BINARY:
-        raise BenchError(f"size {size}: {cell} is not a grounded array of weights {' '.join(map(str, BINARY))}")
     capacitances = bit_capacitances(cell, values, path)
     errors = ratio_errors_pct(capacitances)
     steps = dnl_lsb(capacitances)
@@ -133,12 +137,8 @@ def pair_figures(cell, values, path):
 
 def pair_cells(cells):
     """Return the floating cells of two equal weights."""
-    pairs = [cell for cell, array in cells.items() if array.floating]
-    for cell in pairs:
-        if len(cells[cell].weights) != 2 or len(set(cells[cell].weights)) != 1:
-            raise BenchError(f"{cell}: a floating cell needs two equal weights, not "
-                             f"{' '.join(map(str, cells[cell].weights))}")
-    return pairs
+    return [cell for cell, array in cells.items()
+            if array.floating and len(array.weights) == 2 and len(set(array.weights)) == 1]
 
 
 def main(arguments=None):
@@ -157,11 +157,16 @@ def main(arguments=None):
 
         # Compute every figure before printing any
         cells = caparray_deck.caparray_cells(options.table)
+        check_sizes(cells)
         pairs = pair_cells(cells)
         values = read_capacitances(path)
+
+        # Require every figure of every cell that the deck measures
+        for cell, array in cells.items():
+            lookup(values, caparray_deck.figure_names(cell, array), path, cell)
         figures = {}
         for size, cell in SIZES.items():
-            figures.update(array_figures(size, cell, cells, values, path))
+            figures.update(array_figures(size, cell, values, path))
         for cell in pairs:
             figures.update(pair_figures(cell, values, path))
     except (BenchError, table.TableError) as problem:

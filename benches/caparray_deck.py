@@ -83,32 +83,41 @@ def instances(cell, array):
     return lines
 
 
-def figure(name, source, sign):
-    """Two control lines that print one capacitance in fF."""
-    return [f"let {name} = {sign}imag(i(v{source})) / (2 * pi * hertz) * 1e15", f"print {name}"]
-
-
-def measures(cell, array):
-    """Control lines that print each capacitance of one cell in fF.
+def measured(cell, array):
+    """Return (figure, source, sign) of each capacitance printed for one cell.
 
     ngspice counts a source's current flowing in at its positive node, so the
     current of the driving source is reversed and that of a receiving one is not.
     """
-    lines = []
+    found = []
     for driven in array.driven:
         copy = copy_name(cell, driven)
         port = driven.lower()
 
         # Take everything on the driven plate
-        lines += figure(f"cap_ff_{port}_{cell}", f"{copy}_{port}", "-")
+        found.append((f"cap_ff_{port}_{cell}", f"{copy}_{port}", "-"))
         if not array.floating:
             continue
 
         # Split a floating cell's plate into ground and the capacitors
-        lines += figure(f"cap_ff_{port}_g_{cell}", f"{copy}_g", "")
+        found.append((f"cap_ff_{port}_g_{cell}", f"{copy}_g", ""))
         if driven == BOTTOM:
             for top in array.tops:
-                lines += figure(f"cap_ff_{port}_{top.lower()}_{cell}", f"{copy}_{top.lower()}", "")
+                found.append((f"cap_ff_{port}_{top.lower()}_{cell}", f"{copy}_{top.lower()}", ""))
+    return found
+
+
+def figure_names(cell, array):
+    """Names of the capacitances that the deck prints for one cell."""
+    return [name for name, _, _ in measured(cell, array)]
+
+
+def measures(cell, array):
+    """Control lines that print each capacitance of one cell in fF."""
+    lines = []
+    for name, source, sign in measured(cell, array):
+        lines.append(f"let {name} = {sign}imag(i(v{source})) / (2 * pi * hertz) * 1e15")
+        lines.append(f"print {name}")
     return lines
 
 

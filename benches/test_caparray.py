@@ -19,6 +19,7 @@ CASE_TABLE = CASES / "table.tsv"
 STAND_IN = CASES / "standin.spice"
 CONFIGURATION = ROOT / "signoff" / "crispcells.toml"
 LIMITS = ROOT / "signoff" / "crispcells.limits.toml"
+PAIR_CELL = "caparray_pair_medium"
 
 
 def run_post(folder, table=CASE_TABLE, log_case=None):
@@ -155,7 +156,7 @@ def test_an_exact_array_gives_zero(tmp_path):
 @pytest.mark.parametrize("log_case, message", [
     (None, "no ngspice output"),
     ("missing_bit.txt", "caparray_binary_medium: no value for cap_ff_t3_caparray_binary_medium"),
-    ("missing_cell.txt", "caparray_binary_large: no value for cap_ff_t0_caparray_binary_large"),
+    ("missing_cell.txt", "caparray_binary_large: no value for cap_ff_t5_caparray_binary_large"),
     ("missing_pair.txt", "caparray_pair_large: no value for cap_ff_bot_t0_caparray_pair_large"),
     ("garbled.txt", "cap_ff_t2_caparray_binary_small has no number: '4.0O000000e+02'"),
     ("empty_value.txt", "cap_ff_t0_caparray_binary_large has no number: ''"),
@@ -178,7 +179,7 @@ def test_bad_output_fails_with_no_figure(tmp_path, log_case, message):
      "size m: caparray_binary_medium is not a grounded array of weights 32 16 8 4 2 1"),
     (lambda text: text.replace("-unit 20 -weights {32 16 8 4 2 1} -bottom ground",
                                "-unit 20 -weights {32 16 8 4 2 1} -bottom BOT"),
-     "caparray_binary_large: a floating cell needs two equal weights"),
+     "size l: caparray_binary_large is not a grounded array of weights 32 16 8 4 2 1"),
     (lambda text: text.replace("-weights {1 1} -bottom BOT", "-weights {1 x} -bottom BOT"),
      "-weights {1 x} is not a list of whole numbers"),
     (lambda text: text.replace("-bottom BOT", "-bottom VSS"), "-bottom VSS is neither ground nor BOT"),
@@ -312,3 +313,150 @@ def test_bench_and_rows_are_configured():
         result = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True, timeout=60)
         assert result.returncode == 0, result.stderr
         assert "benches/caparray_deck.py build/benches/caparray.sp" in result.stdout, f"make {target} does not write the deck"
+
+
+def kit_file(*parts):
+    """Return a file of the sky130A kit, which must exist."""
+    path = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", *parts)
+    assert path.is_file(), f"no kit file {path}"
+    return path
+
+
+def mim_values():
+    """Return the area (fF/um2) and perimeter (fF/um) values of Magic's cap_mim_m3_1 defaults."""
+    text = kit_file("magic", "sky130A.tcl").read_text()
+    match = re.search(r"proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults \{\} \{\s*return \{[^}]*?"
+                      r"carea (\S+) cperi (\S+)", text)
+    assert match, "no cap_mim_m3_1 defaults in sky130A.tcl"
+    return float(match.group(1)), float(match.group(2))
+
+
+def metal3_values():
+    """Return Magic's nominal metal 3 values, in aF/um2 and aF/um, and the side halo in um."""
+    text = kit_file("magic", "sky130A.tech").read_text()
+    section = text[text.index("\nextract"):]
+    nominal = section[section.index("# Nominal capacitances"):]
+    nominal = nominal[:nominal.index("\nvariants")]
+    values = {}
+    for key, pattern in [
+            ("area", r"defaultareacap\s+allm3\s+metal3\s+(\S+)\s*$"),
+            ("perimeter", r"defaultperimeter\s+allm3\s+metal3\s+(\S+)\s*$"),
+            ("side", r"defaultsidewall\s+allm3\s+metal3\s+(\S+)\s+(\S+)\s*$")]:
+        match = re.search(pattern, nominal, re.MULTILINE)
+        assert match, f"no nominal {key} value of metal 3 in sky130A.tech"
+        values[key] = tuple(float(word) for word in match.groups())
+    halo = re.search(r"^\s*sidehalo\s+(\S+)\s*$", section, re.MULTILINE)
+    assert halo, "no sidehalo in the extract section of sky130A.tech"
+    return values["area"][0], values["perimeter"][0], values["side"], float(halo.group(1))
+
+
+@pytest.fixture(scope="module")
+def extracted_pair():
+    """Extract the floating pair as signoff does, and return its netlist."""
+    print(f"extracting {PAIR_CELL}")
+    result = subprocess.run(["signoff", "extract", str(CONFIGURATION.relative_to(ROOT)), PAIR_CELL],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    netlist = ROOT / "build" / "extracted" / f"{PAIR_CELL}.spice"
+    assert netlist.is_file(), f"signoff extract wrote no {netlist}"
+    return netlist.read_text()
+
+
+def simulate(folder, cell, netlist):
+    """Run the bench's deck on one extracted cell with the kit's typical models."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells.spice"
+    (folder / "extracted.spice").write_text(netlist)
+    cells.write_text(f".lib {kit_file('combined', 'sky130.lib.spice')} tt\n.include {folder / 'extracted.spice'}\n")
+    deck = folder / "caparray.sp"
+    assert caparray_deck.main([str(deck), "--cell", cell, "--include", str(cells)]) == 0
+    print(f"running ngspice on {cell} in {folder.name}")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = folder / "run.log"
+    log.write_text(result.stdout + result.stderr)
+    assert result.returncode == 0 and "rror" not in log.read_text(), log.read_text()[-2000:]
+    return caparray.read_capacitances(log)
+
+
+def test_one_unit_matches_the_kit_values(tmp_path, extracted_pair):
+    area, perimeter = mim_values()
+    unit = float(table.read()[PAIR_CELL][1]["unit"])
+    hand = area * unit ** 2 + perimeter * 4 * unit
+    values = simulate(tmp_path, PAIR_CELL, extracted_pair)
+
+    # Compare each capacitor of the pair, one unit between BOT and its top plate
+    for top in ("t1", "t0"):
+        measured = values[f"cap_ff_bot_{top}_{PAIR_CELL}"]
+        print(f"{PAIR_CELL} BOT to {top.upper()}: extracted {measured:.2f} fF, "
+              f"hand {area} x {unit}^2 + {perimeter} x 4 x {unit} = {hand:.2f} fF, {100 * (measured / hand - 1):+.2f} %")
+        assert measured == pytest.approx(hand, rel=0.10)
+
+
+def bottom_plate(cell):
+    """Return the area (um2), perimeter (um) and facing edges [(um, gap um)] of BOT's metal 3."""
+    import klayout.db as db
+
+    _, _, _, halo = metal3_values()
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "gds" / f"{cell}.gds"))
+    top = layout.top_cell()
+    metal3 = db.Region(top.begin_shapes_rec(layout.layer(70, 20))).merged()
+
+    # Find the metal 3 under the BOT label
+    labels = []
+    iterator = top.begin_shapes_rec(layout.layer(70, 5))
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text() and shape.text_string == "BOT":
+            labels.append(iterator.trans() * shape.text.trans.disp)
+        iterator.next()
+    assert len(labels) == 1, f"{cell}: {len(labels)} BOT labels on metal 3"
+    point = labels[0]
+    plate = metal3.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+    assert plate.count() == 1, f"{cell}: BOT's label lies on {plate.count()} pieces of metal 3"
+
+    # Measure the edges that face other metal 3 within the side halo
+    others = metal3 - plate
+    pairs = plate.separation_check(others, round(halo / layout.dbu), False, db.Metrics.Projection)
+    edges = [(pair.first.length() * layout.dbu, pair.distance() * layout.dbu) for pair in pairs.each()]
+    return plate.area() * layout.dbu ** 2, plate.perimeter() * layout.dbu, edges
+
+
+def bottom_estimate(cell):
+    """Return the hand estimate of BOT to G in fF, without and with the fringe."""
+    area_cap, perimeter_cap, (side_cap, side_offset), _ = metal3_values()
+    area, perimeter, edges = bottom_plate(cell)
+    lateral = sum(side_cap * length / (gap + side_offset) for length, gap in edges)
+    low = (area_cap * area + lateral) / 1000
+    high = low + perimeter_cap * perimeter / 1000
+    print(f"{cell} BOT: metal 3 of {area:.1f} um2 and {perimeter:.2f} um, {len(edges)} edges facing metal 3 on G "
+          f"({', '.join(f'{length:.2f} um at {gap:.2f} um' for length, gap in edges)}); "
+          f"area {area_cap * area / 1000:.2f} fF, lateral {lateral / 1000:.2f} fF, fringe {perimeter_cap * perimeter / 1000:.2f} fF")
+    return low, high
+
+
+def bottom_holds(measured, low, high):
+    """Whether BOT to G lies within 10 % outside the estimate without and with the whole fringe.
+
+    The neighbouring metal 3 shields part of the plate's fringe, so Magic's
+    figure lies between the two.
+    """
+    return 0.9 * low <= measured <= 1.1 * high
+
+
+def test_bottom_plate_to_ground_matches_the_kit_values(tmp_path, extracted_pair):
+    low, high = bottom_estimate(PAIR_CELL)
+    measured = simulate(tmp_path / "healthy", PAIR_CELL, extracted_pair)[f"cap_ff_bot_g_{PAIR_CELL}"]
+    print(f"{PAIR_CELL} BOT to G: extracted {measured:.2f} fF, hand {low:.2f} to {high:.2f} fF")
+    assert bottom_holds(measured, low, high)
+
+    # Check that a doubled stray or a dummy unit on BOT fails
+    unit = table.read()[PAIR_CELL][1]["unit"]
+    ending = f".ends {PAIR_CELL}"
+    assert ending in extracted_pair, f"no '{ending}' in the extracted netlist"
+    for fault, line in [("doubled", f"Cdoubled BOT G {measured}f"),
+                        ("dummy", f"Xdummy G BOT sky130_fd_pr__cap_mim_m3_1 l={unit} w={unit}")]:
+        faulty = simulate(tmp_path / fault, PAIR_CELL, extracted_pair.replace(ending, f"{line}\n{ending}"))
+        stray = faulty[f"cap_ff_bot_g_{PAIR_CELL}"]
+        print(f"{PAIR_CELL} BOT to G with the {fault} fault: {stray:.2f} fF")
+        assert not bottom_holds(stray, low, high), f"the {fault} fault passes"
