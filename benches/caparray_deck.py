@@ -70,6 +70,11 @@ def node(copy, port):
     return f"n_{copy}_{port}".lower()
 
 
+def level(port):
+    """DC level of a port: ground for G, the common mode for the plates."""
+    return "0" if port == GROUND else "{vdd/2}"
+
+
 def instances(cell, array):
     """One copy of the cell for each driven port, every port on its own source."""
     kind = "floating" if array.floating else "grounded"
@@ -79,7 +84,7 @@ def instances(cell, array):
         lines.append(f"X{copy} {' '.join(node(copy, port) for port in array.ports)} {cell}")
         for port in array.ports:
             stimulus = " ac 1" if port == driven else ""
-            lines.append(f"V{copy}_{port.lower()} {node(copy, port)} 0 dc 0{stimulus}")
+            lines.append(f"V{copy}_{port.lower()} {node(copy, port)} 0 dc {level(port)}{stimulus}")
     return lines
 
 
@@ -121,17 +126,20 @@ def measures(cell, array):
     return lines
 
 
-def deck(cells, include=None):
+def deck(cells, include=None, vdd=None):
     """The whole deck, for the cells given as {cell: Array}."""
     lines = [
         "Capacitance of the capacitor array cells",
         "",
         "* Each copy of a cell has one port driven with AC 1 and every other port on",
-        "* its own 0 V source, so the current in each source is the capacitance",
-        "* between the driven port and that port.",
+        "* its own source with AC 0, so the current in each source is the capacitance",
+        "* between the driven port and that port. The plates sit at the front end's",
+        "* common mode, vdd/2, and G at 0 V.",
     ]
 
-    # Add the netlist of a run outside signoff
+    # Add the parameter and netlist of a run outside signoff
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
     if include is not None:
         lines.append(f".include {include}")
 
@@ -161,6 +169,7 @@ def main(arguments=None):
     parser.add_argument("--table", default=str(table.TABLE), help="cell table")
     parser.add_argument("--cell", action="append", help="one cell only (repeatable)")
     parser.add_argument("--include", help="netlist to include, for a run outside signoff")
+    parser.add_argument("--vdd", help="supply in V, for a run outside signoff")
     options = parser.parse_args(arguments)
     try:
         cells = caparray_cells(options.table)
@@ -177,7 +186,7 @@ def main(arguments=None):
     # Write the deck
     output = Path(options.output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(deck(cells, options.include))
+    output.write_text(deck(cells, options.include, options.vdd))
     print(f"caparray deck: {output} with {len(cells)} cells")
     return 0
 

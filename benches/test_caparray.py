@@ -211,7 +211,8 @@ def deck_copies(text, cell, array):
         assert nodes.split() == expected, f"{cell} driven at {driven}"
         for port in array.ports:
             stimulus = " ac 1" if port.lower() == driven else ""
-            source = rf"^V{cell}_{driven}_{port.lower()} n_{cell}_{driven}_{port.lower()} 0 dc 0{stimulus}$"
+            bias = "0" if port == "G" else r"\{vdd/2\}"
+            source = rf"^V{cell}_{driven}_{port.lower()} n_{cell}_{driven}_{port.lower()} 0 dc {bias}{stimulus}$"
             assert len(re.findall(source, text, re.MULTILINE)) == 1, f"{cell} driven at {driven}, port {port}"
 
 
@@ -266,7 +267,7 @@ def between(parts, first, second=None):
 def test_stand_in_run_gives_its_capacitors(tmp_path):
     # Run the deck on the stand-in with ngspice
     deck = tmp_path / "caparray.sp"
-    assert caparray_deck.main([str(deck), "--table", str(CASE_TABLE), "--include", str(STAND_IN)]) == 0
+    assert caparray_deck.main([str(deck), "--table", str(CASE_TABLE), "--include", str(STAND_IN), "--vdd", "1.8"]) == 0
     print(f"running ngspice on {deck.name} with the stand-in cells")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     (tmp_path / "run.log").write_text(result.stdout + result.stderr)
@@ -369,7 +370,7 @@ def simulate(folder, cell, netlist):
     (folder / "extracted.spice").write_text(netlist)
     cells.write_text(f".lib {kit_file('combined', 'sky130.lib.spice')} tt\n.include {folder / 'extracted.spice'}\n")
     deck = folder / "caparray.sp"
-    assert caparray_deck.main([str(deck), "--cell", cell, "--include", str(cells)]) == 0
+    assert caparray_deck.main([str(deck), "--cell", cell, "--include", str(cells), "--vdd", "1.8"]) == 0
     print(f"running ngspice on {cell} in {folder.name}")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
     log = folder / "run.log"

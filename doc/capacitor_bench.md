@@ -4,7 +4,7 @@
 
 ## The deck
 
-The deck holds one copy of a cell for each port that it drives. In each copy one port is driven with AC 1 and every other port, G included, sits on its own 0 V source. The current in each source is then the capacitance between the driven port and that port, and the deck prints it as Im(I) / (2 pi f) in fF at 1 MHz.
+The deck holds one copy of a cell for each port that it drives. In each copy one port is driven with AC 1 and every other port, G included, sits on its own source with AC 0. The current in each source is then the capacitance between the driven port and that port, and the deck prints it as Im(I) / (2 pi f) in fF at 1 MHz.
 
 A grounded array has its top plates T5 to T0 driven in turn. The figure `cap_ff_tK_CELL` is everything on the top plate of bit k, which is what the array switches: its units, its lead, and its coupling to G and to the other top plates.
 
@@ -18,7 +18,7 @@ A floating pair has T1, T0 and BOT driven in turn. Besides the total on each dri
 
 A pure capacitance gives the same figure at any frequency, so the frequency only has to lie far below the corner of the series resistance. The kit's MiM model puts the plate's sheet resistance and its vias, together under 0.1 ohm for a unit, in series with each capacitor, and at 1 MHz that moves Im(I) by less than a part in a million. 1 MHz is also inside the band of the double sampler that the front end builds from these capacitors, so the figures are those its signals see.
 
-The deck has no supply and no bias. The kit's MiM model does not depend on voltage or temperature, so only the corner's capacitance parameters change the figures. Every run uses one ngspice thread.
+Every plate sits at vdd/2, the front end's common mode, and G at 0 V. The kit's MiM model has no voltage or temperature coefficient, so the DC levels leave the figures as they are, and only the corner's capacitance parameters move them. The plates still get the level that the front end gives them, so a model with a voltage coefficient would be measured where it matters, and `signoff` requires every deck to use the corner's supply. Every run uses one ngspice thread.
 
 ## The figures
 
