@@ -281,7 +281,7 @@ def test_stand_in_run_gives_its_capacitors(tmp_path):
     for size, cell in caparray.SIZES.items():
         bits = [between(parts[cell], f"T{bit}") for bit in range(6)]
         errors = [100 * abs(bits[bit] / bits[0] / 2 ** bit - 1) for bit in range(1, 6)]
-        print(f"{cell}: bits {bits} fF, worst ratio error {max(errors):.4f} %")
+        print(f"{cell}: bits {', '.join(f'{bit:.2f}' for bit in bits)} fF, worst ratio error {max(errors):.4f} %")
         assert found[f"ratio_error_pct_{size}"] == pytest.approx(max(errors), rel=1e-5)
 
     # Compare every pair figure with its capacitors
