@@ -21,6 +21,8 @@ Every procedure keeps these rules.
 - It gives the body a port on metal 1.
 - Matched nets have the same diffusion and the same neighbours. The extracted capacitance of each matched net agrees with its partner's within 1 %, which the bench `paircap` holds for every pair cell.
 
+The bench `caparray` measures the extracted capacitor arrays: the ratio error and DNL of the three binary-weighted arrays and the match and strays of the floating pairs. [doc/capacitor_bench.md](doc/capacitor_bench.md) describes it.
+
 ## Set-up
 
 You need a machine with the tools below on PATH and the sky130A kit under `$PDK_ROOT`. From a fresh clone, two commands do everything.
