@@ -37,3 +37,67 @@ def pair_strips(row, pattern):
         else:
             strips.append("S")
     return strips
+
+
+def caparray_couples(weights):
+    """Odd bits mirrored in pairs, and the odd bit at the centre if any.
+
+    Returns ([(left bit, right bit)], [centre bit]) with bit 0 the last
+    weight. Odd bits of equal weight pair up in turn, the more
+    significant one on the left.
+    """
+    count = len(weights)
+    if not count or any(not isinstance(weight, int) or weight < 1 for weight in weights):
+        raise PatternError(f"weights must be positive whole numbers, not {weights}")
+    waiting, couples = {}, []
+    for index, weight in enumerate(weights):
+        if weight % 2:
+            if weight in waiting:
+                couples.append((count - 1 - waiting.pop(weight), count - 1 - index))
+            else:
+                waiting[weight] = index
+    centre = [count - 1 - index for index in waiting.values()]
+    if len(centre) > 1:
+        raise PatternError("can't be placed symmetrically: every odd count but one needs an equal odd count to mirror it")
+    return couples, centre
+
+
+def caparray_row(weights):
+    """Bit of each position of a capacitor array's active row, left to right.
+
+    Bit 0 is the last weight. Each pair slot holds the two positions at
+    the same distance from the row's centre. The bit with the most pairs
+    takes its slots first, spread evenly over the free ones, and so on
+    down to the bit with the fewest; for 32:16:8:4:2:1 this gives the
+    odd distances to bit 5, the distances of 2 mod 4 to bit 4 and so on.
+    A bit with an odd count takes the centre, or shares a slot with a
+    bit of the same odd count, one unit on each side.
+    """
+    count = len(weights)
+    total = sum(weights)
+    couples, centre = caparray_couples(weights)
+
+    # List the entries that need slots, the most slots first
+    entries = [(weight // 2, (count - 1 - index,) * 2) for index, weight in enumerate(weights)]
+    entries += [(1, couple) for couple in couples]
+    entries.sort(key=lambda entry: -entry[0])
+
+    # Spread each entry's slots over the free ones
+    free = list(range(1, total // 2 + 1))
+    owner = {}
+    for slots, bits in entries:
+        if not slots:
+            continue
+        chosen = [free[(2 * index + 1) * len(free) // (2 * slots)] for index in range(slots)]
+        owner.update({slot: bits for slot in chosen})
+        free = [slot for slot in free if slot not in chosen]
+
+    # Put each slot's two positions into the row
+    row = [None] * total
+    half = total // 2
+    if total % 2:
+        row[half] = centre[0]
+    for slot, (left_bit, right_bit) in owner.items():
+        left, right = (half - slot, half + slot) if total % 2 else (half - slot, half - 1 + slot)
+        row[left], row[right] = left_bit, right_bit
+    return row

@@ -33,7 +33,39 @@ def ring(cell, options):
     return f"* {cell}: written by cells/schematic.py from cells/table.tsv\n.subckt {cell} {net}\n.ends\n"
 
 
-WRITERS = {"pair": pair, "ring": ring}
+def caparray_weights(options):
+    """The weights of an array cell as whole numbers."""
+    try:
+        return [int(word) for word in options["weights"].split()]
+    except (KeyError, ValueError):
+        raise table.TableError(f"no list of whole numbers for -weights ({options.get('weights')})") from None
+
+
+def caparray(cell, options):
+    """A capacitor array: one device a unit, top plate first, dummies shorted to G."""
+    weights = caparray_weights(options)
+    bottom = options.get("bottom", "ground")
+    plate = "G" if bottom == "ground" else bottom
+    size = f"w={options['unit']} l={options['unit']}"
+    ports = [f"T{bit}" for bit in reversed(range(len(weights)))] + ([] if bottom == "ground" else [bottom]) + ["G"]
+    lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {' '.join(ports)}"]
+    row = pattern.caparray_row(weights)
+    rings = int(options.get("dummy_ring", "1"))
+    columns, levels = len(row) + 2 * rings, 2 * rings + 1
+    count = 0
+    for level in range(levels):
+        for column in range(columns):
+            count += 1
+            position = column - rings
+            if level == rings and 0 <= position < len(row):
+                lines.append(f"XC{count} T{row[position]} {plate} sky130_fd_pr__cap_mim_m3_1 {size}")
+            else:
+                lines.append(f"XC{count} G G sky130_fd_pr__cap_mim_m3_1 {size}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {"pair": pair, "ring": ring, "caparray": caparray}
 
 
 def main(folder):

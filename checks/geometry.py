@@ -21,6 +21,7 @@ POLY = (66, 20)
 NWELL = (64, 20)
 NPLUS = (93, 44)
 PPLUS = (94, 20)
+CAPM = (89, 44)
 
 
 class GeometryError(Exception):
@@ -37,6 +38,7 @@ class Device:
     gate: str
     terminals: tuple
     line: int
+    kind: str = "mos"
 
 
 @dataclass
@@ -84,10 +86,18 @@ def read_extraction(path):
 
 
 def read_device(line, number):
-    """One transistor record: position, gate net and channel terminal nets."""
+    """One transistor or MiM capacitor record.
+
+    A transistor gives its gate net and channel terminal nets, a MiM
+    capacitor its top plate and bottom plate nets as terminals.
+    """
     fields = shlex.split(line)
-    if fields[1] != "msubckt":
-        raise ValueError(f"a {fields[1]} device, where only transistors are expected")
+    if fields[1] == "msubckt":
+        kind, wanted = "mos", 3
+    elif fields[1] == "csubckt" and fields[2].startswith("sky130_fd_pr__cap_mim"):
+        kind, wanted = "mim", 2
+    else:
+        raise ValueError(f"a {fields[1]} device {fields[2]}, where only transistors and MiM capacitors are expected")
     left, bottom = int(fields[3]), int(fields[4])
     index = 7
     parameters = {}
@@ -98,11 +108,13 @@ def read_device(line, number):
 
     # Skip the substrate; terminals follow as net, length, attributes
     terminals = fields[index + 1:]
-    if len(terminals) != 9:
-        raise ValueError(f"expected a gate and two channel terminals, found {len(terminals) / 3:g}")
-    gate, first, second = terminals[0], terminals[3], terminals[6]
+    if len(terminals) != 3 * wanted:
+        raise ValueError(f"expected {wanted} terminals, found {len(terminals) / 3:g}")
     x = left + parameters["l"] / 2.0
     y = bottom + parameters["w"] / 2.0
+    if kind == "mim":
+        return Device(fields[2], x, y, parameters["w"], parameters["l"], "", (terminals[0], terminals[3]), number, kind)
+    gate, first, second = terminals[0], terminals[3], terminals[6]
     return Device(fields[2], x, y, parameters["w"], parameters["l"], gate, (first, second), number)
 
 
@@ -148,11 +160,13 @@ def check_agreement(extraction, layout, top):
             inside = [(x, y) for x, y in texts.get(name, []) if left - 1e-3 <= x <= right + 1e-3 and bottom - 1e-3 <= y <= top_edge + 1e-3]
             if not inside:
                 problems.append(f"port {name} of the extraction has no label in the GDS at ({left:.3f}, {bottom:.3f})")
-    gates = region(layout, top, POLY) & region(layout, top, DIFF)
+    places = {"mos": (region(layout, top, POLY) & region(layout, top, DIFF), "gate"),
+              "mim": (region(layout, top, CAPM), "MiM capacitor (capm)")}
     for device in extraction.devices:
+        shapes, name = places[device.kind]
         point = db.Point(round(device.x / layout.dbu), round(device.y / layout.dbu))
-        if not gates.interacting(db.Region(db.Box(point, point).enlarged(1))).count():
-            problems.append(f"device on line {device.line} of the extraction lies on no gate of the GDS at ({device.x:.3f}, {device.y:.3f})")
+        if not shapes.interacting(db.Region(db.Box(point, point).enlarged(1))).count():
+            problems.append(f"device on line {device.line} of the extraction lies on no {name} of the GDS at ({device.x:.3f}, {device.y:.3f})")
     return problems
 
 
@@ -318,7 +332,132 @@ def check_ring_cell(cell, options, extraction, layout, top):
     return problems, {"rings": 0 if ring else 1}
 
 
-CHECKS = {"pair": check_pair, "ring": check_ring_cell}
+def array_options(options):
+    """Read an array's table options: unit, weights, dummy rings and bottom plate net."""
+    try:
+        unit = float(options["unit"])
+        weights = [int(word) for word in options["weights"].split()]
+        rings = int(options.get("dummy_ring", "1"))
+    except (KeyError, ValueError):
+        raise GeometryError(f"the table gives no unit, weights and dummy rings that can be read ({options})") from None
+    if unit <= 0 or rings < 1 or not weights or min(weights) < 1:
+        raise GeometryError(f"the table gives no unit, weights and dummy rings that can be read ({options})")
+    bottom = options.get("bottom", "ground")
+    return unit, weights, rings, "G" if bottom == "ground" else bottom
+
+
+def classify_array(devices, bits, bottom):
+    """Sort the units of an array into bits and dummies by their plate nets."""
+    groups = {bit: [] for bit in range(bits)}
+    dummies, problems = [], []
+    ports = {f"T{bit}": bit for bit in range(bits)}
+    for device in devices:
+        top_net, bottom_net = device.terminals
+        place = f"({device.x:.3f}, {device.y:.3f})"
+        if device.kind != "mim":
+            problems.append(f"device on line {device.line} ({device.model}) at {place} is no MiM capacitor")
+        elif top_net in ports:
+            groups[ports[top_net]].append(device)
+            if bottom_net != bottom:
+                problems.append(f"the unit of bit {ports[top_net]} at {place} has its bottom plate on {bottom_net}, not {bottom}")
+        elif top_net == "G":
+            dummies.append(device)
+            if bottom_net != "G":
+                problems.append(f"the dummy at {place} has its bottom plate on {bottom_net}, not G")
+        else:
+            problems.append(f"the unit at {place} has its top plate on {top_net}, neither a bit's port T0 to T{bits - 1} nor G as a dummy's")
+    return groups, dummies, problems
+
+
+def check_caparray(cell, options, extraction, layout, top):
+    """Check one capacitor array cell and return its problems and figures."""
+    try:
+        unit, weights, rings, bottom = array_options(options)
+        row = pattern.caparray_row(weights)
+        couples, _ = pattern.caparray_couples(weights)
+    except (GeometryError, pattern.PatternError) as problem:
+        return [str(problem)], {}
+    if not extraction.devices:
+        return ["the extraction lists no devices"], {}
+    bits = len(weights)
+    groups, dummies, problems = classify_array(extraction.devices, bits, bottom)
+    units = [device for group in groups.values() for device in group] + dummies
+
+    # Check the size of every unit
+    for device in units:
+        if abs(device.w - unit) > extraction.step / 2 or abs(device.l - unit) > extraction.step / 2:
+            problems.append(f"the unit at ({device.x:.3f}, {device.y:.3f}) is {device.l:g} by {device.w:g} um, where the table gives {unit:g} um")
+
+    # Count the units of each bit
+    for bit, group in groups.items():
+        wanted = weights[bits - 1 - bit]
+        if len(group) != wanted:
+            problems.append(f"bit {bit} (T{bit}) has {len(group)} units where the weights give {wanted}")
+    figures = {"units": len(units), "dummies": len(dummies)}
+    if not all(groups.values()):
+        return problems, figures
+
+    # Place each bit's centroid at the centre, or mirror it by its partner
+    centre_x = (min(device.x for device in units) + max(device.x for device in units)) / 2
+    centre_y = (min(device.y for device in units) + max(device.y for device in units)) / 2
+    offsets = {bit: [coordinate - middle for coordinate, middle in zip(centroid(group), (centre_x, centre_y))]
+               for bit, group in groups.items()}
+    partner = {left: right for left, right in couples} | {right: left for left, right in couples}
+    worst = 0.0
+    for bit, (dx, dy) in offsets.items():
+        if bit in partner:
+            other_x, other_y = offsets[partner[bit]]
+            offset = ((dx + other_x) ** 2 / 4 + dy ** 2) ** 0.5 * 1000
+            where = f"the centroids of bits {bit} and {partner[bit]} are not mirrored about the array centre: their midpoint is"
+        else:
+            offset = (dx ** 2 + dy ** 2) ** 0.5 * 1000
+            where = f"the centroid of bit {bit} is"
+        worst = max(worst, offset)
+        if offset > CENTROID_LIMIT_NM + 1e-9:
+            problems.append(f"{where} {offset:.1f} nm from the array centre, more than {CENTROID_LIMIT_NM:g} nm")
+    figures["centroid_offset_nm"] = worst
+
+    # Read the active row with its end dummies against the declared pattern
+    row_y = sorted(device.y for group in groups.values() for device in group)[len(row) // 2]
+    members = sorted((device for device in units if abs(device.y - row_y) < 1e-3), key=lambda device: device.x)
+    names = {id(device): str(bit) for bit, group in groups.items() for device in group}
+    found = " ".join(names.get(id(device), "d") for device in members)
+    wanted = " ".join(["d"] * rings + [str(bit) for bit in row] + ["d"] * rings)
+    if found != wanted:
+        problems.append(f"the active row reads {found} where the table's pattern gives {wanted} (d is a dummy)")
+
+    # Find every position of the dummy ring on the grid that the outer units span
+    pitch_x = (max(device.x for device in units) - min(device.x for device in units)) / (len(row) + 2 * rings - 1)
+    pitch_y = (max(device.y for device in units) - min(device.y for device in units)) / (2 * rings)
+    if pitch_x <= 0 or pitch_y <= 0:
+        problems.append("the units do not span a grid of rows and columns")
+    else:
+        # Allow a quarter pitch, so that a unit moved a little is still found
+        start = centre_x - (len(row) - 1) / 2 * pitch_x
+        places = {}
+        for device in units:
+            column, level = round((device.x - start) / pitch_x), round((device.y - row_y) / pitch_y)
+            places[column, level] = device
+            if abs(start + column * pitch_x - device.x) > pitch_x / 4 or abs(row_y + level * pitch_y - device.y) > pitch_y / 4:
+                problems.append(f"the unit at ({device.x:.3f}, {device.y:.3f}) lies off the array's grid")
+        dummy_ids = {id(device) for device in dummies}
+        empty = [(column, level) for level in range(-rings, rings + 1) for column in range(-rings, len(row) + rings)
+                 if (level or not 0 <= column < len(row)) and id(places.get((column, level))) not in dummy_ids]
+        for column, level in empty[:5]:
+            problems.append(f"the dummy ring holds no dummy at ({start + column * pitch_x:.3f}, {row_y + level * pitch_y:.3f}), "
+                            f"column {column + rings + 1} of {len(row) + 2 * rings} and row {rings - level + 1} of {2 * rings + 1} from the top")
+        if len(empty) > 5:
+            problems.append(f"the dummy ring misses {len(empty) - 5} more dummies")
+
+    # Find the closed p-tap ring around every unit
+    boxes = [(device.x - device.l / 2, device.y - device.w / 2, device.x + device.l / 2, device.y + device.w / 2) for device in units]
+    ring = ring_around(layout, top, boxes, "psub", 1, "the array")
+    if ring:
+        problems.append(ring)
+    return problems, figures
+
+
+CHECKS = {"pair": check_pair, "ring": check_ring_cell, "caparray": check_caparray}
 
 
 def check_cell(cell, procedure, options, build):

@@ -428,3 +428,242 @@ def test_pair_without_ring_and_without_body_tap_fails(tmp_path, capsys):
     code, output = run(capsys, tmp_path, WITHOUT_RING)
     assert code == 1, output
     assert "no body tap of the right kind" in output
+
+
+ARRAY = "caparray_binary_small"
+FLOATING = "caparray_corner_odd"
+
+
+def set_plates(line, top=None, bottom=None):
+    """Put a MiM record's top or bottom plate on another net."""
+    match = re.search(r'"None" "([^"]*)" (\S+ \S+) "([^"]*)"', line)
+    assert match, line
+    new = f'"None" "{top or match.group(1)}" {match.group(2)} "{bottom or match.group(3)}"'
+    return line[:match.start()] + new + line[match.end():]
+
+
+def units(path, net=None):
+    """Units of an array on a top plate net, or all of them, row by row from the bottom, left to right."""
+    found = [device for _, device in device_lines(path.read_text()) if net is None or device.terminals[0] == net]
+    return sorted(found, key=lambda device: (device.y, device.x))
+
+
+def active_row(path):
+    """The units of the active row, left to right."""
+    row_y = units(path, "T0")[0].y
+    return sorted((device for device in units(path) if device.y == row_y), key=lambda device: device.x)
+
+
+def place(path, device):
+    """A unit's centre in um, as the check reports it."""
+    return f"({in_um(path, device.x)}, {in_um(path, device.y)})"
+
+
+def edit_units(path, changes):
+    """Rewrite the records of some units; changes maps (x, y) to a function of the line."""
+    edit_devices(path, lambda device, line: changes[device.x, device.y](line) if (device.x, device.y) in changes else line)
+
+
+def test_array_unit_on_no_port_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    target = units(extraction, "T3")[0]
+    edit_units(extraction, {(target.x, target.y): lambda line: set_plates(line, top="T9")})
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1, output
+    assert "has its top plate on T9, neither a bit's port T0 to T5 nor G" in output
+
+
+def test_array_unit_of_another_size_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    target = units(extraction, "T0")[0]
+    edit_units(extraction, {(target.x, target.y): lambda line: resize(line, -2, 0)})
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1, output
+    assert "is 2 by 1.99 um, where the table gives 2 um" in output
+
+
+def test_array_unit_on_another_bit_fails(tmp_path, capsys):
+    """The leftmost unit of bit 5 is wired to T4."""
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    target = active_row(extraction)[1]
+    assert target.terminals[0] == "T5"
+    edit_units(extraction, {(target.x, target.y): lambda line: set_plates(line, top="T4")})
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1, output
+    assert "bit 5 (T5) has 31 units where the weights give 32" in output
+    assert "bit 4 (T4) has 17 units where the weights give 16" in output
+
+
+def test_array_swapped_units_fail_with_hand_offset(tmp_path, capsys):
+    """The first units of bits 5 and 4 change places, one pitch of 5.06 um."""
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    row = active_row(extraction)
+    assert [device.terminals[0] for device in row[1:3]] == ["T5", "T4"]
+    edit_units(extraction, {(row[1].x, row[1].y): lambda line: set_plates(line, top="T4"),
+                            (row[2].x, row[2].y): lambda line: set_plates(line, top="T5")})
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1, output
+
+    # Compare with the hand figures: 5.06 um over 32 units and over 16
+    assert "the centroid of bit 5 is 158.1 nm from the array centre" in output
+    assert re.search(r"the centroid of bit 4 is 316\.[23] nm from the array centre", output), output
+
+
+@pytest.mark.parametrize("units_moved, fails", [(1, False), (2, True)])
+def test_array_centroid_at_the_limit(tmp_path, capsys, units_moved, fails):
+    """The single unit of bit 0 moves by 5 nm steps: 5 nm passes and 10 nm fails."""
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    target = units(extraction, "T0")[0]
+    edit_units(extraction, {(target.x, target.y): lambda line: shift(line, units_moved)})
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == (1 if fails else 0), output
+    if fails:
+        assert "the centroid of bit 0 is 10.0 nm from the array centre, more than 5 nm" in output
+    else:
+        assert "centroid_offset_nm 5.0" in output
+
+
+def test_array_row_off_its_pattern_fails(tmp_path, capsys):
+    """Bits 4 and 3 trade their inner pairs: counts and centroids stay, the row does not."""
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    row = active_row(extraction)
+    centre = len(row) // 2
+    pairs = {"T4": (row[centre - 2], row[centre + 2]), "T3": (row[centre - 4], row[centre + 4])}
+    assert all(device.terminals[0] == net for net, devices in pairs.items() for device in devices)
+    changes = {(device.x, device.y): lambda line: set_plates(line, top="T3") for device in pairs["T4"]}
+    changes |= {(device.x, device.y): lambda line: set_plates(line, top="T4") for device in pairs["T3"]}
+    edit_units(extraction, changes)
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1, output
+    assert "where the table's pattern gives" in output
+    assert "centroid" not in output.split("FAIL", 1)[1] and "units where the weights give" not in output
+
+
+@pytest.mark.parametrize("corner", ["top left", "bottom right"])
+def test_array_missing_dummy_fails(tmp_path, capsys, corner):
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    every = units(extraction)
+    if corner == "top left":
+        target = min((device for device in every if device.y == every[-1].y), key=lambda device: device.x)
+    else:
+        target = max((device for device in every if device.y == every[0].y), key=lambda device: device.x)
+    edit_devices(extraction, lambda device, line: None if (device.x, device.y) == (target.x, target.y) else line)
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1, output
+    where = "column 1 of 65 and row 1 of 3" if corner == "top left" else "column 65 of 65 and row 3 of 3"
+    assert f"the dummy ring holds no dummy at {place(extraction, target)}, {where} from the top" in output
+
+
+@pytest.mark.parametrize("cell", [ARRAY, FLOATING])
+def test_array_dummy_top_plate_off_ground_fails(tmp_path, capsys, cell):
+    extraction, _ = copy_cell(cell, tmp_path)
+    target = units(extraction, "G")[0]
+    edit_units(extraction, {(target.x, target.y): lambda line: set_plates(line, top="net7")})
+    code, output = run(capsys, tmp_path, cell)
+    assert code == 1, output
+    assert f"the unit at {place(extraction, target)} has its top plate on net7" in output
+    assert "the dummy ring holds no dummy at" in output
+
+
+@pytest.mark.parametrize("cell, net", [(ARRAY, "net7"), (FLOATING, "BOT")])
+def test_array_dummy_bottom_plate_off_ground_fails(tmp_path, capsys, cell, net):
+    extraction, _ = copy_cell(cell, tmp_path)
+    target = units(extraction, "G")[-1]
+    edit_units(extraction, {(target.x, target.y): lambda line: set_plates(line, bottom=net)})
+    code, output = run(capsys, tmp_path, cell)
+    assert code == 1, output
+    assert f"the dummy at {place(extraction, target)} has its bottom plate on {net}, not G" in output
+
+
+@pytest.mark.parametrize("cell, net, wanted", [(ARRAY, "net7", "G"), (FLOATING, "G", "BOT")])
+def test_array_unit_bottom_plate_off_its_net_fails(tmp_path, capsys, cell, net, wanted):
+    extraction, _ = copy_cell(cell, tmp_path)
+    target = units(extraction, "T1")[0]
+    edit_units(extraction, {(target.x, target.y): lambda line: set_plates(line, bottom=net)})
+    code, output = run(capsys, tmp_path, cell)
+    assert code == 1, output
+    assert f"the unit of bit 1 at {place(extraction, target)} has its bottom plate on {net}, not {wanted}" in output
+
+
+def test_array_ring_with_a_gap_fails(tmp_path, capsys):
+    _, layout = copy_cell(FLOATING, tmp_path)
+
+    # Cut a slot through the right side of the ring
+    def cut(layout, top):
+        index = layout.find_layer(*geometry.TAP)
+        tap = db.Region(top.shapes(index))
+        box = tap.bbox()
+        slot = db.Box(box.right - 2000, box.center().y - 250, box.right + 100, box.center().y + 250)
+        top.shapes(index).clear()
+        top.shapes(index).insert(tap - db.Region(slot))
+
+    edit_layout(layout, cut)
+    code, output = run(capsys, tmp_path, FLOATING)
+    assert code == 1, output
+    assert "no closed p-tap ring surrounds the array" in output
+
+
+def test_array_without_tap_fails(tmp_path, capsys):
+    _, layout = copy_cell(ARRAY, tmp_path)
+    edit_layout(layout, lambda layout, top: top.shapes(layout.find_layer(*geometry.TAP)).clear())
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1, output
+    assert "no tap ring" in output
+
+
+def test_array_missing_extraction_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    extraction.unlink()
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1
+    assert f"{ARRAY}: FAIL: no extraction file" in output
+
+
+def test_array_missing_layout_fails(tmp_path, capsys):
+    _, layout = copy_cell(ARRAY, tmp_path)
+    layout.unlink()
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1
+    assert f"{ARRAY}: FAIL: no GDS file" in output
+
+
+def test_array_truncated_capacitor_line_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    edit_devices(extraction, lambda device, line: line.rsplit(" ", 3)[0])
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1
+    assert "can't read the line" in output and "expected 2 terminals" in output
+
+
+def test_array_with_no_devices_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    edit_devices(extraction, lambda device, line: None)
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1
+    assert f"{ARRAY}: FAIL: the extraction lists no devices" in output
+
+
+def test_array_capacitor_off_the_layout_fails(tmp_path, capsys):
+    """A unit's record moved 1 um to the right lies in the gap between capacitors."""
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    target = units(extraction, "T0")[0]
+    edit_units(extraction, {(target.x, target.y): lambda line: shift(line, 200 + round(target.l / 0.005 / 2))})
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1, output
+    assert "lies on no MiM capacitor (capm) of the GDS" in output
+
+
+@pytest.mark.parametrize("options, message", [
+    ("-unit 2 -weights {32 16 abc}", "no unit, weights and dummy rings that can be read"),
+    ("-unit abc -weights {32 16 8 4 2 1}", "no unit, weights and dummy rings that can be read"),
+    ("-unit 2", "no unit, weights and dummy rings that can be read"),
+    ("-unit 2 -weights {32 16 8 4 2 1} -dummy_ring 0", "no unit, weights and dummy rings that can be read"),
+    ("-unit 2 -weights {32 16 8 4 3 1}", "can't be placed symmetrically"),
+])
+def test_array_with_garbled_table_options_fails(tmp_path, capsys, options, message):
+    copy_cell(ARRAY, tmp_path)
+    garbled = tmp_path / "table.tsv"
+    garbled.write_text(f"{ARRAY}\tcaparray\t{options}\n")
+    code, output = run(capsys, tmp_path, ARRAY, table=garbled)
+    assert code == 1, output
+    assert message in output

@@ -122,9 +122,10 @@ proc crispcells::add_port {name layer index left bottom right top} {
     port make $index
 }
 
-# Place an instance of a cell with its origin at x y in um
-proc crispcells::add_instance {cell name x y} {
+# Place an instance of a cell with its origin at x y in um, turned
+# by one of getcell's orientations such as h for a mirror image
+proc crispcells::add_instance {cell name x y {orientation ""}} {
     set_box $x $y $x $y
-    getcell $cell child 0 0
+    getcell $cell {*}$orientation child 0 0
     identify $name
 }

@@ -75,6 +75,13 @@ proc crispcells::describe {kind limits unit} {
         kit {
             return "[join $limits {, }] and equal to the tech loaded in Magic ([tech name])"
         }
+        counts {
+            return "a list of whole numbers from 1 up, most significant first, that add up to at most $limits"
+        }
+        bottom {
+            return "ground or a net name of letters, digits and underscores that starts with a letter,\
+                other than G, T0, T1 and so on"
+        }
     }
     error "crispcells::describe: unknown rule kind $kind"
 }
@@ -129,6 +136,25 @@ proc crispcells::accepts {kind limits value} {
         }
         kit {
             return [expr {[lsearch -exact $limits $value] >= 0 && $value eq [tech name]}]
+        }
+        counts {
+            if {[catch {llength $value} length] || $length == 0} {
+                return 0
+            }
+            set total 0
+            foreach number $value {
+                if {![regexp {^[1-9][0-9]{0,5}$} $number]} {
+                    return 0
+                }
+                incr total $number
+            }
+            return [expr {$total <= $limits}]
+        }
+        bottom {
+            if {$value eq "ground"} {
+                return 1
+            }
+            return [expr {[regexp {^[A-Za-z][A-Za-z0-9_]*$} $value] && ![regexp -nocase {^(G|T[0-9]+)$} $value]}]
         }
     }
     error "crispcells::accepts: unknown rule kind $kind"

@@ -1,4 +1,4 @@
-# Pair and ring cases
+# Pair, ring and capacitor array cases
 
 namespace eval tests {
 
@@ -192,4 +192,97 @@ namespace eval tests {
     has_label "pfet pair with -ring 0 has a body port" pair [changed $pair -device pfet_01v8 -ring 0] B
     has_label "ring has a port" ring $ring B
     has_label "ring names its port" ring [changed $ring -net VSS] VSS
+
+    # Draw a grounded array and a floating pair
+    set caparray {-unit 2 -weights {4 2 1}}
+    draws "caparray draws a grounded array" caparray $caparray
+    draws "caparray draws a floating pair" caparray [changed $caparray -weights {1 1} -bottom BOT]
+
+    # Give the binary interleave and mirror odd bits of equal weight
+    gives "caparray row of 32:16:8:4:2:1" {crispcells::caparray_row {32 16 8 4 2 1}} \
+        [concat {5 4 5 3 5 4 5 2 5 4 5 3 5 4 5 1 5 4 5 3 5 4 5 2 5 4 5 3 5 4 5} 0 \
+            {5 4 5 3 5 4 5 2 5 4 5 3 5 4 5 1 5 4 5 3 5 4 5 2 5 4 5 3 5 4 5}]
+    gives "caparray row of 1:1" {crispcells::caparray_row {1 1}} {1 0}
+    gives "caparray row of 5:3:3" {crispcells::caparray_row {5 3 3}} {0 2 1 2 1 2 0 2 1 2 0}
+
+    # Refuse a bad array kit
+    refuse "caparray -kit nokit" caparray [changed $caparray -kit nokit] -kit "sky130A"
+
+    # Refuse a bad unit
+    set allowed "from 2 to 30 um on a 0.01 um grid"
+    refuse "caparray -unit missing" caparray [omitted $caparray -unit] -unit $allowed
+    refuse "caparray -unit 1.99 below the range" caparray [changed $caparray -unit 1.99] -unit $allowed
+    refuse "caparray -unit 30.01 above the range" caparray [changed $caparray -unit 30.01] -unit $allowed
+    refuse "caparray -unit 0" caparray [changed $caparray -unit 0] -unit $allowed
+    refuse "caparray -unit -5" caparray [changed $caparray -unit -5] -unit $allowed
+    refuse "caparray -unit 2.005 off the grid" caparray [changed $caparray -unit 2.005] -unit $allowed
+    refuse "caparray -unit abc" caparray [changed $caparray -unit abc] -unit $allowed
+    refuse "caparray -unit empty" caparray [changed $caparray -unit {}] -unit $allowed
+    refuse "caparray -unit NaN" caparray [changed $caparray -unit NaN] -unit $allowed
+    refuse "caparray -unit 0x10 in hexadecimal" caparray [changed $caparray -unit 0x10] -unit $allowed
+
+    # Refuse bad weights
+    set allowed "a list of whole numbers from 1 up, most significant first, that add up to at most 128"
+    refuse "caparray -weights missing" caparray [omitted $caparray -weights] -weights $allowed
+    refuse "caparray -weights empty" caparray [changed $caparray -weights {}] -weights $allowed
+    refuse "caparray -weights with a 0" caparray [changed $caparray -weights {4 0 1}] -weights $allowed
+    refuse "caparray -weights with a negative count" caparray [changed $caparray -weights {4 -2 1}] -weights $allowed
+    refuse "caparray -weights with 2.5" caparray [changed $caparray -weights {4 2.5 1}] -weights $allowed
+    refuse "caparray -weights abc" caparray [changed $caparray -weights abc] -weights $allowed
+    refuse "caparray -weights with a word" caparray [changed $caparray -weights {4 2 1 x}] -weights $allowed
+    refuse "caparray -weights with a leading zero" caparray [changed $caparray -weights {04 2}] -weights $allowed
+    refuse "caparray -weights 129 units" caparray [changed $caparray -weights {64 64 1}] -weights $allowed
+    refuse "caparray -weights unbalanced brace" caparray [changed $caparray -weights "\{4 2 1"] -weights $allowed
+    draws "caparray -weights 128 units" caparray [changed $caparray -weights {64 32 16 8 4 2 1 1}]
+
+    # Refuse weights that can't be placed symmetrically
+    set allowed "every odd count but one needs an equal odd count to mirror it"
+    refuse "caparray -weights 3:1" caparray [changed $caparray -weights {3 1}] -weights $allowed
+    refuse "caparray -weights 5:3:1" caparray [changed $caparray -weights {5 3 1}] -weights $allowed
+    refuse "caparray -weights 1:2:3:1:1" caparray [changed $caparray -weights {1 2 3 1 1}] -weights $allowed
+    draws "caparray -weights 5:3:3" caparray [changed $caparray -weights {5 3 3}]
+    draws "caparray -weights 1" caparray [changed $caparray -weights 1]
+
+    # Refuse a bad number of dummy rings
+    set allowed "a whole number from 1 to 3"
+    refuse "caparray -dummy_ring 0 below the range" caparray [changed $caparray -dummy_ring 0] -dummy_ring $allowed
+    refuse "caparray -dummy_ring 4 above the range" caparray [changed $caparray -dummy_ring 4] -dummy_ring $allowed
+    refuse "caparray -dummy_ring 1.5" caparray [changed $caparray -dummy_ring 1.5] -dummy_ring $allowed
+    refuse "caparray -dummy_ring abc" caparray [changed $caparray -dummy_ring abc] -dummy_ring $allowed
+
+    # Refuse a bottom net that is no name or clashes with a port
+    set allowed "ground or a net name of letters, digits and underscores that starts with a letter, other than G, T0, T1"
+    refuse "caparray -bottom G" caparray [changed $caparray -bottom G] -bottom $allowed
+    refuse "caparray -bottom g" caparray [changed $caparray -bottom g] -bottom $allowed
+    refuse "caparray -bottom T0" caparray [changed $caparray -bottom T0] -bottom $allowed
+    refuse "caparray -bottom t12" caparray [changed $caparray -bottom t12] -bottom $allowed
+    refuse "caparray -bottom 1BOT" caparray [changed $caparray -bottom 1BOT] -bottom $allowed
+    refuse "caparray -bottom empty" caparray [changed $caparray -bottom {}] -bottom $allowed
+    refuse "caparray -bottom with a space" caparray [changed $caparray -bottom {B OT}] -bottom $allowed
+    draws "caparray -bottom TOP" caparray [changed $caparray -bottom TOP]
+
+    # Refuse a badly formed array call
+    set allowed "the options are -kit, -unit, -weights, -dummy_ring, -bottom"
+    refuse "caparray with no options" caparray {} -unit "from 2 to 30 um"
+    refuse "caparray unknown option -units" caparray [changed $caparray -units 2] -units $allowed
+    refuse "caparray odd argument count" caparray [concat $caparray -bottom] -bottom "-name value"
+
+    # Keep the caller's state and refuse a missing or busy cell
+    keeps_state "caparray keeps units, snap and box" caparray $caparray
+    keeps_state "floating caparray keeps units, snap and box" caparray [changed $caparray -weights {1 1} -bottom BOT]
+    keeps_state "refused caparray keeps units, snap and box" caparray [changed $caparray -weights {3 1}]
+    refuse_without_cell "caparray with no edit cell" caparray $caparray "no edit cell"
+    set message "already holds"
+    refuse_busy "caparray over metal" caparray $caparray {box values 0 0 1um 1um; paint m3} $message
+    refuse_busy "caparray over a lone label" caparray $caparray {box values 60um 60um 60.5um 60.5um; label probe c m5} $message
+    refuse_busy "caparray twice" caparray $caparray [list crispcells::caparray {*}$caparray] $message
+    refuse_busy "caparray over a pair" caparray $caparray [list crispcells::pair {*}$pair] $message
+
+    # Give every port a label
+    foreach port {T2 T1 T0 G} {
+        has_label "caparray has port $port" caparray $caparray $port
+    }
+    foreach port {T1 T0 BOT G} {
+        has_label "floating caparray has port $port" caparray [changed $caparray -weights {1 1} -bottom BOT] $port
+    }
 }

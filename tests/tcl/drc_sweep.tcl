@@ -164,6 +164,12 @@ proc sweep::pair {args} {
     check pair $arguments $ignored
 }
 
+# Check one capacitor array call with the options that differ from a base call
+proc sweep::caparray {args} {
+    set base {-unit 2 -weights {4 2 1} -dummy_ring 1 -bottom ground}
+    check caparray [dict merge $base $args]
+}
+
 # Load the package and run the cases.
 # Magic exits 0 after a script error, so any error here must end in
 # an explicit exit 1.
@@ -220,6 +226,21 @@ set sweep::status [catch {
         sweep::check ring [list -kind $kind -box {0.005 0 0.78 2.5} -width 0.42]
         sweep::check ring [list -kind $kind -box {-100 -60 100 60} -width 5]
     }
+
+    # Sweep the array's unit from the floor past the wide metal 4 plate to the top
+    sweep::caparray -weights 1
+    sweep::caparray -weights {1 1} -bottom BOT
+    sweep::caparray -unit 2.01 -weights {5 3 3} -dummy_ring 2 -bottom BOT
+    sweep::caparray -unit 3.39 -weights {2 1 1}
+    sweep::caparray -unit 3.4 -weights {3 3 1} -bottom N1
+    sweep::caparray -unit 7.77 -weights {32 16 8 4 2 1}
+    sweep::caparray -unit 13.33 -weights {2 2 1} -dummy_ring 2 -bottom BOT
+    sweep::caparray -unit 29.99 -weights {1 1} -bottom BOT
+    sweep::caparray -unit 30 -weights 1 -dummy_ring 3
+
+    # Sweep the array's unit count and rings to the far corners
+    sweep::caparray -weights {64 32 16 8 4 2 1 1} -dummy_ring 3
+    sweep::caparray -unit 30 -weights {64 32 16 8 4 2 1 1} -dummy_ring 3 -bottom BOT
 
     if {$sweep::passed + $sweep::failed == 0} {
         error "no case ran"

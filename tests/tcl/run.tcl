@@ -192,6 +192,17 @@ proc tests::has_label {name procedure arguments port} {
     record $name $problems
 }
 
+# Expect a script to return a value
+proc tests::gives {name script wanted} {
+    set problems {}
+    if {[catch {namespace eval :: $script} found]} {
+        lappend problems "error \"$found\""
+    } elseif {$found ne $wanted} {
+        lappend problems "got \"$found\", not \"$wanted\""
+    }
+    record $name $problems
+}
+
 # Prove that the emptiness check sees what a script draws
 proc tests::detects {name script} {
     set cell [fresh_cell]

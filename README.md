@@ -10,15 +10,16 @@ The library exists because stray capacitance on weighted MiM capacitors broke th
 |---|---|---|
 | `crispcells::pair` | two matched nfet_01v8 or pfet_01v8 transistors (lvt variants too), interdigitated in one row or common-centroid in two rows, with dummies, symmetric routing and a ring | [doc/pair.md](doc/pair.md) |
 | `crispcells::ring` | a continuous psub or n-well tap ring with local interconnect and metal 1 strapping around a box | [doc/pair.md](doc/pair.md) |
+| `crispcells::caparray` | weighted MiM capacitor units in one symmetric row, each with its own lead of equal length, inside a ring of dummy units and a tap ring, with grounded or floating bottom plates | [doc/caparray.md](doc/caparray.md) |
 
-The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
+The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
 
 Every procedure keeps these rules.
 
 - It draws a DRC-clean cell for every value that its options accept. A DRC sweep in the tests draws each procedure across its ranges, and `signoff` checks the library cells.
 - It checks every option before it draws, and refuses a missing edit cell or one that already holds geometry.
 - It leaves Magic's units, snap and box as it found them.
-- It gives the body a port on metal 1.
+- It gives the body a port on metal 1, which the capacitor array calls G.
 - Matched nets have the same diffusion and the same neighbours. The extracted capacitance of each matched net agrees with its partner's within 1 %, which the bench `paircap` holds for every pair cell.
 
 ## Set-up
@@ -36,7 +37,7 @@ You need a machine with the tools below on PATH and the sky130A kit under `$PDK_
 |---|---|
 | Magic 8.3 with the sky130A tech | draws every cell, writes GDS and the extraction records |
 | Netgen | layout-versus-schematic matching, called by `signoff` |
-| KLayout Python module (PyPI package `klayout`) | reads GDS in the geometry check |
+| KLayout Python module (PyPI package `klayout`) | reads GDS in the geometry check, and draws the capacitor array's plan view |
 | Python 3.11 with pytest | the schematic and deck writers, the geometry check, the bench's post script and their tests |
 | ngspice 45 | simulation, in the pair capacitance bench that `signoff` runs and in the study decks in `benches/plan/` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification table and the planted faults |
@@ -67,6 +68,6 @@ A bad option value stops the call with an error that names the option and its al
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `benches/` | the pair capacitance bench, its deck writer and tests, and the study decks |
 | `tests/` | the test runner, Tcl tests, test cases and deliberate-bug patches |
-| `doc/` | user guide pages and the design review |
+| `doc/` | user guide pages, the design review, and the capacitor array's plan view with its generator `doc/plot_caparray.py` |
 
 Built files go to `build/` and are never committed.
