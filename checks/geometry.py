@@ -394,17 +394,19 @@ def check_caparray(cell, options, extraction, layout, top):
         if len(group) != wanted:
             problems.append(f"bit {bit} (T{bit}) has {len(group)} units where the weights give {wanted}")
     figures = {"units": len(units), "dummies": len(dummies)}
-    if not all(groups.values()):
-        return problems, figures
+    if not any(groups.values()):
+        return problems + ["no active units found (top plates on T0 and up)"], figures
 
-    # Place each bit's centroid at the centre, or mirror it by its partner
+    # Measure each bit's centroid from the centre, or with its mirror partner's
     centre_x = (min(device.x for device in units) + max(device.x for device in units)) / 2
     centre_y = (min(device.y for device in units) + max(device.y for device in units)) / 2
     offsets = {bit: [coordinate - middle for coordinate, middle in zip(centroid(group), (centre_x, centre_y))]
-               for bit, group in groups.items()}
+               for bit, group in groups.items() if group}
     partner = {left: right for left, right in couples} | {right: left for left, right in couples}
     worst = 0.0
     for bit, (dx, dy) in offsets.items():
+        if bit in partner and partner[bit] not in offsets:
+            continue
         if bit in partner:
             other_x, other_y = offsets[partner[bit]]
             offset = ((dx + other_x) ** 2 / 4 + dy ** 2) ** 0.5 * 1000

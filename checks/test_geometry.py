@@ -667,3 +667,11 @@ def test_array_with_garbled_table_options_fails(tmp_path, capsys, options, messa
     code, output = run(capsys, tmp_path, ARRAY, table=garbled)
     assert code == 1, output
     assert message in output
+
+
+def test_array_with_no_bits_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(ARRAY, tmp_path)
+    edit_devices(extraction, lambda device, line: re.sub(r'"T(\d)"', r'"X\1"', line))
+    code, output = run(capsys, tmp_path, ARRAY)
+    assert code == 1, output
+    assert "no active units found" in output

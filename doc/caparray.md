@@ -30,7 +30,7 @@ The unit's range is the generator's. A value outside these ranges stops the call
 |---|---|---|
 | T*n*-1 to T0 | top plates of the bits, T0 for the last weight | on metal 5 at the top end of each of the bit's leads |
 | *bottom* | with `-bottom` *name*, the bottom plates of the active units | on metal 3 at the row's centre |
-| G | ground: the ring, both plates of every dummy, and with `-bottom ground` the bottom plates of the active units | on metal 1 of the ring's bottom side |
+| G | ground, which holds the ring, both plates of every dummy, and with `-bottom ground` the bottom plates of the active units | on metal 1 of the ring's bottom side |
 
 The schematic's subcircuit lists the ports in this order: T*n*-1 down to T0, then the bottom net in floating mode, then G.
 
@@ -44,7 +44,7 @@ The label of the bottom net lies inside the array. With an even number of active
 
 ## The placement pattern
 
-The active row is symmetric about its centre. Each pair of positions at the same distance from the centre belongs to one bit, so every bit with an even count has its centroid at the centre. The bit with the most pairs takes its positions first, spread evenly over the distances from the centre, and each following bit spreads its pairs over the distances left free. For 32:16:8:4:2:1, whose 63 units fill positions 0 to 62, this gives:
+The active row is symmetric about its centre. Each pair of positions at the same distance from the centre belongs to one bit, so every bit with an even count has its centroid at the centre. The bit with the most pairs takes its positions first, spread evenly over the distances from the centre, and each following bit spreads its pairs over the distances left free. For 32:16:8:4:2:1, whose 63 units fill positions 0 to 62, the bits lie as the table shows.
 
 | distance from position 31 | bit |
 |---|---|
@@ -55,7 +55,7 @@ The active row is symmetric about its centre. Each pair of positions at the same
 | 8 and 24 | 2 |
 | 16 | 1 |
 
-A bit with an odd count needs one unit at the centre. Only one bit can have it, and the row has a centre position only when the total count is odd. Any other bit with an odd count is mirrored by a bit of the same odd count: one unit of each takes the two positions of a pair, the more significant bit on the left. Their centroids then lie at equal distances on either side of the centre. Weights {1 1} put the two units side by side, T1 on the left. Weights {5 3 3} give the row 0 2 1 2 1 2 0 2 1 2 0 (bits, left to right). Weights that leave two bits with an odd count unpaired, such as {3 1}, are refused.
+A bit with an odd count needs one unit at the centre. Only one bit can have it, and the row has a centre position only when the total count is odd. Any other bit with an odd count is mirrored by a bit of the same odd count. One unit of each takes the two positions of a pair, the more significant bit on the left. Their centroids then lie at equal distances on either side of the centre. Weights {1 1} put the two units side by side, T1 on the left. Weights {5 3 3} give the row 0 2 1 2 1 2 0 2 1 2 0 (bits, left to right). Weights that leave two bits with an odd count unpaired, such as {3 1}, are refused.
 
 The same function exists twice, as `crispcells::caparray_row` for the layout and as `caparray_row` in `cells/pattern.py` for the schematic writer and the geometry check.
 
@@ -71,7 +71,7 @@ Each dummy's top plate is joined to its bottom-plate contact by metal 4, which p
 
 ### What the extraction shows
 
-`signoff extract signoff/crispcells.toml caparray_binary_small` writes the netlist that the benches simulate. In it each lead has 2.006 fF to G and 0.290 fF to each neighbouring lead of another bit. The two end units of bit 5, which have a dummy's lead on their outer side, have 2.29 fF to G and one neighbour less, so the sum is the same for every unit to 0.002 fF. These 2.59 fF are 27 % of the 9.5 fF that the kit gives a 2 um capacitor, and they scale with the unit count.
+`signoff extract signoff/crispcells.toml caparray_binary_small` writes the netlist that the benches simulate. In it the top plate and lead of each unit have 2.006 fF to G and 0.290 fF to each neighbour of another bit. The two end units of bit 5, which have a dummy's lead on their outer side, have 2.29 fF to G and one such neighbour less, so the sum is the same for every unit to 0.002 fF. These 2.59 fF are 27 % of the 9.5 fF that the kit gives a 2 um capacitor, and they scale with the unit count.
 
 The same command for caparray_pair_medium gives 44.7 fF from each top plate to BOT and 9.4 fF to G, equal for T1 and T0. About 40 fF of the 44.7 fF is Magic's overlap rule for metal 4 over metal 3, 84 aF/um2, applied to the top plate's 474 um2. That plate lies inside the capacitor, whose model already holds the capacitance between the plates, so the extracted netlist counts about 4 % of each capacitor twice. The ratios and the match of a pair are not affected, since every unit carries the same share.
 
@@ -83,7 +83,7 @@ The same command for caparray_pair_medium gives 44.7 fF from each top plate to B
 
 ## Library cells
 
-The binary arrays have the weights 32:16:8:4:2:1 and grounded bottom plates. The small one uses the kit's smallest unit. Because each unit carries its own lead, the strays scale with the unit count at any size, so the ratio rows cap_ratio_s and cap_dnl_s need no larger unit. The pairs have two floating capacitors with the bottom net BOT, and the medium unit gives 1.00 pF by the kit's 2 fF/um2 of area and 0.19 fF/um of perimeter. Four more cells hold the ends of the option ranges.
+The binary arrays have the weights 32:16:8:4:2:1 and grounded bottom plates. Because each unit carries its own lead, the strays scale with the unit count at any unit size, and the small array uses the kit's smallest unit. The rows cap_ratio_s and cap_dnl_s judge it once the capacitance bench exists. The pairs have two floating capacitors with the bottom net BOT, and the medium unit gives 1.00 pF by the kit's 2 fF/um2 of area and 0.19 fF/um of perimeter. Four more cells hold the ends of the option ranges.
 
 The areas are the `area_um2` figures of `signoff run signoff/crispcells.toml`, run on the committed sources.
 
