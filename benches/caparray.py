@@ -77,7 +77,7 @@ def ratio_errors_pct(capacitances):
     return [100 * abs(capacitance / unit / 2 ** bit - 1) for bit, capacitance in enumerate(capacitances) if bit]
 
 
-def dnl_lsb(capacitances):
+def dnl_steps_lsb(capacitances):
     """Return the DNL of each code step 1 ... 63, in LSB of the weights normalised to 63."""
     codes = 2 ** len(capacitances)
     lsb = sum(capacitances) / (codes - 1)
@@ -101,12 +101,14 @@ def array_figures(size, cell, values, path):
     """Return the printed figures of one binary array."""
     capacitances = bit_capacitances(cell, values, path)
     errors = ratio_errors_pct(capacitances)
-    steps = dnl_lsb(capacitances)
+    steps = dnl_steps_lsb(capacitances)
 
     # Report the lowest code of equal worst steps, not one that rounding favours
     largest = max(abs(step) for step in steps)
     code = next(code for code, step in enumerate(steps, 1) if abs(step) > largest - 1e-9)
     worst = steps[code - 1]
+
+    # Collect the bits' figures and the worst of each
     figures = {f"ratio_error_pct_t{bit}_{size}": error for bit, error in enumerate(errors, 1)}
     figures[f"ratio_error_pct_{size}"] = max(errors)
     figures[f"dnl_lsb_{size}"] = abs(worst)
@@ -120,10 +122,11 @@ def mismatch_pct(first, second):
     return 100 * abs(first - second) / ((first + second) / 2)
 
 
-def pair_figures(cell, values, path):
+def pair_figures(cell, array, values, path):
     """Return the printed figures of one floating pair."""
-    names = [f"cap_ff_bot_t1_{cell}", f"cap_ff_bot_t0_{cell}",
-             f"cap_ff_bot_g_{cell}", f"cap_ff_t1_g_{cell}", f"cap_ff_t0_g_{cell}"]
+    net = array.bottom.lower()
+    names = [f"cap_ff_{net}_t1_{cell}", f"cap_ff_{net}_t0_{cell}",
+             f"cap_ff_{net}_g_{cell}", f"cap_ff_t1_g_{cell}", f"cap_ff_t0_g_{cell}"]
     first, second, bottom, top1, top0 = lookup(values, names, path, cell)
     return {
         f"pair_cap_ff_t1_{cell}": first,
@@ -168,7 +171,7 @@ def main(arguments=None):
         for size, cell in SIZES.items():
             figures.update(array_figures(size, cell, values, path))
         for cell in pairs:
-            figures.update(pair_figures(cell, values, path))
+            figures.update(pair_figures(cell, cells[cell], values, path))
     except (BenchError, table.TableError) as problem:
         print(f"caparray: FAIL: {problem}", file=sys.stderr)
         return 1

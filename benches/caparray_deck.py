@@ -1,6 +1,7 @@
 """Capacitor array deck writer."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +12,7 @@ from cells import table  # noqa: E402
 
 FREQUENCY = "1meg"
 GROUND = "G"
-BOTTOM = "BOT"
+BOTTOM_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 @dataclass(frozen=True)
@@ -19,7 +20,11 @@ class Array:
     """One capacitor array cell of the table, its weights in port order."""
 
     weights: tuple
-    floating: bool
+    bottom: str = None
+
+    @property
+    def floating(self):
+        return self.bottom is not None
 
     @property
     def tops(self):
@@ -28,16 +33,18 @@ class Array:
 
     @property
     def ports(self):
-        return self.tops + ((BOTTOM,) if self.floating else ()) + (GROUND,)
+        return self.tops + ((self.bottom,) if self.floating else ()) + (GROUND,)
 
     @property
     def driven(self):
         """Ports driven in turn, each in its own copy of the cell."""
-        return self.tops + ((BOTTOM,) if self.floating else ())
+        return self.tops + ((self.bottom,) if self.floating else ())
 
 
 def parse(cell, options):
     """Return the Array of one caparray line, or raise TableError."""
+
+    # Read the weights as whole numbers from 1 up
     words = options.get("weights", "").split()
     if not words:
         raise table.TableError(f"{cell}: no -weights")
@@ -47,10 +54,15 @@ def parse(cell, options):
         raise table.TableError(f"{cell}: -weights {{{options['weights']}}} is not a list of whole numbers") from None
     if any(weight <= 0 for weight in weights):
         raise table.TableError(f"{cell}: -weights {{{options['weights']}}} holds a weight below 1")
+
+    # Take ground, or the name of the floating bottom net
     bottom = options.get("bottom", "ground")
-    if bottom not in ("ground", BOTTOM):
-        raise table.TableError(f"{cell}: -bottom {bottom} is neither ground nor {BOTTOM}")
-    return Array(weights, bottom == BOTTOM)
+    if bottom == "ground":
+        return Array(weights)
+    tops = Array(weights).tops
+    if not BOTTOM_NAME.fullmatch(bottom) or bottom.upper() in tops + (GROUND,):
+        raise table.TableError(f"{cell}: -bottom {bottom} is neither ground nor a net name other than G and the top plates")
+    return Array(weights, bottom)
 
 
 def caparray_cells(path=table.TABLE):
@@ -106,7 +118,7 @@ def measured(cell, array):
 
         # Split a floating cell's plate into ground and the capacitors
         found.append((f"cap_ff_{port}_g_{cell}", f"{copy}_g", ""))
-        if driven == BOTTOM:
+        if driven == array.bottom:
             for top in array.tops:
                 found.append((f"cap_ff_{port}_{top.lower()}_{cell}", f"{copy}_{top.lower()}", ""))
     return found

@@ -182,7 +182,9 @@ def test_bad_output_fails_with_no_figure(tmp_path, log_case, message):
      "size l: caparray_binary_large is not a grounded array of weights 32 16 8 4 2 1"),
     (lambda text: text.replace("-weights {1 1} -bottom BOT", "-weights {1 x} -bottom BOT"),
      "-weights {1 x} is not a list of whole numbers"),
-    (lambda text: text.replace("-bottom BOT", "-bottom VSS"), "-bottom VSS is neither ground nor BOT"),
+    (lambda text: text.replace("-bottom BOT", "-bottom T1"),
+     "-bottom T1 is neither ground nor a net name other than G and the top plates"),
+    (lambda text: text.replace("-bottom BOT", "-bottom 2BOT"), "-bottom 2BOT is neither ground nor a net name"),
 ])
 def test_bad_table_fails_with_no_figure(tmp_path, edit, message):
     edited = tmp_path / "table.tsv"
@@ -235,6 +237,19 @@ def test_deck_covers_every_caparray_cell_of_the_table(tmp_path):
         deck_copies(text, cell, array)
         for driven in array.driven:
             assert f"print cap_ff_{driven.lower()}_{cell}" in text
+
+
+def test_deck_names_a_floating_net_as_the_table_does(tmp_path):
+    table_path = tmp_path / "table.tsv"
+    table_path.write_text("sampler\tcaparray\t-unit 10 -weights {1 1} -bottom N1\n")
+    deck = tmp_path / "caparray.sp"
+    assert caparray_deck.main([str(deck), "--table", str(table_path)]) == 0
+    text = deck.read_text()
+    array = caparray_deck.caparray_cells(table_path)["sampler"]
+    assert array.ports == ("T1", "T0", "N1", "G")
+    deck_copies(text, "sampler", array)
+    for name in ("cap_ff_n1_sampler", "cap_ff_n1_g_sampler", "cap_ff_n1_t1_sampler", "cap_ff_n1_t0_sampler"):
+        assert f"print {name}" in text
 
 
 def test_deck_writer_refuses_a_table_without_arrays(tmp_path):

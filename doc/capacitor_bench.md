@@ -8,7 +8,7 @@ The deck holds one copy of a cell for each port that it drives. In each copy one
 
 A grounded array has its top plates T5 to T0 driven in turn. The figure `cap_ff_tK_CELL` is everything on the top plate of bit k, which is what the array switches: its units, its lead, and its coupling to G and to the other top plates.
 
-A floating pair has T1, T0 and BOT driven in turn. Besides the total on each driven port, the deck splits it.
+A floating pair has T1, T0 and its bottom net driven in turn. The bottom net is the name that the table gives with `-bottom`, BOT in the library cells, and the figures below name it in lower case. Besides the total on each driven port, the deck splits it.
 
 | printed figure | source read | what it is |
 |---|---|---|
@@ -51,3 +51,55 @@ You can run the deck on any netlist that defines the cells. The tests do this wi
     python3 benches/caparray.py --table tests/cases/caparray/table.tsv --log build/run.log
 
 A deck for an extracted netlist also needs the kit's models, since the MiM units are subcircuits of the kit.
+
+## Results
+
+The figures below come from `signoff run signoff/crispcells.toml`, run on the committed sources, and the bench passes every row at every corner. The capacitances are in fF.
+
+| size | corner | C_0 | C_1 | C_2 | C_3 | C_4 | C_5 | ratio error (%) | largest \|DNL\| (LSB) |
+|---|---|---|---|---|---|---|---|---|---|
+| s | tt | 11.83 | 23.66 | 47.32 | 94.65 | 189.3 | 378.6 | 0.0006 | 0.0002 |
+| s | ss_hot | 13.83 | 27.65 | 55.30 | 110.6 | 221.2 | 442.4 | 0.0005 | 0.0002 |
+| s | ff_cold | 10.10 | 20.21 | 40.41 | 80.82 | 161.6 | 323.3 | 0.0007 | 0.0002 |
+| m | tt | 59.13 | 118.3 | 236.5 | 473.0 | 946.1 | 1892 | 0.0001 | below 0.0001 |
+| m | ss_hot | 67.43 | 134.9 | 269.7 | 539.5 | 1079 | 2158 | 0.0001 | below 0.0001 |
+| m | ff_cold | 51.57 | 103.1 | 206.3 | 412.6 | 825.1 | 1650 | 0.0001 | below 0.0001 |
+| l | tt | 221.5 | 443.0 | 886.0 | 1772 | 3544 | 7088 | below 0.0001 | below 0.0001 |
+| l | ss_hot | 249.5 | 499.0 | 998.1 | 1996 | 3992 | 7984 | below 0.0001 | below 0.0001 |
+| l | ff_cold | 195.4 | 390.8 | 781.7 | 1563 | 3127 | 6253 | below 0.0001 | below 0.0001 |
+
+The worst bit is bit 5 in every array, and the worst step, a short one, leads into code 32. Each unit has its own lead, so the strays scale with the unit count, and what is left comes from the two end units of bit 5, which have a dummy's lead beside them.
+
+| cell | corner | C_1 | C_0 | mismatch (%) | BOT to G | T1 to G | T0 to G |
+|---|---|---|---|---|---|---|---|
+| caparray_pair_small | tt | 216.0 | 216.0 | 0 | 8.72 | 4.65 | 4.65 |
+| caparray_pair_small | ss_hot | 244.0 | 244.0 | 0 | 8.72 | 4.65 | 4.65 |
+| caparray_pair_small | ff_cold | 189.9 | 189.9 | 0 | 8.72 | 4.65 | 4.65 |
+| caparray_pair_medium | tt | 1041.0 | 1041.0 | 0 | 24.83 | 9.44 | 9.44 |
+| caparray_pair_medium | ss_hot | 1165.1 | 1165.1 | 0 | 24.83 | 9.44 | 9.44 |
+| caparray_pair_medium | ff_cold | 923.9 | 923.9 | 0 | 24.83 | 9.44 | 9.44 |
+| caparray_pair_large | tt | 1898.2 | 1898.2 | 0 | 39.07 | 12.52 | 12.52 |
+| caparray_pair_large | ss_hot | 2120.1 | 2120.1 | 0 | 39.07 | 12.52 | 12.52 |
+| caparray_pair_large | ff_cold | 1688.1 | 1688.1 | 0 | 39.07 | 12.52 | 12.52 |
+
+The two capacitors of each pair are mirror images, and they agree in every printed digit. The strays to G come from the extracted wiring alone, which is the same at every corner.
+
+The fault `prototype_stray_capacitance`, which [caparray.md](caparray.md) describes, makes the bench fail the row cap_ratio_m at every corner.
+
+The bench takes under one CPU-second a corner: about 0.7 s for ngspice and 0.2 s for the post script.
+
+## Hand checks
+
+`benches/test_caparray.py` compares the extracted caparray_pair_medium, from `signoff extract`, with the kit's values.
+
+One unit is the capacitance between BOT and one top plate. Magic's defaults for cap_mim_m3_1 in the kit's `libs.tech/magic/sky130A.tcl` (the procedure `sky130::sky130_fd_pr__cap_mim_m3_1_defaults`) give 2.00 fF/um2 of area and 0.19 fF/um of perimeter. The 22.17 um unit then has 2.00 x 22.17^2 + 0.19 x 4 x 22.17 = 999.9 fF, and the extracted unit at tt has 1041.0 fF, 4.1 % more. The test allows 10 %. Most of the excess is Magic's overlap of metal 4 over metal 3 inside the capacitor, which [caparray.md](caparray.md) explains. The one-unit bits of the binary arrays also carry their leads to G, so C_0 lies above the same formula by 24 % (small, 9.52 fF), 10 % (medium, 53.8 fF) and 6.7 % (large, 207.6 fF).
+
+BOT to G comes from BOT's metal 3 alone, since no other layer of G lies near it. The extract section of the kit's `libs.tech/magic/sky130A.tech` gives, among its nominal values, these lines.
+
+| line | value |
+|---|---|
+| `defaultareacap allm3 metal3 12.37` | 12.37 aF/um2 from metal 3 to the substrate |
+| `defaultperimeter allm3 metal3 40.99` | 40.99 aF/um of fringe from metal 3's edge to the substrate |
+| `defaultsidewall allm3 metal3 74.0 0.40` | 74.0 aF/um x length / (gap + 0.40 um) to metal 3 beside it, within the side halo of 8 um |
+
+BOT's metal 3 is one rectangle of 50.72 by 22.57 um, 1144.8 um2 with 146.58 um of edge, and the grounded metal 3 around it lies 1.2 um away on all four sides. Area gives 14.16 fF, the side coupling 6.78 fF and the fringe 6.01 fF. The neighbouring metal 3 shields part of the fringe, so the estimate spans 20.94 fF without the fringe to 26.95 fF with all of it. The extracted 24.83 fF lies inside. The test reads the geometry from the GDS and the values from the kit's files, and it requires the extracted figure within 10 % outside that span. Twice the stray gives 49.66 fF, and a dummy unit hung on BOT gives 1021.2 fF, and the test confirms that both fail.

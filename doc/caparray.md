@@ -83,7 +83,7 @@ The same command for caparray_pair_medium gives 44.7 fF from each top plate to B
 
 ## Library cells
 
-The binary arrays have the weights 32:16:8:4:2:1 and grounded bottom plates. Because each unit carries its own lead, the strays scale with the unit count at any unit size, and the small array uses the kit's smallest unit. The rows cap_ratio_s and cap_dnl_s judge it once the capacitance bench exists. The pairs have two floating capacitors with the bottom net BOT, and the medium unit gives 1.00 pF by the kit's 2 fF/um2 of area and 0.19 fF/um of perimeter. Four more cells hold the ends of the option ranges.
+The binary arrays have the weights 32:16:8:4:2:1 and grounded bottom plates. Because each unit carries its own lead, the strays scale with the unit count at any unit size, and the small array uses the kit's smallest unit. The bench `caparray` measures every array, as [capacitor_bench.md](capacitor_bench.md) describes. The pairs have two floating capacitors with the bottom net BOT, and the medium unit gives 1.00 pF by the kit's 2 fF/um2 of area and 0.19 fF/um of perimeter. Four more cells hold the ends of the option ranges.
 
 The areas are the `area_um2` figures of `signoff run signoff/crispcells.toml`, run on the committed sources.
 
@@ -102,8 +102,6 @@ The areas are the `area_um2` figures of `signoff run signoff/crispcells.toml`, r
 
 Each cell with a bit in several pieces has a `[[cell]]` entry in `signoff/crispcells.toml` whose `joined` list names those ports, so that `signoff`'s LVS takes the pieces as joined by the level above.
 
-The ratio and DNL rows need the capacitance bench, and they stand open in `signoff/pending` until it exists.
-
 ## Building and checking
 
 `make layouts` draws every array from `cells/table.tsv` with `cells/build.tcl`, and `make schematics` writes its netlist with `cells/schematic.py`. The netlist has one device for each unit, dummies included, with each dummy's plates on G.
@@ -120,4 +118,4 @@ The ratio and DNL rows need the capacitance bench, and they stand open in `signo
 
 A missing or unreadable file, an empty device list or table options that can't be read fail, and the message names the cell.
 
-The fault `prototype_stray_capacitance` in `signoff/crispcells.toml` applies `tests/faults/cap_prototype_stray.patch`, which runs one lead of each bit of caparray_binary_medium on to a metal 4 plate over grounded metal 3, sized to add the prototype's strays. The spec row cap_ratio_m must fail with it. The fault stands open in `signoff/pending` until the capacitance bench gives that row a figure.
+The fault `prototype_stray_capacitance` in `signoff/crispcells.toml` applies `tests/faults/cap_prototype_stray.patch`, which runs one lead of each bit of caparray_binary_medium on to a metal 4 plate over grounded metal 3, sized to add the prototype's strays. The spec row cap_ratio_m must fail with it, and in `signoff run signoff/crispcells.toml` it does, with a ratio error of 26.2 % to 31.3 % over the three corners.
