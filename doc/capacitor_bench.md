@@ -6,7 +6,7 @@
 
 The deck holds one copy of a cell for each port that it drives. In each copy one port is driven with AC 1 and every other port, G included, sits on its own source with AC 0. The current in each source is then the capacitance between the driven port and that port, and the deck prints it as Im(I) / (2 pi f) in fF at 1 MHz.
 
-A grounded array has its top plates T5 to T0 driven in turn. The figure `cap_ff_tK_CELL` is everything on the top plate of bit k, which is what the array switches: its units, its lead, and its coupling to G and to the other top plates.
+A grounded array has its top plates T5 to T0 driven in turn. The figure `cap_ff_tK_CELL` is everything on the top plate of bit k, which is what the array switches. It holds the bit's units, their leads, and their coupling to G and to the other top plates.
 
 A floating pair has T1, T0 and its bottom net driven in turn. The bottom net is the name that the table gives with `-bottom`, BOT in the library cells, and the figures below name it in lower case. Besides the total on each driven port, the deck splits it.
 
