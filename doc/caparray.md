@@ -119,3 +119,39 @@ Each cell with a bit in several pieces has a `[[cell]]` entry in `signoff/crispc
 A missing or unreadable file, an empty device list or table options that can't be read fail, and the message names the cell.
 
 The fault `prototype_stray_capacitance` in `signoff/crispcells.toml` applies `tests/faults/cap_prototype_stray.patch`, which runs one lead of each bit of caparray_binary_medium on to a metal 4 plate over grounded metal 3, sized to add the prototype's strays. The spec row cap_ratio_m must fail with it, and in `signoff run signoff/crispcells.toml` it does, with a ratio error of 26.2 % to 31.3 % over the three corners.
+
+## Measured arrays
+
+The figures below come from `signoff run signoff/crispcells.toml`, run on the committed sources, and the bench passes every row at every corner. The capacitances are in fF.
+
+| size | corner | C_0 | C_1 | C_2 | C_3 | C_4 | C_5 | ratio error (%) | largest \|DNL\| (LSB) |
+|---|---|---|---|---|---|---|---|---|---|
+| s | tt | 11.83 | 23.66 | 47.32 | 94.65 | 189.3 | 378.6 | 0.0006 | 0.0002 |
+| s | ss_hot | 13.83 | 27.65 | 55.30 | 110.6 | 221.2 | 442.4 | 0.0005 | 0.0002 |
+| s | ff_cold | 10.10 | 20.21 | 40.41 | 80.82 | 161.6 | 323.3 | 0.0007 | 0.0002 |
+| m | tt | 59.13 | 118.3 | 236.5 | 473.0 | 946.1 | 1892 | 0.0001 | below 0.0001 |
+| m | ss_hot | 67.43 | 134.9 | 269.7 | 539.5 | 1079 | 2158 | 0.0001 | below 0.0001 |
+| m | ff_cold | 51.57 | 103.1 | 206.3 | 412.6 | 825.1 | 1650 | 0.0001 | below 0.0001 |
+| l | tt | 221.5 | 443.0 | 886.0 | 1772 | 3544 | 7088 | below 0.0001 | below 0.0001 |
+| l | ss_hot | 249.5 | 499.0 | 998.1 | 1996 | 3992 | 7984 | below 0.0001 | below 0.0001 |
+| l | ff_cold | 195.4 | 390.8 | 781.7 | 1563 | 3127 | 6253 | below 0.0001 | below 0.0001 |
+
+The worst bit is bit 5 in every array, and the worst step, a short one, leads into code 32. Each unit has its own lead, so the strays scale with the unit count, and what is left comes from the two end units of bit 5, which have a dummy's lead beside them.
+
+| cell | corner | C_1 | C_0 | mismatch (%) | BOT to G | T1 to G | T0 to G |
+|---|---|---|---|---|---|---|---|
+| caparray_pair_small | tt | 216.0 | 216.0 | 0 | 8.72 | 4.65 | 4.65 |
+| caparray_pair_small | ss_hot | 244.0 | 244.0 | 0 | 8.72 | 4.65 | 4.65 |
+| caparray_pair_small | ff_cold | 189.9 | 189.9 | 0 | 8.72 | 4.65 | 4.65 |
+| caparray_pair_medium | tt | 1041.0 | 1041.0 | 0 | 24.83 | 9.44 | 9.44 |
+| caparray_pair_medium | ss_hot | 1165.1 | 1165.1 | 0 | 24.83 | 9.44 | 9.44 |
+| caparray_pair_medium | ff_cold | 923.9 | 923.9 | 0 | 24.83 | 9.44 | 9.44 |
+| caparray_pair_large | tt | 1898.2 | 1898.2 | 0 | 39.07 | 12.52 | 12.52 |
+| caparray_pair_large | ss_hot | 2120.1 | 2120.1 | 0 | 39.07 | 12.52 | 12.52 |
+| caparray_pair_large | ff_cold | 1688.1 | 1688.1 | 0 | 39.07 | 12.52 | 12.52 |
+
+The two capacitors of each pair are mirror images, and they agree in every printed digit. The strays to G come from the extracted wiring alone, which is the same at every corner.
+
+The fault `prototype_stray_capacitance`, described above, makes the bench fail the row cap_ratio_m at every corner.
+
+The bench takes under one CPU-second a corner: about 0.7 s for ngspice and 0.2 s for the post script.
