@@ -1,15 +1,12 @@
 """Capacitor array ratio error and DNL."""
 
-import argparse
-import math
-import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import caparray_deck  # noqa: E402
+from benches.common import BenchError, fail, log_path, post_arguments, read_capacitances  # noqa: E402
 from cells import table  # noqa: E402
 
 # Cells of the locked rows cap_ratio_s ... cap_dnl_l
@@ -19,43 +16,6 @@ SIZES = {
     "l": "caparray_binary_large",
 }
 BINARY = (32, 16, 8, 4, 2, 1)
-
-# Match a capacitance line with any value, so that a garbled value is caught
-FIGURE = re.compile(r"^\s*(cap_ff_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_capacitances(path):
-    """Return {figure: fF} for every capacitance line of an ngspice log."""
-    if not path.is_file():
-        raise BenchError(f"no ngspice output {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise BenchError(f"{path}: not a text file ({problem})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        name = name.lower()
-
-        # Refuse a value that is not one finite positive number, or a second one
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a positive capacitance")
-        if name in values:
-            raise BenchError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
-    return values
-
 
 def lookup(values, names, path, cell):
     """Return the values of the names given, or name the missing ones."""
@@ -145,18 +105,9 @@ def pair_cells(cells):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Print the ratio error and DNL of each capacitor array.")
-    parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
-    parser.add_argument("--table", default=str(table.TABLE), help="cell table")
-    options = parser.parse_args(arguments)
+    options = post_arguments("Print the ratio error and DNL of each capacitor array.", arguments, table.TABLE)
     try:
-        # Find the deck's output
-        if options.log:
-            path = Path(options.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise BenchError("SIGNOFF_DIR is not set and no --log was given")
+        path = log_path(options.log)
 
         # Compute every figure before printing any
         cells = caparray_deck.caparray_cells(options.table)
@@ -173,8 +124,7 @@ def main(arguments=None):
         for cell in pairs:
             figures.update(pair_figures(cell, cells[cell], values, path))
     except (BenchError, table.TableError) as problem:
-        print(f"caparray: FAIL: {problem}", file=sys.stderr)
-        return 1
+        return fail("caparray", problem)
 
     # Print the figures
     print(f"caparray: {len(SIZES)} arrays and {len(pairs)} pairs from {path}", file=sys.stderr)

@@ -1,53 +1,13 @@
 """Pair capacitance mismatch."""
 
-import argparse
-import math
-import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import paircap_deck  # noqa: E402
+from benches.common import BenchError, fail, log_path, post_arguments, read_capacitances  # noqa: E402
 from cells import table  # noqa: E402
-
-# Match a capacitance line with any value, so that a garbled value is caught
-FIGURE = re.compile(r"^\s*(cap_ff_[a-z]{2}_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_capacitances(path):
-    """Return {figure: fF} for every capacitance line of an ngspice log."""
-    if not path.is_file():
-        raise BenchError(f"no ngspice output {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise BenchError(f"{path}: not a text file ({problem})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        name = name.lower()
-
-        # Refuse a value that is not one finite positive number
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a positive capacitance")
-        if name in values and values[name] != value:
-            raise BenchError(f"{path}:{number}: {name} is printed twice, as {values[name]} and {value}")
-        values[name] = value
-    return values
-
 
 def mismatch_pct(first, second):
     """Return 100 |first - second| / their mean."""
@@ -66,26 +26,16 @@ def cell_figures(cell, values, path):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Print the capacitance mismatch of each pair cell.")
-    parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
-    parser.add_argument("--table", default=str(table.TABLE), help="cell table")
-    options = parser.parse_args(arguments)
+    options = post_arguments("Print the capacitance mismatch of each pair cell.", arguments, table.TABLE)
     try:
-        # Find the deck's output
-        if options.log:
-            path = Path(options.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise BenchError("SIGNOFF_DIR is not set and no --log was given")
+        path = log_path(options.log)
 
         # Compute every pair cell of the table before printing any
         cells = paircap_deck.pair_cells(options.table)
         values = read_capacitances(path)
         figures = {cell: cell_figures(cell, values, path) for cell in cells}
     except (BenchError, table.TableError) as problem:
-        print(f"paircap: FAIL: {problem}", file=sys.stderr)
-        return 1
+        return fail("paircap", problem)
 
     # Print the figures
     print(f"paircap: {len(figures)} cells from {path}", file=sys.stderr)

@@ -1,11 +1,11 @@
 """Pair capacitance deck writer."""
 
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches.common import deck_main  # noqa: E402
 from cells import table  # noqa: E402
 
 FREQUENCY = "1meg"
@@ -100,31 +100,7 @@ def deck(cells, include=None, vdd=None):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Write the pair capacitance deck from the cell table.")
-    parser.add_argument("output", help="deck to write")
-    parser.add_argument("--table", default=str(table.TABLE), help="cell table")
-    parser.add_argument("--cell", action="append", help="one cell only (repeatable)")
-    parser.add_argument("--include", help="netlist to include, for a run outside signoff")
-    parser.add_argument("--vdd", help="supply in V, for a run outside signoff")
-    options = parser.parse_args(arguments)
-    try:
-        cells = pair_cells(options.table)
-    except table.TableError as problem:
-        print(f"paircap deck: FAIL: {problem}")
-        return 1
-    if options.cell:
-        unknown = [cell for cell in options.cell if cell not in cells]
-        if unknown:
-            print(f"paircap deck: FAIL: not a pair cell of the table: {', '.join(unknown)}")
-            return 1
-        cells = {cell: cells[cell] for cell in options.cell}
-
-    # Write the deck
-    output = Path(options.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(deck(cells, options.include, options.vdd))
-    print(f"paircap deck: {output} with {len(cells)} cells")
-    return 0
+    return deck_main("paircap", "Write the pair capacitance deck from the cell table.", pair_cells, deck, table, arguments)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,96 @@
+"""Shared bench helpers."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+# Match a capacitance line with any value, so that a garbled value is caught
+CAPACITANCE = re.compile(r"^\s*(cap_ff_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_capacitances(path):
+    """Return {figure: fF} for every capacitance line of an ngspice log."""
+    if not path.is_file():
+        raise BenchError(f"no ngspice output {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise BenchError(f"{path}: not a text file ({problem})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = CAPACITANCE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        name = name.lower()
+
+        # Refuse a value that is not one finite positive number, or a second one
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{path}:{number}: {name} is {word}, not a positive capacitance")
+        if name in values:
+            raise BenchError(f"{path}:{number}: {name} is printed twice")
+        values[name] = value
+    return values
+
+
+def log_path(given):
+    """The ngspice output to read: the one given, or run.log in $SIGNOFF_DIR."""
+    if given:
+        return Path(given)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    raise BenchError("SIGNOFF_DIR is not set and no --log was given")
+
+
+def post_arguments(description, arguments, table_path):
+    """Read a post script's options: --log and --table."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
+    parser.add_argument("--table", default=str(table_path), help="cell table")
+    return parser.parse_args(arguments)
+
+
+def deck_main(name, description, select, write, table_module, arguments=None):
+    """Write a bench deck for the cells that select() picks from the table."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("output", help="deck to write")
+    parser.add_argument("--table", default=str(table_module.TABLE), help="cell table")
+    parser.add_argument("--cell", action="append", help="one cell only (repeatable)")
+    parser.add_argument("--include", help="netlist to include, for a run outside signoff")
+    parser.add_argument("--vdd", help="supply in V, for a run outside signoff")
+    options = parser.parse_args(arguments)
+    try:
+        cells = select(options.table)
+    except table_module.TableError as problem:
+        print(f"{name} deck: FAIL: {problem}")
+        return 1
+    if options.cell:
+        unknown = [cell for cell in options.cell if cell not in cells]
+        if unknown:
+            print(f"{name} deck: FAIL: not a {name} cell of the table: {', '.join(unknown)}")
+            return 1
+        cells = {cell: cells[cell] for cell in options.cell}
+
+    # Write the deck
+    output = Path(options.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(write(cells, options.include, options.vdd))
+    print(f"{name} deck: {output} with {len(cells)} cells")
+    return 0
+
+
+def fail(name, problem):
+    """Report a failed post script on stderr and return its exit code."""
+    print(f"{name}: FAIL: {problem}", file=sys.stderr)
+    return 1
