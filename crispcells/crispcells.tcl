@@ -10,4 +10,9 @@ foreach part {options draw ring pair caparray} {
     source [file join $crispcells::here $part.tcl]
 }
 
+# Load the rows of fingers that the MOS procedures share
+foreach part {rows} {
+    source [file join $crispcells::here $part.tcl]
+}
+
 package provide crispcells 0.1
