@@ -101,3 +101,60 @@ def caparray_row(weights):
         left, right = (half - slot, half + slot) if total % 2 else (half - slot, half - 1 + slot)
         row[left], row[right] = left_bit, right_bit
     return row
+
+
+def island_strips(row, nets, tie):
+    """Net of each diffusion strip of a row of islands, left to right.
+
+    nets gives each label of the row its (source, drain). An island is a
+    run of fingers between dummies, and its strips alternate source and
+    drain from its left edge, so an island of an even count begins and
+    ends on a source and each finger pair shares its drain. Strips
+    between dummies and at the row ends are on the tie net.
+    """
+    strips, offset = [], 0
+    for strip in range(len(row) + 1):
+        left = row[strip - 1] if strip > 0 else "d"
+        right = row[strip] if strip < len(row) else "d"
+        if left == "d" and right == "d":
+            strips.append(tie)
+            continue
+        offset = 0 if left == "d" else offset + 1
+        label = left if right == "d" else right
+        strips.append(nets[label][offset % 2])
+    return strips
+
+
+def mos_row(fingers, dummies):
+    """Row of a single device, M for a finger and d for a dummy."""
+    if fingers < 2 or fingers % 2 or dummies < 1:
+        raise PatternError(f"a single device needs an even finger count from 2 and a dummy at each end, not {fingers} fingers and {dummies} dummies")
+    return "d" * dummies + "M" * fingers + "d" * dummies
+
+
+MOS_NETS = {"M": ("S", "D")}
+
+
+def mirror_row(ratio, fingers, dummies):
+    """Row of a mirror, I for the input unit, O for an output unit, d for a dummy.
+
+    Every unit is an island between dummies, the input at the centre and
+    the outputs in mirror image about it. An odd ratio splits every unit
+    into two islands of half its fingers, one on each side of the centre,
+    the input's innermost. The mirror row and the cascode row read the same.
+    """
+    if ratio < 1 or fingers < 2 or fingers % 2 or dummies < 1:
+        raise PatternError(f"a mirror needs a ratio from 1, an even finger count from 2 and dummies from 1, not {ratio}, {fingers} and {dummies}")
+    if ratio % 2 == 0:
+        units, size = "O" * (ratio // 2) + "I" + "O" * (ratio // 2), fingers
+    elif fingers % 4:
+        raise PatternError(f"a mirror of odd ratio {ratio} splits its units in halves and needs fingers in multiples of 4, not {fingers}")
+    else:
+        units, size = "O" * ratio + "II" + "O" * ratio, fingers // 2
+    ends = "d" * dummies
+    return ends + (ends + ends).join(unit * size for unit in units) + ends
+
+
+# Source and drain of each unit in the mirror row and the cascode row
+MIRROR_NETS = {"I": ("S", "X"), "O": ("S", "Y")}
+CASCODE_NETS = {"I": ("X", "IN"), "O": ("Y", "OUT")}

@@ -65,7 +65,51 @@ def caparray(cell, options):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"pair": pair, "ring": ring, "caparray": caparray}
+MOS_PORTS = "D G S B"
+
+
+def row_devices(row, strips, gate, dummy_gate, model, size, first):
+    """One device a finger and a dummy of a row, on the strips on either side."""
+    lines = []
+    for position, name in enumerate(row):
+        gate_net = dummy_gate if name == "d" else gate
+        lines.append(f"X{first + position} {strips[position]} {gate_net} {strips[position + 1]} B {model} {size}")
+    return lines
+
+
+def mos(cell, options):
+    """A single device: one device a finger and a dummy, dummies on S."""
+    model = f"sky130_fd_pr__{options['device']}"
+    row = pattern.mos_row(int(options["fingers"]), int(options.get("dummies", "1")))
+    strips = pattern.island_strips(row, pattern.MOS_NETS, "S")
+    lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {MOS_PORTS}"]
+    lines += row_devices(row, strips, "G", "S", model, f"w={options['w']} l={options['l']}", 1)
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+MIRROR_PORTS = "IN OUT VC S B"
+
+
+def mirror(cell, options):
+    """A cascoded mirror: the mirror row, gates on IN, then the cascode row, gates on VC.
+
+    X joins the input unit's cascode sources to its mirror drains, and Y
+    those of the output units; both are internal nets. Every dummy has
+    its gate on S.
+    """
+    model = f"sky130_fd_pr__{options['device']}"
+    row = pattern.mirror_row(int(options["ratio"]), int(options["fingers"]), int(options.get("dummies", "1")))
+    lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {MIRROR_PORTS}"]
+    lines += row_devices(row, pattern.island_strips(row, pattern.MIRROR_NETS, "S"), "IN", "S", model,
+                         f"w={options['w']} l={options['l']}", 1)
+    lines += row_devices(row, pattern.island_strips(row, pattern.CASCODE_NETS, "S"), "VC", "S", model,
+                         f"w={options['w']} l={options['cascode_l']}", len(row) + 1)
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {"pair": pair, "ring": ring, "caparray": caparray, "mos": mos, "mirror": mirror}
 
 
 def main(folder):

@@ -462,6 +462,202 @@ def check_caparray(cell, options, extraction, layout, top):
 CHECKS = {"pair": check_pair, "ring": check_ring_cell, "caparray": check_caparray}
 
 
+# Single devices and mirrors: rows of islands, told apart by their nets
+
+def table_numbers(options, names):
+    """Read whole numbers and lengths of a table entry, or fail naming them."""
+    try:
+        values = {name: (float if kind == "real" else int)(options[name] if default is None else options.get(name, default))
+                  for name, kind, default in names}
+    except (KeyError, ValueError):
+        listed = ", ".join(f"-{name}" for name, _, _ in names)
+        raise GeometryError(f"the table gives no {listed} that can be read ({options})") from None
+    if any(not value > 0 for value in values.values()):
+        raise GeometryError(f"the table gives a value below 1 or 0 um ({options})")
+    return values
+
+
+def classify_rows(devices, kinds):
+    """Sort devices into kinds by gate and channel nets; dummies have their gate and one side on S.
+
+    kinds maps a name to (gate, {channel nets}).
+    """
+    groups = {name: [] for name in kinds}
+    groups["dummy"] = []
+    problems = []
+    for device in devices:
+        found = next((name for name, (gate, channel) in kinds.items()
+                      if device.gate == gate and set(device.terminals) == channel and len(device.terminals) == 2), None)
+        if found:
+            groups[found].append(device)
+        elif device.gate == "S" and "S" in device.terminals:
+            groups["dummy"].append(device)
+        else:
+            problems.append(f"device on line {device.line} (gate {device.gate}, channel {' '.join(device.terminals)}) "
+                            f"at ({device.x:.3f}, {device.y:.3f}) belongs to no part of the cell")
+    return groups, problems
+
+
+def check_rows(row_list, names, wanted, dummy):
+    """Compare each row, top row first, with the declared pattern; each row must end in dummies."""
+    problems = []
+    for row in row_list:
+        for end, device in (("left", row[0]), ("right", row[-1])):
+            if names[id(device)] != dummy:
+                problems.append(f"the row at y = {device.y:.3f} um ends on the {end} in a matched finger, not a tied-off dummy")
+    found = ["".join(names[id(device)] for device in row) for row in reversed(row_list)]
+    for index in range(max(len(found), len(wanted))):
+        seen = found[index] if index < len(found) else "nothing"
+        expected = wanted[index] if index < len(wanted) else "nothing"
+        if seen != expected:
+            problems.append(f"row {index + 1} from the top reads {seen} where the table's pattern gives {expected} (d is a dummy)")
+    return problems
+
+
+def check_size_list(devices, label, w, l, step):
+    """Require w and l on every device, to half a grid step."""
+    return [f"{label} at ({device.x:.3f}, {device.y:.3f}) has w = {device.w:g} um and l = {device.l:g} um, "
+            f"where the table gives w = {w:g} um and l = {l:g} um"
+            for device in devices if abs(device.w - w) > step / 2 or abs(device.l - l) > step / 2]
+
+
+def tap_bands(layout, top, devices, kind):
+    """Find a body tap band above every device and one below, each as wide as the devices' span."""
+    wanted = body_tap(layout, top, kind)
+    name = "p-tap" if kind == "psub" else "n-tap in n-well"
+    if wanted.is_empty():
+        return [f"no body tap of the right kind ({name}), which -ring 0 draws above and below the rows"]
+    dbu = layout.dbu
+    left = min(device.x - device.l / 2 for device in devices) / dbu
+    right = max(device.x + device.l / 2 for device in devices) / dbu
+    lowest = min(device.y - device.w / 2 for device in devices) / dbu
+    highest = max(device.y + device.w / 2 for device in devices) / dbu
+    boxes = [polygon.bbox() for polygon in wanted.each()]
+    problems = []
+    for side, beyond in (("above", lambda box: box.bottom >= highest), ("below", lambda box: box.top <= lowest)):
+        if not any(beyond(box) and box.left <= left and box.right >= right for box in boxes):
+            problems.append(f"no {name} band {side} the rows, which -ring 0 draws in place of the ring")
+    return problems
+
+
+def check_body(options, layout, top, fingers):
+    """The closed ring around the fingers, or with -ring 0 the tap bands above and below."""
+    kind = "psub" if options["device"].startswith("nfet") else "nwell"
+    if not fingers:
+        return []
+    if options.get("ring", "1") == "0":
+        return tap_bands(layout, top, fingers, kind)
+    ring = check_ring(layout, top, fingers, options["device"].split("_")[0])
+    return [ring] if ring else []
+
+
+def check_mos(cell, options, extraction, layout, top):
+    """Check one single-device cell and return its problems and figures."""
+    try:
+        numbers = table_numbers(options, [("w", "real", None), ("l", "real", None),
+                                          ("fingers", "int", None), ("dummies", "int", "1")])
+        wanted = pattern.mos_row(numbers["fingers"], numbers["dummies"])
+    except (GeometryError, pattern.PatternError) as problem:
+        return [str(problem)], {}
+    if not extraction.devices:
+        return ["the extraction lists no devices"], {}
+    groups, problems = classify_rows(extraction.devices, {"M": ("G", {"D", "S"})})
+    if not groups["M"]:
+        problems.append("no fingers found (gate G, channel D and S)")
+    elif len(groups["M"]) != numbers["fingers"]:
+        problems.append(f"{len(groups['M'])} fingers found where the table gives {numbers['fingers']}")
+
+    # Check the sizes, the row and its ends, and the body
+    for name, label in (("M", "finger"), ("dummy", "dummy")):
+        problems += check_size_list(groups[name], label, numbers["w"], numbers["l"], extraction.step)
+    members = groups["M"] + groups["dummy"]
+    row_list = rows(members)
+    names = {id(device): "M" for device in groups["M"]} | {id(device): "d" for device in groups["dummy"]}
+    problems += check_rows(row_list, names, [wanted], "d")
+    problems += check_body(options, layout, top, groups["M"])
+    return problems, {"fingers": len(groups["M"]), "rows": len(row_list)}
+
+
+MIRROR_KINDS = {
+    "mirror I": ("IN", {"S", "X"}),
+    "mirror O": ("IN", {"S", "Y"}),
+    "cascode I": ("VC", {"X", "IN"}),
+    "cascode O": ("VC", {"Y", "OUT"}),
+}
+
+
+def check_mirror(cell, options, extraction, layout, top):
+    """Check one mirror cell and return its problems and figures."""
+    try:
+        numbers = table_numbers(options, [("w", "real", None), ("l", "real", None), ("cascode_l", "real", None),
+                                          ("ratio", "int", None), ("fingers", "int", None), ("dummies", "int", "1")])
+        wanted = pattern.mirror_row(numbers["ratio"], numbers["fingers"], numbers["dummies"])
+    except (GeometryError, pattern.PatternError) as problem:
+        return [str(problem)], {}
+    if not extraction.devices:
+        return ["the extraction lists no devices"], {}
+    groups, problems = classify_rows(extraction.devices, MIRROR_KINDS)
+
+    # Count the fingers of each unit in both rows
+    for name, (gate, channel) in MIRROR_KINDS.items():
+        count = numbers["fingers"] * (1 if name.endswith("I") else numbers["ratio"])
+        unit = "input unit" if name.endswith("I") else "output units"
+        where = f"{name.split()[0]} fingers of the {unit} (gate {gate}, channel {' and '.join(sorted(channel))})"
+        if not groups[name]:
+            problems.append(f"no {where} found")
+        elif len(groups[name]) != count:
+            problems.append(f"{len(groups[name])} {where} found where the table gives {count}")
+
+    # Check the sizes: the mirror row has l, the cascode row cascode_l
+    w, step = numbers["w"], extraction.step
+    for name in MIRROR_KINDS:
+        length = numbers["l"] if name.startswith("mirror") else numbers["cascode_l"]
+        problems += check_size_list(groups[name], f"{name.split()[0]} finger", w, length, step)
+    row_list = rows([device for group in groups.values() for device in group])
+    kind_of = {id(device): name for name, devices in groups.items() for device in devices}
+    for index, row in enumerate(row_list):
+        dummies = [device for device in row if kind_of[id(device)] == "dummy"]
+        if len(row_list) == 2:
+            problems += check_size_list(dummies, "dummy", w, [numbers["l"], numbers["cascode_l"]][index], step)
+        else:
+            problems += [problem for device in dummies
+                         for problem in check_size_list([device], "dummy", w, numbers["l"], step)
+                         if check_size_list([device], "dummy", w, numbers["cascode_l"], step)]
+
+    # Read each row, the cascode row on top, against the declared pattern
+    names = {key: "d" if name == "dummy" else name[-1] for key, name in kind_of.items()}
+    problems += check_rows(row_list, names, [wanted, wanted], "d")
+    if len(row_list) == 2:
+        for row, kind, other in ((row_list[0], "mirror", "cascode"), (row_list[1], "cascode", "mirror")):
+            for device in row:
+                if kind_of[id(device)].startswith(other):
+                    problems.append(f"a {other} finger at ({device.x:.3f}, {device.y:.3f}) lies in the {kind} row")
+
+    # Compare the centroid of the output units with the input unit's in each row
+    figures = {"rows": len(row_list)}
+    worst = None
+    for kind in ("mirror", "cascode"):
+        inputs, outputs = groups[f"{kind} I"], groups[f"{kind} O"]
+        if inputs and outputs:
+            (ix, iy), (ox, oy) = centroid(inputs), centroid(outputs)
+            offset = ((ix - ox) ** 2 + (iy - oy) ** 2) ** 0.5 * 1000
+            worst = offset if worst is None else max(worst, offset)
+            if offset > CENTROID_LIMIT_NM + 1e-9:
+                problems.append(f"the centroid of the output units in the {kind} row is {offset:.1f} nm from the input unit's, "
+                                f"more than {CENTROID_LIMIT_NM:g} nm")
+    if worst is not None:
+        figures["centroid_offset_nm"] = worst
+
+    # Check the ring, or the tap bands without one
+    fingers = [device for name in MIRROR_KINDS for device in groups[name]]
+    problems += check_body(options, layout, top, fingers)
+    return problems, figures
+
+
+CHECKS["mos"] = check_mos
+CHECKS["mirror"] = check_mirror
+
+
 def check_cell(cell, procedure, options, build):
     """Run every check of one cell; return its problems and figures."""
     if procedure not in CHECKS:

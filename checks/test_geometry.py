@@ -675,3 +675,349 @@ def test_array_with_no_bits_fails(tmp_path, capsys):
     code, output = run(capsys, tmp_path, ARRAY)
     assert code == 1, output
     assert "no active units found" in output
+
+
+# Single devices and mirrors
+
+MOS = "mos_nfet_medium"
+MOS_OPEN = "mos_corner_least"
+MIRROR = "mirror_nfet_small"
+MIRROR_OPEN = "mirror_corner_least"
+
+
+def devices_of(path):
+    return [device for _, device in device_lines(path.read_text())]
+
+
+def set_nets(line, table):
+    """Put a device record's gate and channel on other nets, as {old: new}."""
+    return re.sub(r'"([^"]*)"', lambda match: f'"{table.get(match.group(1), match.group(1))}"', line)
+
+
+def edit_at(path, targets, change):
+    """Rewrite the records of the devices centred at the given (x, y)."""
+    places = {(device.x, device.y) for device in targets}
+    edit_devices(path, lambda device, line: change(line) if (device.x, device.y) in places else line)
+
+
+def mos_fingers(path):
+    return sorted((device for device in devices_of(path) if device.gate == "G"), key=lambda device: device.x)
+
+
+def place_of(path, device):
+    return f"({in_um(path, device.x)}, {in_um(path, device.y)})"
+
+
+def clear_tap(side):
+    """Remove the tap above or below the cell's centre."""
+    def change(layout, top):
+        index = layout.find_layer(*geometry.TAP)
+        kept = [shape.polygon for shape in top.shapes(index).each()
+                if not ((shape.bbox().bottom > 0) if side == "above" else (shape.bbox().top < 0))]
+        top.shapes(index).clear()
+        for polygon in kept:
+            top.shapes(index).insert(polygon)
+    return change
+
+
+def test_mos_finger_turned_into_a_dummy_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(MOS, tmp_path)
+    target = mos_fingers(extraction)[1]
+    edit_at(extraction, [target], lambda line: set_nets(line, {"G": "S", "D": "S"}))
+    code, output = run(capsys, tmp_path, MOS)
+    assert code == 1, output
+    assert "3 fingers found where the table gives 4" in output
+    assert "row 1 from the top reads dMdMMd where the table's pattern gives dMMMMd" in output
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_mos_missing_end_dummy_fails(tmp_path, capsys, end):
+    extraction, _ = copy_cell(MOS, tmp_path)
+    every = devices_of(extraction)
+    target = min(every, key=lambda device: device.x) if end == "left" else max(every, key=lambda device: device.x)
+    edit_devices(extraction, lambda device, line: None if device.x == target.x else line)
+    code, output = run(capsys, tmp_path, MOS)
+    assert code == 1, output
+    assert f"ends on the {end} in a matched finger, not a tied-off dummy" in output
+
+
+def test_mos_missing_ring_fails(tmp_path, capsys):
+    _, layout = copy_cell(MOS, tmp_path)
+    edit_layout(layout, lambda layout, top: top.shapes(layout.find_layer(*geometry.TAP)).clear())
+    code, output = run(capsys, tmp_path, MOS)
+    assert code == 1, output
+    assert "no tap ring" in output
+
+
+def test_mos_finger_of_another_size_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(MOS, tmp_path)
+    target = mos_fingers(extraction)[2]
+    edit_at(extraction, [target], lambda line: resize(line, -2, 0))
+    code, output = run(capsys, tmp_path, MOS)
+    assert code == 1, output
+    assert f"finger at {place_of(extraction, target)} has w = 1.99 um and l = 1 um, where the table gives w = 2 um and l = 1 um" in output
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_mos_without_ring_missing_tap_band_fails(tmp_path, capsys, side):
+    _, layout = copy_cell(MOS_OPEN, tmp_path)
+    edit_layout(layout, clear_tap(side))
+    code, output = run(capsys, tmp_path, MOS_OPEN)
+    assert code == 1, output
+    assert f"no p-tap band {side} the rows" in output
+
+
+@pytest.mark.parametrize("options, message", [
+    ("-device nfet_01v8 -w abc -l 1 -fingers 4", "the table gives no -w, -l, -fingers, -dummies that can be read"),
+    ("-device nfet_01v8 -w 2 -l 1", "the table gives no -w, -l, -fingers, -dummies that can be read"),
+    ("-device nfet_01v8 -w 2 -l 1 -fingers 3", "needs an even finger count"),
+    ("-device nfet_01v8 -w 2 -l 1 -fingers 4 -dummies 0", "a value below 1"),
+])
+def test_mos_with_garbled_table_options_fails(tmp_path, capsys, options, message):
+    copy_cell(MOS, tmp_path)
+    garbled = tmp_path / "table.tsv"
+    garbled.write_text(f"{MOS}\tmos\t{options}\n")
+    code, output = run(capsys, tmp_path, MOS, table=garbled)
+    assert code == 1, output
+    assert message in output
+
+
+def test_mos_table_of_another_length_fails(tmp_path, capsys):
+    """The table says 2 um where the cell has 1 um: every finger and dummy is named."""
+    copy_cell(MOS, tmp_path)
+    other = tmp_path / "table.tsv"
+    other.write_text(f"{MOS}\tmos\t-device nfet_01v8 -w 2 -l 2 -fingers 4\n")
+    code, output = run(capsys, tmp_path, MOS, table=other)
+    assert code == 1, output
+    assert output.count("where the table gives w = 2 um and l = 2 um") == 6
+
+
+def test_mos_missing_extraction_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(MOS, tmp_path)
+    extraction.unlink()
+    code, output = run(capsys, tmp_path, MOS)
+    assert code == 1
+    assert f"{MOS}: FAIL: no extraction file" in output
+
+
+def test_mos_garbled_extraction_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(MOS, tmp_path)
+    edit_devices(extraction, lambda device, line: line.rsplit(" ", 3)[0])
+    code, output = run(capsys, tmp_path, MOS)
+    assert code == 1
+    assert "can't read the line" in output
+
+
+def test_mos_with_no_devices_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(MOS, tmp_path)
+    edit_devices(extraction, lambda device, line: None)
+    code, output = run(capsys, tmp_path, MOS)
+    assert code == 1
+    assert f"{MOS}: FAIL: the extraction lists no devices" in output
+
+
+def mirror_fingers(path, gate, net):
+    """Fingers of one row and unit, by gate and channel net, left to right."""
+    return sorted((device for device in devices_of(path) if device.gate == gate and net in device.terminals),
+                  key=lambda device: device.x)
+
+
+def test_mirror_library_cells_pass(capsys):
+    names = [cell for cell, (procedure, _) in geometry.table.read().items() if procedure in ("mos", "mirror")]
+    assert len(names) == 18
+    code = geometry.main(["--build", str(BUILD), *names])
+    output = capsys.readouterr().out
+    assert code == 0, output
+    assert output.count("centroid_offset_nm 0.0") == 8
+
+
+def test_mirror_moved_unit_fails_with_hand_offset(tmp_path, capsys):
+    """The rightmost output unit of the mirror row moves 0.2 um right: its two of eight fingers move the centroid 50 nm."""
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    unit = mirror_fingers(extraction, "IN", "Y")[-2:]
+    edit_at(extraction, unit, lambda line: shift(line, 40))
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert "the centroid of the output units in the mirror row is 50.0 nm from the input unit's, more than 5 nm" in output
+    assert "cascode row is" not in output
+
+
+@pytest.mark.parametrize("row, gate, net", [("mirror", "IN", "Y"), ("cascode", "VC", "OUT")])
+@pytest.mark.parametrize("units, fails", [(8, False), (9, True)])
+def test_mirror_centroid_at_the_limit(tmp_path, capsys, row, gate, net, units, fails):
+    """One output finger of eight moves by 5 nm steps: 8 give 5 nm and pass, 9 give 5.625 nm and fail."""
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    target = mirror_fingers(extraction, gate, net)[0]
+    edit_at(extraction, [target], lambda line: shift(line, units))
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == (1 if fails else 0), output
+    if fails:
+        assert f"the centroid of the output units in the {row} row is 5.6 nm from the input unit's" in output
+    else:
+        assert "centroid_offset_nm 5.0" in output
+
+
+def test_mirror_input_and_output_swapped_fail(tmp_path, capsys):
+    """The input unit of the mirror row trades nets with the output unit on its right."""
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    inputs = mirror_fingers(extraction, "IN", "X")
+    outputs = [device for device in mirror_fingers(extraction, "IN", "Y") if device.x > 0][:2]
+    edit_at(extraction, inputs, lambda line: set_nets(line, {"X": "Y"}))
+    edit_at(extraction, outputs, lambda line: set_nets(line, {"Y": "X"}))
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert "row 2 from the top reads dOOddOOddOOddIIddOOd where the table's pattern gives dOOddOOddIIddOOddOOd" in output
+    assert "the centroid of the output units in the mirror row is" in output
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_mirror_missing_end_dummy_fails(tmp_path, capsys, end):
+    """The end dummy of the cascode row is dropped."""
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    top_row = [device for device in devices_of(extraction) if device.y > 0]
+    target = min(top_row, key=lambda device: device.x) if end == "left" else max(top_row, key=lambda device: device.x)
+    edit_at(extraction, [target], lambda line: None)
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert f"ends on the {end} in a matched finger, not a tied-off dummy" in output
+
+
+def test_mirror_missing_ring_fails(tmp_path, capsys):
+    _, layout = copy_cell(MIRROR, tmp_path)
+    edit_layout(layout, lambda layout, top: top.shapes(layout.find_layer(*geometry.TAP)).clear())
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert "no tap ring" in output
+
+
+def test_mirror_ring_with_a_gap_fails(tmp_path, capsys):
+    _, layout = copy_cell(MIRROR, tmp_path)
+
+    # Cut a slot through the top side of the ring
+    def cut(layout, top):
+        index = layout.find_layer(*geometry.TAP)
+        tap = db.Region(top.shapes(index))
+        box = tap.bbox()
+        slot = db.Box(box.center().x - 300, box.top - 1000, box.center().x + 300, box.top + 100)
+        top.shapes(index).clear()
+        top.shapes(index).insert(tap - db.Region(slot))
+
+    edit_layout(layout, cut)
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert "no closed p-tap ring surrounds the matched devices" in output
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_mirror_without_ring_missing_tap_band_fails(tmp_path, capsys, side):
+    _, layout = copy_cell(MIRROR_OPEN, tmp_path)
+    edit_layout(layout, clear_tap(side))
+    code, output = run(capsys, tmp_path, MIRROR_OPEN)
+    assert code == 1, output
+    assert f"no p-tap band {side} the rows" in output
+
+
+def test_mirror_cascode_of_another_length_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    target = mirror_fingers(extraction, "VC", "X")[0]
+    edit_at(extraction, [target], lambda line: resize(line, 0, 2))
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert f"cascode finger at {place_of(extraction, target)} has w = 2 um and l = 0.51 um, where the table gives w = 2 um and l = 0.5 um" in output
+
+
+@pytest.mark.parametrize("options, part, count", [
+    ("-device nfet_01v8 -w 2 -l 1 -ratio 4 -cascode_l 1 -fingers 2", "cascode finger", 10),
+    ("-device nfet_01v8 -w 2 -l 0.5 -ratio 4 -cascode_l 0.5 -fingers 2", "mirror finger", 10),
+    ("-device nfet_01v8 -w 3 -l 1 -ratio 4 -cascode_l 0.5 -fingers 2", "(?:mirror|cascode) finger", 20),
+])
+def test_mirror_table_of_other_sizes_fails(tmp_path, capsys, options, part, count):
+    """Every finger of the row whose size the table changes is named."""
+    copy_cell(MIRROR, tmp_path)
+    other = tmp_path / "table.tsv"
+    other.write_text(f"{MIRROR}\tmirror\t{options}\n")
+    code, output = run(capsys, tmp_path, MIRROR, table=other)
+    assert code == 1, output
+    assert len(re.findall(rf"FAIL: {part} at", output)) == count, output
+
+
+def test_mirror_cascode_finger_in_the_mirror_row_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    target = mirror_fingers(extraction, "IN", "Y")[0]
+    edit_at(extraction, [target], lambda line: set_nets(line, {"IN": "VC", "S": "OUT"}))
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert f"a cascode finger at {place_of(extraction, target)} lies in the mirror row" in output
+    assert "9 cascode fingers of the output units (gate VC, channel OUT and Y) found where the table gives 8" in output
+
+
+def test_mirror_without_its_x_label_fails(tmp_path, capsys):
+    """X, the input unit's node between cascode and mirror, loses its name."""
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    edit_devices(extraction, lambda device, line: set_nets(line, {"X": "a_0_12#"}))
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert "no mirror fingers of the input unit (gate IN, channel S and X) found" in output
+    assert "belongs to no part of the cell" in output
+
+
+@pytest.mark.parametrize("options, message", [
+    ("-device nfet_01v8 -w 2 -l 1 -ratio abc -cascode_l 0.5 -fingers 2", "the table gives no -w, -l, -cascode_l, -ratio, -fingers, -dummies that can be read"),
+    ("-device nfet_01v8 -w 2 -l 1 -ratio 4 -fingers 2", "the table gives no -w, -l, -cascode_l, -ratio, -fingers, -dummies that can be read"),
+    ("-device nfet_01v8 -w 2 -l 1 -ratio 3 -cascode_l 0.5 -fingers 2", "needs fingers in multiples of 4"),
+    ("-device nfet_01v8 -w 2 -l 1 -ratio 0 -cascode_l 0.5 -fingers 2", "a value below 1"),
+])
+def test_mirror_with_garbled_table_options_fails(tmp_path, capsys, options, message):
+    copy_cell(MIRROR, tmp_path)
+    garbled = tmp_path / "table.tsv"
+    garbled.write_text(f"{MIRROR}\tmirror\t{options}\n")
+    code, output = run(capsys, tmp_path, MIRROR, table=garbled)
+    assert code == 1, output
+    assert message in output
+
+
+def test_mirror_missing_layout_fails(tmp_path, capsys):
+    _, layout = copy_cell(MIRROR, tmp_path)
+    layout.unlink()
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1
+    assert f"{MIRROR}: FAIL: no GDS file" in output
+
+
+def test_mirror_garbled_layout_fails(tmp_path, capsys):
+    _, layout = copy_cell(MIRROR, tmp_path)
+    layout.write_bytes(b"\x00\x06\x00\x02" + b"garbled" * 40)
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1
+    assert "can't read the GDS" in output
+
+
+def test_mirror_undecodable_extraction_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    extraction.write_bytes(extraction.read_bytes()[:300] + bytes(range(128, 256)) * 4)
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1
+    assert f"{MIRROR}: FAIL: {extraction}: not a text file" in output
+
+
+def test_mirror_with_no_devices_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    edit_devices(extraction, lambda device, line: None)
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1
+    assert f"{MIRROR}: FAIL: the extraction lists no devices" in output
+
+
+def test_row_patterns_are_those_of_the_layout():
+    """The Python twins give the rows that the Tcl tests hold for crispcells::mos_row and mirror_row."""
+    from cells import pattern
+    assert pattern.mos_row(4, 1) == "dMMMMd"
+    assert pattern.island_strips(pattern.mos_row(4, 1), pattern.MOS_NETS, "S") == ["S", "S", "D", "S", "D", "S", "S"]
+    assert pattern.mirror_row(4, 2, 1) == "dOOddOOddIIddOOddOOd"
+    assert pattern.mirror_row(2, 4, 2) == "ddOOOOddddIIIIddddOOOOdd"
+    assert pattern.mirror_row(1, 4, 1) == "dOOddIIddIIddOOd"
+    assert pattern.mirror_row(3, 4, 1) == "dOOddOOddOOddIIddIIddOOddOOddOOd"
+    assert pattern.island_strips(pattern.mirror_row(2, 2, 1), pattern.CASCODE_NETS, "S") == \
+        "S Y OUT Y S X IN X S Y OUT Y S".split()
+    with pytest.raises(pattern.PatternError):
+        pattern.mirror_row(3, 2, 1)

@@ -10,8 +10,9 @@ foreach part {options draw ring pair caparray} {
     source [file join $crispcells::here $part.tcl]
 }
 
-# Load the rows of fingers that the MOS procedures share
-foreach part {rows} {
+# Load the rows of fingers that the MOS procedures share, then the
+# single device and the mirror
+foreach part {rows mos mirror} {
     source [file join $crispcells::here $part.tcl]
 }
 

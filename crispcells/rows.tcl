@@ -258,14 +258,17 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
     }
 
     # Join each diffusion strip to the metal 2 runs of its net
+    set via_offsets [dict create]
     for {set strip 0} {$strip <= $positions} {incr strip} {
         set x [strip_x $strip $positions $pitch]
         set net [lindex $strips $strip]
+        dict set via_offsets $strip {}
         foreach offset $offsets level $levels {
             foreach run $level {
                 lassign $run run_net left right
                 if {$run_net eq $net && $x >= $left - 1e-9 && $x <= $right + 1e-9} {
                     paint_via1 $x [expr {$y + $offset}] $strip_height
+                    dict lappend via_offsets $strip $offset
                 }
             }
         }
@@ -301,12 +304,12 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
             set last_strip $positions
         }
         foreach sign {1 -1} {
-            set near [expr {$y + $sign * $half_w}]
             set far [expr {$y + $sign * ($pad + $pad_half)}]
             set inner [expr {$y + $sign * ($pad - $pad_half)}]
             paint_rect m1 $blob_left [expr {min($inner, $far)}] $blob_right [expr {max($inner, $far)}]
             for {set strip $first_strip} {$strip <= $last_strip} {incr strip} {
                 set x [strip_x $strip $positions $pitch]
+                set near [expr {$y + $sign * [tie_start $half_w [dict get $via_offsets $strip] $sign $strip_height]}]
                 paint_rect m1 [expr {$x - $column_half}] [expr {min($near, $far)}] \
                     [expr {$x + $column_half}] [expr {max($near, $far)}]
             }
@@ -351,6 +354,24 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
         }
     }
     return [list $bottom_outer $top_outer]
+}
+
+# Give the distance from the row's centre at which the metal 1 of a tie
+# starts along a diffusion strip, on the side given by sign. It starts
+# at the diffusion's edge, or at the edge of a via's metal 1 that ends
+# closer to it than the metal spacing, so that the two join; the via's
+# metal 1 is wider than the generator's column.
+proc crispcells::tie_start {half_w offsets sign strip_height} {
+    variable rule
+    set start $half_w
+    set reach [expr {$strip_height / 2.0 + [dict get $rule via_extension]}]
+    foreach offset $offsets {
+        set edge [expr {$sign * $offset + $reach}]
+        if {$edge < $half_w && $half_w - $edge < [dict get $rule metal_space] - 1e-9} {
+            set start [expr {min($start, $edge)}]
+        }
+    }
+    return $start
 }
 
 # Tap the gap between two rows that reach past the ring's latch-up

@@ -286,3 +286,212 @@ namespace eval tests {
         has_label "floating caparray has port $port" caparray [changed $caparray -weights {1 1} -bottom BOT] $port
     }
 }
+
+# Single device cases
+namespace eval tests {
+
+    # Start from a call that draws
+    set mos {-device nfet_01v8 -w 1.2 -l 0.5 -fingers 2}
+    draws "mos draws a small nfet" mos $mos
+    draws "mos draws a pfet" mos [changed $mos -device pfet_01v8 -fingers 4]
+    draws "mos draws an lvt nfet without ring" mos [changed $mos -device nfet_01v8_lvt -ring 0]
+    gives "mos row of 4 fingers and 1 dummy" {crispcells::mos_row 4 1} {d M M M M d}
+    gives "mos row of 2 fingers and 3 dummies" {crispcells::mos_row 2 3} {d d d M M d d d}
+    gives "mos strips: sources beside the dummies, drains shared" \
+        {crispcells::island_strips [crispcells::mos_row 4 1] {M {S D}} S} {S S D S D S S}
+
+    # Refuse a bad kit and device
+    refuse "mos -kit nokit" mos [changed $mos -kit nokit] -kit "sky130A"
+    set allowed "one of nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt"
+    refuse "mos -device missing" mos [omitted $mos -device] -device $allowed
+    refuse "mos -device abc" mos [changed $mos -device abc] -device $allowed
+    refuse "mos -device NFET_01V8" mos [changed $mos -device NFET_01V8] -device $allowed
+    refuse "mos -device nfet_01v8_hvt" mos [changed $mos -device nfet_01v8_hvt] -device $allowed
+
+    # Refuse a bad width
+    set allowed "from 1.2 to 20 um on a 0.01 um grid"
+    refuse "mos -w missing" mos [omitted $mos -w] -w $allowed
+    refuse "mos -w 1.19 below the range" mos [changed $mos -w 1.19] -w $allowed
+    refuse "mos -w 20.01 above the range" mos [changed $mos -w 20.01] -w $allowed
+    refuse "mos -w 0" mos [changed $mos -w 0] -w $allowed
+    refuse "mos -w -2" mos [changed $mos -w -2] -w $allowed
+    refuse "mos -w 1.234 off the grid" mos [changed $mos -w 1.234] -w $allowed
+    refuse "mos -w abc" mos [changed $mos -w abc] -w $allowed
+    refuse "mos -w empty" mos [changed $mos -w {}] -w $allowed
+    refuse "mos -w NaN" mos [changed $mos -w NaN] -w $allowed
+    refuse "mos -w 0x2 in hexadecimal" mos [changed $mos -w 0x2] -w $allowed
+
+    # Refuse a bad length, and one below the kit's minimum for the device
+    set allowed "from 0.25 to 20 um on a 0.01 um grid"
+    refuse "mos -l missing" mos [omitted $mos -l] -l $allowed
+    refuse "mos -l 0.24 below the range" mos [changed $mos -l 0.24] -l $allowed
+    refuse "mos -l 20.01 above the range" mos [changed $mos -l 20.01] -l $allowed
+    refuse "mos -l 0.255 off the grid" mos [changed $mos -l 0.255] -l $allowed
+    refuse "mos -l abc" mos [changed $mos -l abc] -l $allowed
+    refuse "mos -l Inf" mos [changed $mos -l Inf] -l $allowed
+    refuse "mos -l 0.34 for pfet_01v8_lvt" mos [changed $mos -device pfet_01v8_lvt -l 0.34] -l "from 0.35 to 20 um"
+    draws "mos -l 0.35 for pfet_01v8_lvt" mos [changed $mos -device pfet_01v8_lvt -l 0.35]
+
+    # Refuse a bad finger count
+    set allowed "an even whole number from 2 to 32"
+    refuse "mos -fingers missing" mos [omitted $mos -fingers] -fingers $allowed
+    refuse "mos -fingers 1 odd" mos [changed $mos -fingers 1] -fingers $allowed
+    refuse "mos -fingers 3 odd" mos [changed $mos -fingers 3] -fingers $allowed
+    refuse "mos -fingers 0 below the range" mos [changed $mos -fingers 0] -fingers $allowed
+    refuse "mos -fingers 34 above the range" mos [changed $mos -fingers 34] -fingers $allowed
+    refuse "mos -fingers 2.5" mos [changed $mos -fingers 2.5] -fingers $allowed
+    refuse "mos -fingers abc" mos [changed $mos -fingers abc] -fingers $allowed
+    refuse "mos -fingers 010 with a leading zero" mos [changed $mos -fingers 010] -fingers $allowed
+    draws "mos -fingers 6" mos [changed $mos -fingers 6]
+
+    # Refuse a bad dummy count and ring flag
+    set allowed "a whole number from 1 to 4"
+    refuse "mos -dummies 0 below the range" mos [changed $mos -dummies 0] -dummies $allowed
+    refuse "mos -dummies 5 above the range" mos [changed $mos -dummies 5] -dummies $allowed
+    refuse "mos -dummies 1.5" mos [changed $mos -dummies 1.5] -dummies $allowed
+    refuse "mos -dummies abc" mos [changed $mos -dummies abc] -dummies $allowed
+    refuse "mos -dummies 0x2 in hexadecimal" mos [changed $mos -dummies 0x2] -dummies $allowed
+    set allowed "0 or 1"
+    refuse "mos -ring 2" mos [changed $mos -ring 2] -ring $allowed
+    refuse "mos -ring -1" mos [changed $mos -ring -1] -ring $allowed
+    refuse "mos -ring yes" mos [changed $mos -ring yes] -ring $allowed
+
+    # Refuse a badly formed call
+    set allowed "the options are -kit, -device, -w, -l, -fingers, -dummies, -ring"
+    refuse "mos with no options" mos {} -device "one of nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt"
+    refuse "mos unknown option -pattern" mos [changed $mos -pattern interdigitated] -pattern $allowed
+    refuse "mos unknown option -ratio" mos [changed $mos -ratio 2] -ratio $allowed
+    refuse "mos odd argument count" mos [concat $mos -dummies] -dummies "-name value"
+
+    # Keep the caller's state and refuse a missing or busy cell
+    keeps_state "mos keeps units, snap and box" mos $mos
+    keeps_state "pfet mos with -ring 0 keeps units, snap and box" mos [changed $mos -device pfet_01v8 -ring 0]
+    keeps_state "refused mos keeps units, snap and box" mos [changed $mos -fingers 3]
+    refuse_without_cell "mos with no edit cell" mos $mos "no edit cell"
+    set message "already holds"
+    refuse_busy "mos over metal" mos $mos {box values 0 0 1um 1um; paint m1} $message
+    refuse_busy "mos over a lone label" mos $mos {box values 40um 40um 40.5um 40.5um; label probe c m2} $message
+    refuse_busy "mos twice" mos $mos [list crispcells::mos {*}$mos] $message
+    refuse_busy "mos over a pair" mos $mos [list crispcells::pair -device nfet_01v8 -w 1.2 -l 0.5 -fingers 4] $message
+
+    # Give every port a label, the body also without the ring
+    foreach port {D G S B} {
+        has_label "nfet mos has port $port" mos $mos $port
+        has_label "pfet mos with -ring 0 has port $port" mos [changed $mos -device pfet_01v8 -ring 0] $port
+    }
+    has_label "nfet mos with -ring 0 has a body port" mos [changed $mos -ring 0] B
+}
+
+# Cascoded mirror cases
+namespace eval tests {
+
+    # Start from a call that draws
+    set mirror {-device nfet_01v8 -w 2 -l 1 -ratio 4 -cascode_l 0.5 -fingers 2}
+    draws "mirror draws a 1:4 nfet mirror" mirror $mirror
+    draws "mirror draws a 1:3 pfet mirror" mirror [changed $mirror -device pfet_01v8 -ratio 3 -fingers 4]
+    draws "mirror draws a 1:1 lvt mirror without ring" mirror [changed $mirror -device nfet_01v8_lvt -ratio 1 -fingers 4 -ring 0]
+
+    # Give the rows: outputs in mirror image about the input, odd ratios in halves
+    gives "mirror row of 1:4, 2 fingers" {join [crispcells::mirror_row 4 2 1] ""} dOOddOOddIIddOOddOOd
+    gives "mirror row of 1:2, 4 fingers, 2 dummies" {join [crispcells::mirror_row 2 4 2] ""} ddOOOOddddIIIIddddOOOOdd
+    gives "mirror row of 1:1, halves" {join [crispcells::mirror_row 1 4 1] ""} dOOddIIddIIddOOd
+    gives "mirror row of 1:3, halves" {join [crispcells::mirror_row 3 4 1] ""} dOOddOOddOOddIIddIIddOOddOOddOOd
+    gives "mirror cascode strips of 1:2" \
+        {crispcells::island_strips [crispcells::mirror_row 2 2 1] {I {X IN} O {Y OUT}} S} \
+        {S Y OUT Y S X IN X S Y OUT Y S}
+
+    # Refuse a bad kit and device
+    refuse "mirror -kit nokit" mirror [changed $mirror -kit nokit] -kit "sky130A"
+    set allowed "one of nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt"
+    refuse "mirror -device missing" mirror [omitted $mirror -device] -device $allowed
+    refuse "mirror -device abc" mirror [changed $mirror -device abc] -device $allowed
+    refuse "mirror -device PFET_01V8" mirror [changed $mirror -device PFET_01V8] -device $allowed
+
+    # Refuse a bad width
+    set allowed "from 1.2 to 20 um on a 0.01 um grid"
+    refuse "mirror -w missing" mirror [omitted $mirror -w] -w $allowed
+    refuse "mirror -w 1.19 below the range" mirror [changed $mirror -w 1.19] -w $allowed
+    refuse "mirror -w 20.01 above the range" mirror [changed $mirror -w 20.01] -w $allowed
+    refuse "mirror -w 0" mirror [changed $mirror -w 0] -w $allowed
+    refuse "mirror -w 1.234 off the grid" mirror [changed $mirror -w 1.234] -w $allowed
+    refuse "mirror -w abc" mirror [changed $mirror -w abc] -w $allowed
+    refuse "mirror -w NaN" mirror [changed $mirror -w NaN] -w $allowed
+
+    # Refuse a bad length of the mirror and of the cascode devices
+    set allowed "from 0.25 to 20 um on a 0.01 um grid"
+    foreach option {-l -cascode_l} {
+        refuse "mirror $option missing" mirror [omitted $mirror $option] $option $allowed
+        refuse "mirror $option 0.24 below the range" mirror [changed $mirror $option 0.24] $option $allowed
+        refuse "mirror $option 20.01 above the range" mirror [changed $mirror $option 20.01] $option $allowed
+        refuse "mirror $option 0.255 off the grid" mirror [changed $mirror $option 0.255] $option $allowed
+        refuse "mirror $option abc" mirror [changed $mirror $option abc] $option $allowed
+        refuse "mirror $option -1" mirror [changed $mirror $option -1] $option $allowed
+        refuse "mirror $option 0.34 for pfet_01v8_lvt" mirror \
+            [changed $mirror -device pfet_01v8_lvt -l 0.5 -cascode_l 0.5 $option 0.34] $option "from 0.35 to 20 um"
+    }
+    draws "mirror -l and -cascode_l 0.35 for pfet_01v8_lvt" mirror \
+        [changed $mirror -device pfet_01v8_lvt -l 0.35 -cascode_l 0.35]
+
+    # Refuse a bad ratio
+    set allowed "a whole number from 1 to 16"
+    refuse "mirror -ratio missing" mirror [omitted $mirror -ratio] -ratio $allowed
+    refuse "mirror -ratio 0 below the range" mirror [changed $mirror -ratio 0] -ratio $allowed
+    refuse "mirror -ratio 17 above the range" mirror [changed $mirror -ratio 17] -ratio $allowed
+    refuse "mirror -ratio -4" mirror [changed $mirror -ratio -4] -ratio $allowed
+    refuse "mirror -ratio 2.5" mirror [changed $mirror -ratio 2.5] -ratio $allowed
+    refuse "mirror -ratio abc" mirror [changed $mirror -ratio abc] -ratio $allowed
+    refuse "mirror -ratio 04 with a leading zero" mirror [changed $mirror -ratio 04] -ratio $allowed
+    refuse "mirror -ratio empty" mirror [changed $mirror -ratio {}] -ratio $allowed
+
+    # Refuse a bad finger count
+    set allowed "an even whole number from 2 to 16"
+    refuse "mirror -fingers missing" mirror [omitted $mirror -fingers] -fingers $allowed
+    refuse "mirror -fingers 3 odd" mirror [changed $mirror -fingers 3] -fingers $allowed
+    refuse "mirror -fingers 0 below the range" mirror [changed $mirror -fingers 0] -fingers $allowed
+    refuse "mirror -fingers 18 above the range" mirror [changed $mirror -fingers 18] -fingers $allowed
+    refuse "mirror -fingers 2.5" mirror [changed $mirror -fingers 2.5] -fingers $allowed
+    refuse "mirror -fingers abc" mirror [changed $mirror -fingers abc] -fingers $allowed
+    refuse "mirror -fingers 010 with a leading zero" mirror [changed $mirror -fingers 010] -fingers $allowed
+
+    # Refuse halves of an odd ratio that would end on a drain
+    set allowed "a multiple of 4 from 4 to 16 for an odd -ratio"
+    refuse "mirror -fingers 2 with -ratio 1" mirror [changed $mirror -ratio 1] -fingers $allowed
+    refuse "mirror -fingers 6 with -ratio 3" mirror [changed $mirror -ratio 3 -fingers 6] -fingers $allowed
+    refuse "mirror -fingers 14 with -ratio 15" mirror [changed $mirror -ratio 15 -fingers 14] -fingers $allowed
+    draws "mirror -fingers 6 with -ratio 2" mirror [changed $mirror -ratio 2 -fingers 6]
+    draws "mirror -fingers 8 with -ratio 5" mirror [changed $mirror -ratio 5 -fingers 8]
+
+    # Refuse a bad dummy count and ring flag
+    set allowed "a whole number from 1 to 4"
+    refuse "mirror -dummies 0 below the range" mirror [changed $mirror -dummies 0] -dummies $allowed
+    refuse "mirror -dummies 5 above the range" mirror [changed $mirror -dummies 5] -dummies $allowed
+    refuse "mirror -dummies abc" mirror [changed $mirror -dummies abc] -dummies $allowed
+    set allowed "0 or 1"
+    refuse "mirror -ring 2" mirror [changed $mirror -ring 2] -ring $allowed
+    refuse "mirror -ring no" mirror [changed $mirror -ring no] -ring $allowed
+
+    # Refuse a badly formed call
+    set allowed "the options are -kit, -device, -w, -l, -ratio, -cascode_l, -fingers, -dummies, -ring"
+    refuse "mirror with no options" mirror {} -device "one of nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt"
+    refuse "mirror unknown option -pattern" mirror [changed $mirror -pattern interdigitated] -pattern $allowed
+    refuse "mirror unknown option -cascode_w" mirror [changed $mirror -cascode_w 2] -cascode_w $allowed
+    refuse "mirror odd argument count" mirror [concat $mirror -ring] -ring "-name value"
+
+    # Keep the caller's state and refuse a missing or busy cell
+    keeps_state "mirror keeps units, snap and box" mirror $mirror
+    keeps_state "pfet mirror with -ring 0 keeps units, snap and box" mirror [changed $mirror -device pfet_01v8 -ring 0]
+    keeps_state "refused mirror keeps units, snap and box" mirror [changed $mirror -ratio 3]
+    refuse_without_cell "mirror with no edit cell" mirror $mirror "no edit cell"
+    set message "already holds"
+    refuse_busy "mirror over metal" mirror $mirror {box values 0 0 1um 1um; paint m2} $message
+    refuse_busy "mirror over a lone label" mirror $mirror {box values -50um 20um -49.5um 20.5um; label probe c m1} $message
+    refuse_busy "mirror twice" mirror $mirror [list crispcells::mirror {*}$mirror] $message
+    refuse_busy "mirror over a single device" mirror $mirror [list crispcells::mos -device nfet_01v8 -w 2 -l 1 -fingers 2] $message
+
+    # Give every port a label, and the internal nets X and Y
+    foreach port {IN OUT VC S B X Y} {
+        has_label "nfet mirror has label $port" mirror $mirror $port
+        has_label "pfet mirror with -ring 0 has label $port" mirror [changed $mirror -device pfet_01v8 -ring 0] $port
+    }
+    has_label "odd mirror has label X" mirror [changed $mirror -ratio 1 -fingers 4] X
+}

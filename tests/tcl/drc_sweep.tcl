@@ -170,6 +170,21 @@ proc sweep::caparray {args} {
     check caparray [dict merge $base $args]
 }
 
+# Check one single-device call, or one mirror call, with the options
+# that differ from a base call. Without a ring the tap rules are left
+# out, as for the pair.
+proc sweep::mos {args} {
+    set base {-device nfet_01v8 -w 2 -l 0.5 -fingers 4 -dummies 1 -ring 1}
+    set arguments [dict merge $base $args]
+    check mos $arguments [expr {[dict get $arguments -ring] == 0 ? {LU.2 LU.3 nwell.4} : {}}]
+}
+
+proc sweep::mirror {args} {
+    set base {-device nfet_01v8 -w 2 -l 1 -ratio 4 -cascode_l 0.5 -fingers 2 -dummies 1 -ring 1}
+    set arguments [dict merge $base $args]
+    check mirror $arguments [expr {[dict get $arguments -ring] == 0 ? {LU.2 LU.3 nwell.4} : {}}]
+}
+
 # Load the package and run the cases.
 # Magic exits 0 after a script error, so any error here must end in
 # an explicit exit 1.
@@ -241,6 +256,64 @@ set sweep::status [catch {
     # Sweep the array's unit count and rings to the far corners
     sweep::caparray -weights {64 32 16 8 4 2 1 1} -dummy_ring 3
     sweep::caparray -unit 30 -weights {64 32 16 8 4 2 1 1} -dummy_ring 3 -bottom BOT
+
+    # Sweep the single device's width from the floor past the 3 um
+    # strip limit of its two levels to the top
+    sweep::mos -w 1.2 -l 0.25 -fingers 2
+    sweep::mos -w 1.2 -device pfet_01v8
+    sweep::mos -w 6.25 -device nfet_01v8_lvt
+    sweep::mos -w 6.26 -device pfet_01v8
+    sweep::mos -w 12.76 -fingers 6
+    sweep::mos -w 20 -fingers 2 -device pfet_01v8_lvt -l 0.35
+
+    # Sweep its length, finger count, dummies and ring
+    sweep::mos -l 0.25 -device pfet_01v8
+    sweep::mos -l 0.3 -device nfet_01v8_lvt
+    sweep::mos -l 0.35 -device pfet_01v8_lvt -dummies 4
+    sweep::mos -l 0.4 -fingers 2
+    sweep::mos -l 0.41 -device pfet_01v8 -fingers 8
+    sweep::mos -w 1.2 -l 20 -fingers 2
+    sweep::mos -w 1.2 -l 0.25 -fingers 32 -dummies 4 -ring 0
+    sweep::mos -w 3 -l 0.35 -fingers 10 -dummies 2 -device pfet_01v8_lvt -ring 0
+    sweep::mos -w 1.2 -l 0.25 -fingers 2 -dummies 3 -device nfet_01v8_lvt -ring 0
+
+    # Sweep the far corner of every range of the single device
+    sweep::mos -w 20 -l 20 -fingers 32 -dummies 4 -device pfet_01v8
+    sweep::mos -w 20 -l 20 -fingers 32 -dummies 4 -ring 0
+
+    # Sweep the mirror's width from the floor past the strip limit and
+    # the tap between the rows to the top
+    sweep::mirror -w 1.2 -l 0.25 -cascode_l 0.25 -ratio 1 -fingers 4
+    sweep::mirror -w 1.2 -l 0.25 -cascode_l 0.25 -ratio 2 -device pfet_01v8
+    sweep::mirror -w 9.36 -device nfet_01v8_lvt
+    sweep::mirror -w 9.37 -device pfet_01v8
+    sweep::mirror -w 12.75 -ratio 3 -fingers 4
+    sweep::mirror -w 12.76 -ratio 3 -fingers 4 -device pfet_01v8
+    sweep::mirror -w 12.76 -ratio 2 -ring 0
+    sweep::mirror -w 20 -l 0.25 -cascode_l 0.25 -ratio 5 -fingers 8 -dummies 4 -device nfet_01v8_lvt
+    sweep::mirror -w 20 -device pfet_01v8 -ring 0
+
+    # Sweep the two lengths apart and together, to the kit's floors
+    sweep::mirror -l 0.25 -cascode_l 20 -ratio 2
+    sweep::mirror -l 20 -cascode_l 0.25 -ratio 3 -fingers 4 -device pfet_01v8
+    sweep::mirror -l 0.35 -cascode_l 0.35 -device pfet_01v8_lvt -dummies 2
+    sweep::mirror -l 0.3 -cascode_l 0.4 -device nfet_01v8_lvt
+    sweep::mirror -l 0.41 -cascode_l 0.4 -device pfet_01v8
+    sweep::mirror -w 1.2 -l 20 -cascode_l 20 -ratio 1 -fingers 4
+
+    # Sweep the ratio, the finger count, the dummies and the ring
+    foreach ratio {1 2 3 6 7 8 13 16} {
+        set fingers [expr {$ratio % 2 ? 4 : 2}]
+        sweep::mirror -w 1.2 -l 0.5 -cascode_l 0.25 -ratio $ratio -fingers $fingers -dummies [expr {1 + $ratio % 4}]
+    }
+    sweep::mirror -ratio 16 -fingers 16 -dummies 4 -ring 0
+    sweep::mirror -ratio 15 -fingers 16 -dummies 4 -device pfet_01v8
+    sweep::mirror -ratio 1 -fingers 16 -dummies 3 -device pfet_01v8_lvt -l 0.35 -cascode_l 0.35 -ring 0
+    sweep::mirror -ratio 9 -fingers 12 -dummies 2 -device nfet_01v8_lvt -ring 0
+
+    # Sweep the far corner of every range of the mirror
+    sweep::mirror -w 20 -l 20 -cascode_l 20 -ratio 16 -fingers 16 -dummies 4
+    sweep::mirror -w 20 -l 20 -cascode_l 20 -ratio 15 -fingers 16 -dummies 4 -device pfet_01v8
 
     if {$sweep::passed + $sweep::failed == 0} {
         error "no case ran"
