@@ -10,9 +10,11 @@ The library exists because stray capacitance on weighted MiM capacitors broke th
 |---|---|---|
 | `crispcells::pair` | two matched nfet_01v8 or pfet_01v8 transistors (lvt variants too), interdigitated in one row or common-centroid in two rows, with dummies, symmetric routing and a ring | [doc/pair.md](doc/pair.md) |
 | `crispcells::ring` | a continuous psub or n-well tap ring with local interconnect and metal 1 strapping around a box | [doc/pair.md](doc/pair.md) |
+| `crispcells::mos` | one multi-finger nfet_01v8 or pfet_01v8 (lvt variants too), its fingers one island between end dummies that touch its source, with routing on both sides and a ring | [doc/mos.md](doc/mos.md) |
+| `crispcells::mirror` | a cascoded 1:N current mirror of the same devices, mirror and cascode devices in two rows, each unit an island between dummies, the outputs in mirror image about the input, with a ring | [doc/mirror.md](doc/mirror.md) |
 | `crispcells::caparray` | weighted MiM capacitor units in one symmetric row, each with its own lead of equal length, inside a ring of dummy units and a tap ring, with grounded or floating bottom plates | [doc/caparray.md](doc/caparray.md) |
 
-The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
+The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes, and the mirror at 1:4 in three nfet sizes and one pfet size. The pair, the single device and the mirror draw their rows of fingers with the same procedures, in `crispcells/rows.tcl`. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
 
 Every procedure keeps these rules.
 
