@@ -65,7 +65,33 @@ def caparray(cell, options):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"pair": pair, "ring": ring, "caparray": caparray}
+SWITCH_PORTS = "A B CLK VDD VSS"
+SWITCH_INVERTER_L = "0.15"
+
+
+def switch(cell, options):
+    """A switch: nfet on CLK, pfet on CLKB for cmos, half-width dummies on the other phase, and the inverter."""
+    width = float(options["w"])
+    half = f"{width / 2:g}"
+    size, dummy = f"w={options['w']} l={options['l']}", f"w={half} l={options['l']}"
+    lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {SWITCH_PORTS}"]
+    devices = [("N", "nfet_01v8", "CLK", "CLKB", "VSS")]
+    if options["kind"] == "cmos":
+        devices.append(("P", "pfet_01v8", "CLKB", "CLK", "VDD"))
+    for name, device, gate, other, body in devices:
+        lines.append(f"X{name}SWITCH A {gate} B {body} sky130_fd_pr__{device} {size}")
+        if options.get("dummies", "1") == "1":
+            lines.append(f"X{name}DUMMYA A {other} A {body} sky130_fd_pr__{device} {dummy}")
+            lines.append(f"X{name}DUMMYB B {other} B {body} sky130_fd_pr__{device} {dummy}")
+
+    # Make CLKB with the inverter
+    lines.append(f"XNINVERTER CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w={half} l={SWITCH_INVERTER_L}")
+    lines.append(f"XPINVERTER CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w={options['w']} l={SWITCH_INVERTER_L}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {"pair": pair, "ring": ring, "caparray": caparray, "switch": switch}
 
 
 def main(folder):

@@ -459,7 +459,135 @@ def check_caparray(cell, options, extraction, layout, top):
     return problems, figures
 
 
-CHECKS = {"pair": check_pair, "ring": check_ring_cell, "caparray": check_caparray}
+SWITCH_PORTS = ("A", "B", "CLK", "VDD", "VSS")
+SWITCH_INVERTER_L = 0.15
+
+
+def switch_options(options):
+    """Read a switch's table options: kind, w, l and whether it has dummies."""
+    try:
+        kind, w, l = options["kind"], float(options["w"]), float(options["l"])
+        dummies = {"1": True, "0": False}[options.get("dummies", "1")]
+    except (KeyError, ValueError):
+        raise GeometryError(f"the table gives no kind, w, l and dummies that can be read ({options})") from None
+    if kind not in ("nfet", "cmos") or w <= 0 or l <= 0:
+        raise GeometryError(f"the table gives no kind, w, l and dummies that can be read ({options})")
+    return kind, w, l, dummies
+
+
+def device_type(device):
+    """nfet or pfet, from the model name."""
+    return "pfet" if "pfet" in device.model else "nfet"
+
+
+def describe_device(device):
+    return f"{device_type(device)} at ({device.x:.3f}, {device.y:.3f}) (gate {device.gate}, channel {' '.join(device.terminals)})"
+
+
+def find_inverter(devices):
+    """Find the drive inverter: an nfet from VSS and a pfet from VDD, both gated by CLK, with one drain net."""
+    halves = {}
+    for kind, supply in (("nfet", "VSS"), ("pfet", "VDD")):
+        halves[kind] = [device for device in devices if device_type(device) == kind and device.gate == "CLK"
+                        and supply in device.terminals and not set(device.terminals) & {"A", "B"}]
+    for low in halves["nfet"]:
+        drain = low.terminals[1] if low.terminals[0] == "VSS" else low.terminals[0]
+        for high in halves["pfet"]:
+            if drain in high.terminals and drain not in SWITCH_PORTS:
+                return low, high, drain
+    return None
+
+
+def switch_size_problems(label, device, w, l, step):
+    """Name a device whose w or l differs from the expected one by more than half a grid step."""
+    if abs(device.w - w) > step / 2 or abs(device.l - l) > step / 2:
+        return [f"{label} at ({device.x:.3f}, {device.y:.3f}) has w = {device.w:g} um and l = {device.l:g} um, "
+                f"where it should have w = {w:g} um and l = {l:g} um"]
+    return []
+
+
+def check_switch(cell, options, extraction, layout, top):
+    """Check one switch cell and return its problems and figures."""
+    try:
+        kind, w, l, dummies = switch_options(options)
+    except GeometryError as problem:
+        return [str(problem)], {}
+    if not extraction.devices:
+        return ["the extraction lists no devices"], {}
+    step, problems = extraction.step, []
+
+    # Find the inverter that makes CLKB from CLK
+    inverter = find_inverter(extraction.devices)
+    if inverter is None:
+        return ["no drive inverter found: an nfet from VSS and a pfet from VDD, both gated by CLK, "
+                "with their drains on one inner net"], {}
+    low, high, clkb = inverter
+    problems += switch_size_problems("the inverter's nfet", low, w / 2, SWITCH_INVERTER_L, step)
+    problems += switch_size_problems("the inverter's pfet", high, w, SWITCH_INVERTER_L, step)
+    used = {id(low), id(high)}
+
+    # Find each switch device and the dummies beside it
+    port_x = {name: sum((box[0] + box[2]) / 2 for box in boxes) / len(boxes)
+              for name, boxes in extraction.ports.items() if name in ("A", "B")}
+    kinds = ("nfet", "pfet") if kind == "cmos" else ("nfet",)
+    phases = {"nfet": ("CLK", clkb), "pfet": (clkb, "CLK")}
+    figures = {"switches": 0, "dummies": 0}
+    def name(net):
+        return "CLKB" if net == clkb else net
+
+    for device_kind in kinds:
+        gate, other = phases[device_kind]
+        switches = [device for device in extraction.devices if id(device) not in used and device_type(device) == device_kind
+                    and device.gate == gate and sorted(device.terminals) == ["A", "B"]]
+        if len(switches) != 1:
+            problems.append(f"{len(switches)} {device_kind} switch devices from A to B gated by {name(gate)} found where one is expected")
+            continue
+        switch = switches[0]
+        used.add(id(switch))
+        figures["switches"] += 1
+        problems += switch_size_problems(f"the {device_kind} switch", switch, w, l, step)
+
+        # Sort the shorted devices of this kind by the net of their source and drain
+        for net in ("A", "B"):
+            shorted = [device for device in extraction.devices if id(device) not in used and device_type(device) == device_kind
+                       and device.terminals == (net, net)]
+            used.update(id(device) for device in shorted)
+            for device in shorted:
+                if device.gate != other:
+                    problems.append(f"the {device_kind} dummy on {net} at ({device.x:.3f}, {device.y:.3f}) has its gate on "
+                                    f"{name(device.gate)}, not on {name(other)}, the phase opposite its switch's")
+            found = [device for device in shorted if device.gate == other]
+            figures["dummies"] += len(found)
+            wanted = 1 if dummies else 0
+            if len(found) != wanted:
+                problems.append(f"{len(found)} {device_kind} dummies with source and drain on {net} and gate on {name(other)} "
+                                f"found where the table gives {wanted}")
+            for device in found:
+                problems += switch_size_problems(f"the {device_kind} dummy on {net}", device, w / 2, l, step)
+
+                # Require the dummy beside the switch, on the side of its own port
+                if abs(device.y - switch.y) > step / 2:
+                    problems.append(f"the {device_kind} dummy on {net} at ({device.x:.3f}, {device.y:.3f}) is not in the row "
+                                    f"of its switch at y = {switch.y:.3f} um")
+                if net in port_x and (device.x - switch.x) * (port_x[net] - switch.x) <= 0:
+                    problems.append(f"the {device_kind} dummy on {net} at ({device.x:.3f}, {device.y:.3f}) is not on the side "
+                                    f"of the switch at x = {switch.x:.3f} um where port {net} is")
+
+    # Name every device that belongs to no part of the switch
+    for device in extraction.devices:
+        if id(device) not in used:
+            problems.append(f"the {describe_device(device)} belongs to no part of the switch")
+
+    # Find the closed ring of each body around its devices
+    for device_kind, ring_kind in (("nfet", "psub"), ("pfet", "nwell")):
+        boxes = [(device.x, device.y, device.x, device.y) for device in extraction.devices if device_type(device) == device_kind]
+        ring = ring_around(layout, top, boxes, ring_kind, 1, f"the {device_kind} devices")
+        if ring:
+            problems.append(ring)
+    return problems, figures
+
+
+CHECKS = {"pair": check_pair, "ring": check_ring_cell, "caparray": check_caparray, "switch": check_switch}
 
 
 def check_cell(cell, procedure, options, build):

@@ -675,3 +675,178 @@ def test_array_with_no_bits_fails(tmp_path, capsys):
     code, output = run(capsys, tmp_path, ARRAY)
     assert code == 1, output
     assert "no active units found" in output
+
+
+SWITCH = "switch_nfet_medium"
+CMOS = "switch_cmos_medium"
+BARE = "switch_nfet_medium_bare"
+
+
+def shorted(path, kind, net):
+    """The record of the dummy of one kind whose source and drain are both on a net."""
+    found = [device for _, device in device_lines(path.read_text())
+             if kind in device.model and device.terminals == (net, net)]
+    assert len(found) == 1, f"{len(found)} {kind} dummies on {net}"
+    return found[0]
+
+
+def edit_device(path, target, change):
+    """Rewrite the record of one device, found by its position."""
+    edit_devices(path, lambda device, line: change(line) if (device.x, device.y) == (target.x, target.y) else line)
+
+
+def set_gate(line, net):
+    """Put a transistor record's gate on another net."""
+    match = re.search(r'("VSS"|"VDD") "([^"]*)"', line)
+    assert match, line
+    return line[:match.start(2)] + net + line[match.end(2):]
+
+
+def test_switch_dummy_of_full_width_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SWITCH, tmp_path)
+    target = shorted(extraction, "nfet", "B")
+    edit_device(extraction, target, lambda line: resize(line, round(target.w), 0))
+    code, output = run(capsys, tmp_path, SWITCH)
+    assert code == 1, output
+    assert "the nfet dummy on B at" in output and "has w = 4 um and l = 0.15 um, where it should have w = 2 um" in output
+
+
+@pytest.mark.parametrize("units", [1, -1])
+def test_switch_dummy_just_off_half_width_fails(tmp_path, capsys, units):
+    """A dummy 0.005 um wider or narrower than half the switch fails."""
+    extraction, _ = copy_cell(SWITCH, tmp_path)
+    target = shorted(extraction, "nfet", "A")
+    edit_device(extraction, target, lambda line: resize(line, units, 0))
+    code, output = run(capsys, tmp_path, SWITCH)
+    assert code == 1, output
+    assert f"has w = {2 + units * 0.005:g} um and l = 0.15 um, where it should have w = 2 um" in output
+
+
+@pytest.mark.parametrize("cell, kind", [(SWITCH, "nfet"), (CMOS, "pfet")])
+@pytest.mark.parametrize("net", ["A", "B"])
+def test_switch_dummy_missing_on_one_side_fails(tmp_path, capsys, cell, kind, net):
+    extraction, _ = copy_cell(cell, tmp_path)
+    target = shorted(extraction, kind, net)
+    edit_device(extraction, target, lambda line: None)
+    code, output = run(capsys, tmp_path, cell)
+    assert code == 1, output
+    assert f"0 {kind} dummies with source and drain on {net}" in output and "where the table gives 1" in output
+
+
+@pytest.mark.parametrize("cell, kind, wrong, right", [(SWITCH, "nfet", "CLK", "CLKB"), (CMOS, "pfet", "CLKB", "CLK")])
+def test_switch_dummy_gate_on_the_wrong_phase_fails(tmp_path, capsys, cell, kind, wrong, right):
+    extraction, _ = copy_cell(cell, tmp_path)
+    target = shorted(extraction, kind, "B")
+    clkb = target.gate if kind == "nfet" else shorted(extraction, "nfet", "B").gate
+    edit_device(extraction, target, lambda line: set_gate(line, "CLK" if wrong == "CLK" else clkb))
+    code, output = run(capsys, tmp_path, cell)
+    assert code == 1, output
+    assert f"the {kind} dummy on B at" in output and f"has its gate on {wrong}, not on {right}" in output
+
+
+def test_switch_dummies_on_the_wrong_sides_fail(tmp_path, capsys):
+    """The A dummy and the B dummy trade nets, so each lies on the other's side of the switch."""
+    extraction, _ = copy_cell(SWITCH, tmp_path)
+    left, right = shorted(extraction, "nfet", "A"), shorted(extraction, "nfet", "B")
+    edit_device(extraction, left, lambda line: line.replace('"A"', '"B"'))
+    edit_device(extraction, right, lambda line: line.replace('"B"', '"A"'))
+    code, output = run(capsys, tmp_path, SWITCH)
+    assert code == 1, output
+    assert "the nfet dummy on A at" in output and "is not on the side of the switch" in output and "where port A is" in output
+    assert "where port B is" in output
+
+
+def test_switch_without_dummies_passes(tmp_path, capsys):
+    copy_cell(BARE, tmp_path)
+    code, output = run(capsys, tmp_path, BARE)
+    assert code == 0, output
+    assert "dummies 0" in output
+
+
+def test_switch_with_dummies_where_the_table_gives_none_fails(tmp_path, capsys):
+    copy_cell(SWITCH, tmp_path)
+    other = tmp_path / "table.tsv"
+    other.write_text(f"{SWITCH}\tswitch\t-kind nfet -w 4 -l 0.15 -dummies 0\n")
+    code, output = run(capsys, tmp_path, SWITCH, table=other)
+    assert code == 1, output
+    assert "1 nfet dummies with source and drain on A and gate on CLKB found where the table gives 0" in output
+
+
+def test_switch_missing_ring_fails(tmp_path, capsys):
+    _, layout = copy_cell(SWITCH, tmp_path)
+    edit_layout(layout, lambda layout, top: top.shapes(layout.find_layer(*geometry.TAP)).clear())
+    code, output = run(capsys, tmp_path, SWITCH)
+    assert code == 1, output
+    assert "no tap ring" in output
+
+
+def test_switch_n_well_ring_with_a_gap_fails(tmp_path, capsys):
+    _, layout = copy_cell(CMOS, tmp_path)
+
+    # Cut a slot through the n-tap ring's left side, halfway up the pfet row
+    def cut(layout, top):
+        index = layout.find_layer(*geometry.TAP)
+        tap = db.Region(top.shapes(index))
+        pfets = db.Region(top.begin_shapes_rec(layout.find_layer(*geometry.NWELL))).merged()
+        well = max(pfets.each(), key=lambda polygon: polygon.area()).bbox()
+        slot = db.Box(well.left, well.center().y - 250, well.left + 1500, well.center().y + 250)
+        top.shapes(index).clear()
+        top.shapes(index).insert(tap - db.Region(slot))
+
+    edit_layout(layout, cut)
+    code, output = run(capsys, tmp_path, CMOS)
+    assert code == 1, output
+    assert "no closed n-tap in n-well ring surrounds the pfet devices" in output
+    assert "p-tap" not in output
+
+
+def test_switch_missing_inverter_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SWITCH, tmp_path)
+    edit_devices(extraction, lambda device, line: None if device.gate == "CLK" and "VSS" in device.terminals else line)
+    code, output = run(capsys, tmp_path, SWITCH)
+    assert code == 1, output
+    assert "no drive inverter found" in output
+
+
+def test_switch_of_another_width_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SWITCH, tmp_path)
+    target = next(device for _, device in device_lines(extraction.read_text()) if sorted(device.terminals) == ["A", "B"])
+    edit_device(extraction, target, lambda line: resize(line, -2, 0))
+    code, output = run(capsys, tmp_path, SWITCH)
+    assert code == 1, output
+    assert "the nfet switch at" in output and "has w = 3.99 um" in output
+
+
+@pytest.mark.parametrize("missing", ["extraction", "layout"])
+def test_switch_missing_input_fails(tmp_path, capsys, missing):
+    extraction, layout = copy_cell(SWITCH, tmp_path)
+    (extraction if missing == "extraction" else layout).unlink()
+    code, output = run(capsys, tmp_path, SWITCH)
+    assert code == 1
+    assert f"{SWITCH}: FAIL: no {'extraction' if missing == 'extraction' else 'GDS'} file" in output
+
+
+def test_switch_garbled_extraction_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SWITCH, tmp_path)
+    edit_devices(extraction, lambda device, line: line.rsplit(" ", 3)[0])
+    code, output = run(capsys, tmp_path, SWITCH)
+    assert code == 1
+    assert "can't read the line" in output
+
+
+def test_switch_with_no_devices_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(SWITCH, tmp_path)
+    edit_devices(extraction, lambda device, line: None)
+    code, output = run(capsys, tmp_path, SWITCH)
+    assert code == 1
+    assert f"{SWITCH}: FAIL: the extraction lists no devices" in output
+
+
+@pytest.mark.parametrize("options", ["-kind nmos -w 4 -l 0.15", "-kind nfet -w abc -l 0.15", "-kind nfet -w 4", "-kind nfet -w 4 -l 0.15 -dummies 2"])
+def test_switch_with_garbled_table_options_fails(tmp_path, capsys, options):
+    copy_cell(SWITCH, tmp_path)
+    garbled = tmp_path / "table.tsv"
+    garbled.write_text(f"{SWITCH}\tswitch\t{options}\n")
+    code, output = run(capsys, tmp_path, SWITCH, table=garbled)
+    assert code == 1, output
+    assert "no kind, w, l and dummies that can be read" in output

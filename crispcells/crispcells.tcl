@@ -6,7 +6,7 @@ namespace eval crispcells {
 }
 
 # Load shared helpers, then one file a primitive family
-foreach part {options draw ring pair caparray} {
+foreach part {options draw ring pair caparray switch} {
     source [file join $crispcells::here $part.tcl]
 }
 

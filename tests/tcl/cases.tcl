@@ -286,3 +286,119 @@ namespace eval tests {
         has_label "floating caparray has port $port" caparray [changed $caparray -weights {1 1} -bottom BOT] $port
     }
 }
+
+# Switch cases
+namespace eval tests {
+
+    # Start from calls that draw
+    set switch {-kind nfet -w 4 -l 0.15}
+    draws "switch draws an nfet switch" switch $switch
+    draws "switch draws a CMOS switch" switch [changed $switch -kind cmos]
+    draws "switch draws without dummies" switch [changed $switch -dummies 0]
+    draws "switch draws the least switch" switch [changed $switch -w 0.84 -l 0.15]
+    draws "switch draws the largest CMOS switch" switch [changed $switch -kind cmos -w 20 -l 2]
+
+    # Keep Tcl's own switch working inside the namespace, which the
+    # procedure's name shadows
+    gives "Tcl switch with -- inside the namespace" \
+        {namespace eval crispcells {switch -- b {a {set chosen 1} b {set chosen 2}}}} 2
+    gives "Tcl switch with -glob inside the namespace" \
+        {namespace eval crispcells {switch -glob abc {a* {set chosen 3} default {set chosen 4}}}} 3
+    gives "Tcl switch without options inside the namespace" \
+        {namespace eval crispcells {switch xyz {xyz {set chosen 5}}}} 5
+    gives "Tcl switch passes return to its procedure" {
+        proc crispcells::switch_test_return {value} {
+            switch -- $value {
+                a {return early}
+            }
+            return late
+        }
+        list [crispcells::switch_test_return a] [crispcells::switch_test_return b]
+    } {early late}
+    gives "Tcl switch passes break to its loop" {
+        proc crispcells::switch_test_break {} {
+            set seen {}
+            foreach value {a b c} {
+                switch -- $value {
+                    b {break}
+                }
+                lappend seen $value
+            }
+            return $seen
+        }
+        crispcells::switch_test_break
+    } a
+    gives "Tcl switch passes an error on" {
+        catch {namespace eval crispcells {switch -- a {a {error "inside the body"}}}} message
+        set message
+    } {inside the body}
+
+    # Refuse a bad switch kit
+    refuse "switch -kit nokit" switch [changed $switch -kit nokit] -kit "sky130A"
+
+    # Refuse a bad kind
+    set allowed "one of nfet, cmos"
+    refuse "switch -kind missing" switch [omitted $switch -kind] -kind $allowed
+    refuse "switch -kind pfet" switch [changed $switch -kind pfet] -kind $allowed
+    refuse "switch -kind NFET" switch [changed $switch -kind NFET] -kind $allowed
+    refuse "switch -kind abc" switch [changed $switch -kind abc] -kind $allowed
+    refuse "switch -kind empty" switch [changed $switch -kind {}] -kind $allowed
+
+    # Refuse a bad switch width
+    set allowed "from 0.84 to 20 um on a 0.02 um grid"
+    refuse "switch -w missing" switch [omitted $switch -w] -w $allowed
+    refuse "switch -w 0.82 below the range" switch [changed $switch -w 0.82] -w $allowed
+    refuse "switch -w 20.02 above the range" switch [changed $switch -w 20.02] -w $allowed
+    refuse "switch -w 0" switch [changed $switch -w 0] -w $allowed
+    refuse "switch -w -4" switch [changed $switch -w -4] -w $allowed
+    refuse "switch -w 1.01 off the grid" switch [changed $switch -w 1.01] -w $allowed
+    refuse "switch -w 4.005 off the grid" switch [changed $switch -w 4.005] -w $allowed
+    refuse "switch -w abc" switch [changed $switch -w abc] -w $allowed
+    refuse "switch -w empty" switch [changed $switch -w {}] -w $allowed
+    refuse "switch -w NaN" switch [changed $switch -w NaN] -w $allowed
+    refuse "switch -w 0x4 in hexadecimal" switch [changed $switch -w 0x4] -w $allowed
+    draws "switch -w 0.84" switch [changed $switch -w 0.84]
+    draws "switch -w 20" switch [changed $switch -w 20]
+
+    # Refuse a bad switch length
+    set allowed "from 0.15 to 2 um on a 0.01 um grid"
+    refuse "switch -l missing" switch [omitted $switch -l] -l $allowed
+    refuse "switch -l 0.14 below the range" switch [changed $switch -l 0.14] -l $allowed
+    refuse "switch -l 2.01 above the range" switch [changed $switch -l 2.01] -l $allowed
+    refuse "switch -l 0.155 off the grid" switch [changed $switch -l 0.155] -l $allowed
+    refuse "switch -l abc" switch [changed $switch -l abc] -l $allowed
+    refuse "switch -l NaN" switch [changed $switch -l NaN] -l $allowed
+    draws "switch -l 2" switch [changed $switch -l 2]
+
+    # Refuse a bad dummies flag
+    set allowed "0 or 1"
+    refuse "switch -dummies 2" switch [changed $switch -dummies 2] -dummies $allowed
+    refuse "switch -dummies -1" switch [changed $switch -dummies -1] -dummies $allowed
+    refuse "switch -dummies yes" switch [changed $switch -dummies yes] -dummies $allowed
+    refuse "switch -dummies empty" switch [changed $switch -dummies {}] -dummies $allowed
+
+    # Refuse a badly formed switch call
+    set allowed "the options are -kit, -kind, -w, -l, -dummies"
+    refuse "switch with no options" switch {} -kind "one of nfet, cmos"
+    refuse "switch unknown option -width" switch [changed $switch -width 4] -width $allowed
+    refuse "switch unknown option -fingers" switch [changed $switch -fingers 2] -fingers $allowed
+    refuse "switch odd argument count" switch [concat $switch -dummies] -dummies "-name value"
+
+    # Keep the caller's state and refuse a missing or busy cell
+    keeps_state "switch keeps units, snap and box" switch $switch
+    keeps_state "CMOS switch keeps units, snap and box" switch [changed $switch -kind cmos -dummies 0]
+    keeps_state "refused switch keeps units, snap and box" switch [changed $switch -w 0.82]
+    refuse_without_cell "switch with no edit cell" switch $switch "no edit cell"
+    set message "already holds"
+    refuse_busy "switch over metal" switch $switch {box values 0 0 1um 1um; paint m2} $message
+    refuse_busy "switch over a lone label" switch $switch {box values 30um 30um 30.5um 30.5um; label probe c m1} $message
+    refuse_busy "switch twice" switch $switch [list crispcells::switch {*}$switch] $message
+    refuse_busy "switch over a pair" switch $switch [list crispcells::pair {*}$pair] $message
+
+    # Give every port a label, the body on metal
+    foreach kind {nfet cmos} {
+        foreach port {A B CLK VDD VSS} {
+            has_label "$kind switch has port $port" switch [changed $switch -kind $kind] $port
+        }
+    }
+}

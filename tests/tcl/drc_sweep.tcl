@@ -170,6 +170,12 @@ proc sweep::caparray {args} {
     check caparray [dict merge $base $args]
 }
 
+# Check one switch call with the options that differ from a base call
+proc sweep::switch_cell {args} {
+    set base {-kind nfet -w 4 -l 0.15 -dummies 1}
+    check switch [dict merge $base $args]
+}
+
 # Load the package and run the cases.
 # Magic exits 0 after a script error, so any error here must end in
 # an explicit exit 1.
@@ -241,6 +247,23 @@ set sweep::status [catch {
     # Sweep the array's unit count and rings to the far corners
     sweep::caparray -weights {64 32 16 8 4 2 1 1} -dummy_ring 3
     sweep::caparray -unit 30 -weights {64 32 16 8 4 2 1 1} -dummy_ring 3 -bottom BOT
+
+    # Sweep the switch's width and length from the floor to the top, both kinds, with and without dummies
+    foreach kind {nfet cmos} {
+        foreach dummies {1 0} {
+            sweep::switch_cell -kind $kind -dummies $dummies -w 0.84 -l 0.15
+            sweep::switch_cell -kind $kind -dummies $dummies -w 20 -l 2
+        }
+        sweep::switch_cell -kind $kind -w 0.86 -l 0.16
+        sweep::switch_cell -kind $kind -w 1 -l 0.15
+        sweep::switch_cell -kind $kind -w 2.5 -l 0.35
+        sweep::switch_cell -kind $kind -w 6.02 -l 0.37
+        sweep::switch_cell -kind $kind -w 10 -l 0.5
+        sweep::switch_cell -kind $kind -w 13.34 -l 1 -dummies 0
+        sweep::switch_cell -kind $kind -w 19.98 -l 1.99
+        sweep::switch_cell -kind $kind -w 20 -l 0.15
+        sweep::switch_cell -kind $kind -w 0.84 -l 2
+    }
 
     if {$sweep::passed + $sweep::failed == 0} {
         error "no case ran"
