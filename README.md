@@ -11,6 +11,7 @@ The library exists because stray capacitance on weighted MiM capacitors broke th
 | `crispcells::pair` | two matched nfet_01v8 or pfet_01v8 transistors (lvt variants too), interdigitated in one row or common-centroid in two rows, with dummies, symmetric routing and a ring | [doc/pair.md](doc/pair.md) |
 | `crispcells::ring` | a continuous psub or n-well tap ring with local interconnect and metal 1 strapping around a box | [doc/pair.md](doc/pair.md) |
 | `crispcells::caparray` | weighted MiM capacitor units in one symmetric row, each with its own lead of equal length, inside a ring of dummy units and a tap ring, with grounded or floating bottom plates | [doc/caparray.md](doc/caparray.md) |
+| `crispcells::switch` | an nfet or CMOS switch with a half-width dummy on each side, driven by the opposite phase to cancel charge injection, and its own clock inverter, inside tap rings | [doc/switch.md](doc/switch.md) |
 
 The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
 
@@ -21,6 +22,8 @@ Every procedure keeps these rules.
 - It leaves Magic's units, snap and box as it found them.
 - It gives the body a port on metal 1, which the capacitor array calls G.
 - Matched nets have the same diffusion and the same neighbours. The extracted capacitance of each matched net agrees with its partner's within 1 %, which the bench `paircap` holds for every pair cell.
+
+The bench `switchinj` measures the charge that each extracted switch leaves on 1 pF when it opens, with and without its dummies. [doc/switch.md](doc/switch.md) describes it.
 
 The bench `caparray` measures the extracted capacitor arrays: the ratio error and DNL of the three binary-weighted arrays and the match and strays of the floating pairs. [doc/capacitor_bench.md](doc/capacitor_bench.md) describes it.
 
@@ -41,7 +44,7 @@ You need a machine with the tools below on PATH and the sky130A kit under `$PDK_
 | Netgen | layout-versus-schematic matching, called by `signoff` |
 | KLayout Python module (PyPI package `klayout`) | reads GDS in the geometry check and the capacitor bench's tests, and draws the capacitor array's plan view |
 | Python 3.11 with pytest | the schematic and deck writers, the geometry check, the benches' post scripts and their tests |
-| ngspice 45 | simulation, in the pair capacitance and capacitor array benches that `signoff` runs and in the study decks in `benches/plan/` |
+| ngspice 45 | simulation, in the pair capacitance, capacitor array and switch injection benches that `signoff` runs and in the study decks in `benches/plan/` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification table and the planted faults |
 
 `signoff` is the sign-off of this project. It is run whole as `signoff run signoff/crispcells.toml`, and its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the library today.
@@ -68,7 +71,7 @@ A bad option value stops the call with an error that names the option and its al
 | `cells/` | the cell table, the build script and the schematic writer |
 | `checks/` | the geometry check and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | the pair capacitance and capacitor array benches, their deck writers and tests, and the study decks |
+| `benches/` | the pair capacitance, capacitor array and switch injection benches, their deck writers and tests, and the study decks |
 | `tests/` | the test runner, Tcl tests, test cases and deliberate-bug patches |
 | `doc/` | user guide pages, the design review, and the capacitor array's plan view with its generator `doc/plot_caparray.py` |
 
