@@ -75,9 +75,9 @@ def switch(cell, options):
     half = f"{width / 2:g}"
     size, dummy = f"w={options['w']} l={options['l']}", f"w={half} l={options['l']}"
     lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {SWITCH_PORTS}"]
-    devices = [("N", "nfet_01v8", "CLK", "CLKB", "VSS")]
+    devices = [("NFET", "nfet_01v8", "CLK", "CLKB", "VSS")]
     if options["kind"] == "cmos":
-        devices.append(("P", "pfet_01v8", "CLKB", "CLK", "VDD"))
+        devices.append(("PFET", "pfet_01v8", "CLKB", "CLK", "VDD"))
     for name, device, gate, other, body in devices:
         lines.append(f"X{name}SWITCH A {gate} B {body} sky130_fd_pr__{device} {size}")
         if options.get("dummies", "1") == "1":
@@ -85,8 +85,8 @@ def switch(cell, options):
             lines.append(f"X{name}DUMMYB B {other} B {body} sky130_fd_pr__{device} {dummy}")
 
     # Make CLKB with the inverter
-    lines.append(f"XNINVERTER CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w={half} l={SWITCH_INVERTER_L}")
-    lines.append(f"XPINVERTER CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w={options['w']} l={SWITCH_INVERTER_L}")
+    lines.append(f"XNFETINVERTER CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w={half} l={SWITCH_INVERTER_L}")
+    lines.append(f"XPFETINVERTER CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w={options['w']} l={SWITCH_INVERTER_L}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -123,8 +123,9 @@ proc crispcells::device_boxes {device x y} {
 # Rows, bottom to top: the CLK bus, the nfet row, the CLKB bus, then
 # inside the n-well ring the CLKB bus, the pfet row and the CLK bus.
 # Each row holds the A dummy, the switch and the B dummy, then the
-# inverter's device; the nfet switch has no pfet row devices but the
-# inverter's. Metal 2 trunks carry A, B, CLK and CLKB between rows.
+# inverter's device. The pfet row of an nfet switch holds the
+# inverter's pfet alone. Metal 2 trunks carry A and B, and metal 2
+# links CLK and CLKB, between the rows.
 proc crispcells::draw_switch {option} {
     variable switch_route
     variable rule
@@ -134,18 +135,18 @@ proc crispcells::draw_switch {option} {
     set space [dict get $rule metal_space]
 
     # Make the devices of each row, gate contacts towards their buses
-    set rows [list n nfet_01v8 p pfet_01v8]
+    set rows [list nfet nfet_01v8 pfet pfet_01v8]
     foreach {row device} $rows {
         set made($row,dummy) [switch_device $device $half $l top]
         set made($row,switch) [switch_device $device $w $l both]
     }
-    set made(n,inverter) [switch_device nfet_01v8 $half $inverter_l bottom]
-    set made(p,inverter) [switch_device pfet_01v8 $w $inverter_l top]
+    set made(nfet,inverter) [switch_device nfet_01v8 $half $inverter_l bottom]
+    set made(pfet,inverter) [switch_device pfet_01v8 $w $inverter_l top]
 
     # Place the columns left to right from the A trunk
-    set dummy_half [expr {[lindex [dict get $made(n,dummy) diffusion] 2]}]
-    set switch_half [expr {[lindex [dict get $made(n,switch) diffusion] 2]}]
-    set inverter_half [expr {[lindex [dict get $made(n,inverter) diffusion] 2]}]
+    set dummy_half [expr {[lindex [dict get $made(nfet,dummy) diffusion] 2]}]
+    set switch_half [expr {[lindex [dict get $made(nfet,switch) diffusion] 2]}]
+    set inverter_half [expr {[lindex [dict get $made(nfet,inverter) diffusion] 2]}]
     set x(a_trunk) 0
     set x(dummy_a) [expr {$trunk + $dummy_half}]
     set x(switch) [expr {$x(dummy_a) + $dummy_half + $device_space + $switch_half}]
@@ -156,35 +157,35 @@ proc crispcells::draw_switch {option} {
     set x(clk_link) [expr {$x(clkb_link) + $trunk + $link_gap}]
 
     # Measure how far below its diffusion each switch's pad reaches
-    foreach row {n p} {
+    foreach row {nfet pfet} {
         lassign [dict get $made($row,switch) pad] - pad_bottom - -
         set reach($row) [expr {[lindex [dict get $made($row,switch) diffusion] 1] - $pad_bottom}]
     }
 
     # Stack the nfet row, its buses and the n-well ring
-    set y(n) 0
-    set y(n_clk_top) [expr {-$half - $reach(n)}]
-    set y(n_clk_bottom) [expr {$y(n_clk_top) - $bus}]
-    foreach row {n p} {
+    set y(nfet) 0
+    set y(nfet_clk_top) [expr {-$half - $reach(nfet)}]
+    set y(nfet_clk_bottom) [expr {$y(nfet_clk_top) - $bus}]
+    foreach row {nfet pfet} {
         set above($row) [expr {[lindex [dict get $made($row,switch) top_pad] 3] - [lindex [dict get $made($row,switch) diffusion] 3]}]
     }
-    set y(n_clkb_bottom) [expr {$half + $above(n) + $space}]
-    set y(n_clkb_top) [expr {$y(n_clkb_bottom) + $bus}]
+    set y(nfet_clkb_bottom) [expr {$half + $above(nfet) + $space}]
+    set y(nfet_clkb_top) [expr {$y(nfet_clkb_bottom) + $bus}]
     set well_enclosure [dict get $rule nwell_tap_enclosure]
-    set ring_bottom [expr {max($y(n_clkb_top) + $clearance, $half + $well_space + $well_enclosure)}]
+    set ring_bottom [expr {max($y(nfet_clkb_top) + $clearance, $half + $well_space + $well_enclosure)}]
 
     # Stack the pfet row and its buses inside the ring
-    set y(p_clkb_bottom) [expr {$ring_bottom + $ring_width + $clearance}]
-    set y(p_clkb_top) [expr {$y(p_clkb_bottom) + $bus}]
-    set y(p) [expr {$y(p_clkb_top) + $reach(p) + $half}]
-    set y(p_clk_bottom) [expr {$y(p) + $half + $above(p) + $space}]
-    set y(p_clk_top) [expr {$y(p_clk_bottom) + $bus}]
+    set y(pfet_clkb_bottom) [expr {$ring_bottom + $ring_width + $clearance}]
+    set y(pfet_clkb_top) [expr {$y(pfet_clkb_bottom) + $bus}]
+    set y(pfet) [expr {$y(pfet_clkb_top) + $reach(pfet) + $half}]
+    set y(pfet_clk_bottom) [expr {$y(pfet) + $half + $above(pfet) + $space}]
+    set y(pfet_clk_top) [expr {$y(pfet_clk_bottom) + $bus}]
 
     # Place the devices
     set placed {}
     foreach {row device} $rows {
         set names [list inverter]
-        if {$row eq "n" || $kind eq "cmos"} {
+        if {$row eq "nfet" || $kind eq "cmos"} {
             lappend names switch
             if {$dummies} {
                 lappend names dummy_a dummy_b
@@ -202,10 +203,10 @@ proc crispcells::draw_switch {option} {
     # A strap across the dummy joins both of its diffusions to the net
     # of the switch's end beside it. It stays under 3 um tall, so that
     # it keeps the narrow metal spacing to the gate pads.
-    foreach row [expr {$kind eq "cmos" ? {n p} : {n}}] {
+    foreach row [expr {$kind eq "cmos" ? {nfet pfet} : {nfet}}] {
         set switch_boxes [dict get $placed $row switch]
-        lassign [dict get $switch_boxes left_column] a_inner_left a_inner_right
-        lassign [dict get $switch_boxes right_column] b_inner_left b_inner_right
+        lassign [dict get $switch_boxes left_column] - a_inner_right
+        lassign [dict get $switch_boxes right_column] b_inner_left -
         set fill_half [expr {min($w / 2.0, $strap) / 2.0}]
         set a_left [expr {$x(a_trunk) - $trunk / 2.0}]
         set b_right [expr {$x(b_trunk) + $trunk / 2.0}]
@@ -220,8 +221,8 @@ proc crispcells::draw_switch {option} {
     # Each trunk then crosses as many CLK as CLKB buses, so that the
     # wiring couples it to both phases alike and its feedthrough
     # cancels as the dummies' does.
-    set trunk_bottom [expr {$y(n_clk_bottom) - $overhang}]
-    set trunk_top [expr {($kind eq "cmos" ? $y(p_clk_top) : $y(n_clkb_top)) + $overhang}]
+    set trunk_bottom [expr {$y(nfet_clk_bottom) - $overhang}]
+    set trunk_top [expr {($kind eq "cmos" ? $y(pfet_clk_top) : $y(nfet_clkb_top)) + $overhang}]
     foreach {net index} {a 1 b 2} {
         set left [expr {$x(${net}_trunk) - $trunk / 2.0}]
         set right [expr {$x(${net}_trunk) + $trunk / 2.0}]
@@ -230,20 +231,20 @@ proc crispcells::draw_switch {option} {
     }
 
     # Draw the clock buses of each row
-    set inverter_n [dict get $placed n inverter]
-    set inverter_p [dict get $placed p inverter]
+    set inverter_nfet [dict get $placed nfet inverter]
+    set inverter_pfet [dict get $placed pfet inverter]
     set bus_left [expr {$x(a_trunk) - $trunk / 2.0 - $overhang}]
-    set p_bus_left [expr {$kind eq "cmos" ? $bus_left : [lindex [dict get $inverter_p diffusion] 0]}]
+    set pfet_bus_left [expr {$kind eq "cmos" ? $bus_left : [lindex [dict get $inverter_pfet diffusion] 0]}]
     set clk_end [expr {$x(clk_link) + $trunk / 2.0}]
     set clkb_end [expr {$x(clkb_link) + $trunk / 2.0}]
-    paint_rect m1 $bus_left $y(n_clk_bottom) $clk_end $y(n_clk_top)
-    paint_rect m1 $bus_left $y(n_clkb_bottom) $clkb_end $y(n_clkb_top)
-    paint_rect m1 $p_bus_left $y(p_clkb_bottom) $clkb_end $y(p_clkb_top)
-    paint_rect m1 $p_bus_left $y(p_clk_bottom) $clk_end $y(p_clk_top)
+    paint_rect m1 $bus_left $y(nfet_clk_bottom) $clk_end $y(nfet_clk_top)
+    paint_rect m1 $bus_left $y(nfet_clkb_bottom) $clkb_end $y(nfet_clkb_top)
+    paint_rect m1 $pfet_bus_left $y(pfet_clkb_bottom) $clkb_end $y(pfet_clkb_top)
+    paint_rect m1 $pfet_bus_left $y(pfet_clk_bottom) $clk_end $y(pfet_clk_top)
 
     # Widen the switch's upper gate pad, which no bus joins, to the
     # metal 1 minimum area
-    foreach row [expr {$kind eq "cmos" ? {n p} : {n}}] {
+    foreach row [expr {$kind eq "cmos" ? {nfet pfet} : {nfet}}] {
         lassign [dict get $made($row,switch) top_pad] - bottom - top
         set shift [expr {$y($row) - [dict get $made($row,switch) centre]}]
         set pad_half [expr {ceil([dict get $rule metal1_area] / ($top - $bottom) * 50 - 1e-6) / 100.0}]
@@ -251,25 +252,25 @@ proc crispcells::draw_switch {option} {
     }
 
     # Join every gate pad to the bus on its side
-    foreach row {n p} {
+    foreach row {nfet pfet} {
         dict for {name boxes} [dict get $placed $row] {
             lassign [dict get $boxes pad] left bottom right top
             if {$bottom > $y($row)} {
-                paint_rect m1 $left $bottom $right [expr {max($top, $y(${row}_[expr {$row eq "n" ? "clkb" : "clk"}]_bottom))}]
+                paint_rect m1 $left $bottom $right [expr {max($top, $y(${row}_[expr {$row eq "nfet" ? "clkb" : "clk"}]_bottom))}]
             } else {
-                paint_rect m1 $left [expr {min($bottom, $y(${row}_[expr {$row eq "n" ? "clk" : "clkb"}]_top))}] $right $top
+                paint_rect m1 $left [expr {min($bottom, $y(${row}_[expr {$row eq "nfet" ? "clk" : "clkb"}]_top))}] $right $top
             }
         }
     }
 
     # Join the inverter's drains to the CLKB buses
-    lassign [dict get $inverter_n left_column] left right
-    paint_rect m1 $left [lindex [dict get $inverter_n diffusion] 3] $right $y(n_clkb_top)
-    lassign [dict get $inverter_p left_column] left right
-    paint_rect m1 $left $y(p_clkb_bottom) $right [lindex [dict get $inverter_p diffusion] 1]
+    lassign [dict get $inverter_nfet left_column] left right
+    paint_rect m1 $left [lindex [dict get $inverter_nfet diffusion] 3] $right $y(nfet_clkb_top)
+    lassign [dict get $inverter_pfet left_column] left right
+    paint_rect m1 $left $y(pfet_clkb_bottom) $right [lindex [dict get $inverter_pfet diffusion] 1]
 
     # Link the buses of the two rows in metal 2
-    foreach {net bottom_bus top_bus} {clk n_clk p_clk clkb n_clkb p_clkb} {
+    foreach {net bottom_bus top_bus} {clk nfet_clk pfet_clk clkb nfet_clkb pfet_clkb} {
         set link_x $x(${net}_link)
         set bottom_y [expr {($y(${bottom_bus}_bottom) + $y(${bottom_bus}_top)) / 2.0}]
         set top_y [expr {($y(${top_bus}_bottom) + $y(${top_bus}_top)) / 2.0}]
@@ -279,29 +280,29 @@ proc crispcells::draw_switch {option} {
     }
     set link_left [expr {$x(clk_link) - $trunk / 2.0}]
     set link_right [expr {$x(clk_link) + $trunk / 2.0}]
-    add_port CLK m2 3 $link_left [expr {($y(n_clk_bottom) + $y(n_clk_top)) / 2.0}] \
-        $link_right [expr {($y(p_clk_bottom) + $y(p_clk_top)) / 2.0}]
+    add_port CLK m2 3 $link_left [expr {($y(nfet_clk_bottom) + $y(nfet_clk_top)) / 2.0}] \
+        $link_right [expr {($y(pfet_clk_bottom) + $y(pfet_clk_top)) / 2.0}]
 
     # Surround the pfet row with its n-well ring
-    set inside_left [expr {$p_bus_left - $clearance}]
+    set inside_left [expr {$pfet_bus_left - $clearance}]
     set inside_right [expr {$clk_end + $clearance}]
-    set n_ring [draw_ring nwell [list $inside_left [expr {$ring_bottom + $ring_width}] \
-        $inside_right [expr {$y(p_clk_top) + $clearance}]] $ring_width VDD 4]
-    lassign $n_ring n_left - n_right n_top
+    set well_ring [draw_ring nwell [list $inside_left [expr {$ring_bottom + $ring_width}] \
+        $inside_right [expr {$y(pfet_clk_top) + $clearance}]] $ring_width VDD 4]
+    lassign $well_ring well_left - well_right well_top
 
     # Tie the inverter's sources to their rings.
     # The straps stay under 3 um tall, so that they keep the narrow
     # metal spacing to the buses.
-    lassign [dict get $inverter_p right_column] left -
+    lassign [dict get $inverter_pfet right_column] left -
     set strap_half [expr {min($w, $strap) / 2.0}]
-    paint_rect m1 $left [expr {$y(p) - $strap_half}] $inside_right [expr {$y(p) + $strap_half}]
+    paint_rect m1 $left [expr {$y(pfet) - $strap_half}] $inside_right [expr {$y(pfet) + $strap_half}]
     set outer_gap [expr {$well_enclosure + $well_gap}]
-    set p_inside [list [expr {$bus_left - $clearance - $ring_width - $outer_gap}] [expr {$y(n_clk_bottom) - $clearance}] \
-        [expr {$n_right + $outer_gap}] [expr {$n_top + $outer_gap}]]
-    lassign [dict get $inverter_n right_column] left -
+    set substrate_inside [list [expr {$bus_left - $clearance - $ring_width - $outer_gap}] [expr {$y(nfet_clk_bottom) - $clearance}] \
+        [expr {$well_right + $outer_gap}] [expr {$well_top + $outer_gap}]]
+    lassign [dict get $inverter_nfet right_column] left -
     set strap_half [expr {min($half, $strap) / 2.0}]
-    paint_rect m1 $left [expr {$y(n) - $strap_half}] [lindex $p_inside 2] [expr {$y(n) + $strap_half}]
+    paint_rect m1 $left [expr {$y(nfet) - $strap_half}] [lindex $substrate_inside 2] [expr {$y(nfet) + $strap_half}]
 
     # Surround the whole switch with its p-tap ring
-    draw_ring psub $p_inside $ring_width VSS 5
+    draw_ring psub $substrate_inside $ring_width VSS 5
 }

@@ -152,3 +152,5 @@ The bench's deck on the extracted cell at tt gives -4.438 fC, 1.27 times the est
 - No device belongs to none of these parts.
 
 Sizes are compared to half a step of the extraction grid, 2.5 nm. A shorted device with its gate on the wrong phase, a missing or extra dummy, or a missing or garbled file fails, and the message names the cell and the device.
+
+The planted fault `switch_dummy_deleted` of `signoff/crispcells.toml` deletes the B dummy of switch_nfet_medium after it is drawn, and `signoff` requires the check to report it.
