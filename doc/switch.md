@@ -6,7 +6,7 @@
 
 Each switch device has two dummies of half its width and the same length, one on A and one on B. A dummy's source and drain are both on the net beside it, and its gate is on the opposite phase: CLKB for the nfet's dummies and CLK for the pfet's. When the switch opens, its channel charge leaves through both ends, about half through each, and the dummy on each end turns on and draws the same charge back. The two overlaps of a dummy match the one overlap of the switch on that end, so the clock's feedthrough cancels too.
 
-The inverter that makes CLKB is drawn in the cell. Its nfet is half the switch's width and its pfet the switch's width, both 0.15 um long. The dummies therefore turn on one inverter delay after the switch turns off, and take their charge from A and B and none of it through the switch.
+The inverter that makes CLKB is drawn in the cell. Its nfet is half the switch's width and its pfet the switch's width, both 0.15 um long. The nfet's dummies, on CLKB, turn on one inverter delay after the nfet switch turns off, so they take their charge from A and B and none of it through the switch. The pfet's dummies, on CLK, turn on one inverter delay before the pfet switch turns off, while B is still joined to A, so part of the charge that they draw comes through the pfet switch.
 
 Every device is a single finger from Magic's sky130 generator. The nfets sit in one row, left to right the A dummy, the switch, the B dummy and the inverter's nfet. The pfets sit in a row above, in an n-well with its own n-tap ring, in the same order for the CMOS switch and with the inverter's pfet alone for the nfet switch. A metal 1 strap across each dummy joins both of its diffusions to the switch's end beside it. CLK runs on metal 1 buses below the nfet row and above the pfet row, and CLKB on buses between the rows. Metal 2 links carry CLK and CLKB between the rows, to the right of the inverter. A p-tap ring surrounds the whole switch.
 
