@@ -43,7 +43,7 @@ proc crispcells::options {procedure rules arguments} {
 # Say in words what a rule allows
 proc crispcells::describe {kind limits unit} {
     set suffix [expr {$unit eq "" ? "" : " $unit"}]
-    switch -- $kind {
+    ::switch -- $kind {
         choice {
             return "one of [join $limits {, }]"
         }
@@ -91,7 +91,7 @@ proc crispcells::describe {kind limits unit} {
 # NaN, Inf and hexadecimal, and takes 010 for octal 8 in expressions.
 proc crispcells::accepts {kind limits value} {
     set decimal {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    switch -- $kind {
+    ::switch -- $kind {
         choice {
             return [expr {[lsearch -exact $limits $value] >= 0}]
         }

@@ -316,7 +316,7 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
         }
 
         # Join the ties to a gate slot that carries the source
-        switch -- $reach {
+        ::switch -- $reach {
             top {
                 paint_rect m1 $blob_left [expr {$y + $pad}] $blob_right [expr {$y + $strip_outer}]
             }
