@@ -1,0 +1,130 @@
+"""Current mirror ratio error."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import mirror_deck  # noqa: E402
+from cells import table  # noqa: E402
+
+RAW = ("iref_ua", "iout_ua", "vin_v", "vc_v", "vx_v", "vy_v", "vdsat_mirror_v", "vdsat_cascode_v", "gm_id")
+LEVELS = ("vin_v", "vc_v", "vx_v", "vy_v")
+SUPPLY = "supply_v"
+
+# Match a raw figure line with any value, so that a garbled value is caught
+FIGURE = re.compile(rf"^\s*({SUPPLY}|(?:{'|'.join(RAW)})_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
+
+# Largest difference between the deck's I_ref and the table's, relative
+STALE = 1e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_values(path):
+    """Return {figure: value} for every raw figure line of an ngspice log."""
+    if not path.is_file():
+        raise BenchError(f"no ngspice output {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise BenchError(f"{path}: not a text file ({problem})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        name = name.lower()
+
+        # Refuse a value that is not one finite positive number, or a second one
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{path}:{number}: {name} is {word}, not a positive value")
+        if name in values:
+            raise BenchError(f"{path}:{number}: {name} is printed twice")
+        values[name] = value
+    return values
+
+
+def cell_figures(cell, mirror, values, path):
+    """Return the printed figures of one cell, nan where its operating point lies outside the supply."""
+    names = [f"{raw}_{cell}".lower() for raw in RAW]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{path}: {cell}: no value for {', '.join(missing)}")
+    raw = dict(zip(RAW, (values[name] for name in names)))
+
+    # Refuse a deck written from another table
+    expected = mirror.reference_current * 1e6
+    if abs(raw["iref_ua"] / expected - 1) > STALE:
+        raise BenchError(f"{path}: {cell}: the deck fed {raw['iref_ua']:.6g} uA, the table gives "
+                         f"{expected:.6g} uA; write the deck again")
+
+    # Refuse an operating point that the supply cannot give, which an ideal source can force
+    outside = [level for level in LEVELS if raw[level] >= values[SUPPLY]]
+    if outside:
+        print(f"mirror: {cell}: {', '.join(f'{level} = {raw[level]:.6g}' for level in outside)} from the rail, "
+              f"beyond the supply of {values[SUPPLY]:.6g} V, so its figures are nan", file=sys.stderr)
+        names = ("ratio_error_pct", "ratio_error_signed_pct", "margin_mirror_mv", "margin_cascode_mv", "margin_mv")
+        return {f"{name}_{cell}": math.nan for name in names}
+
+    # Compare the output with N times the input
+    error = 100 * (raw["iout_ua"] / (mirror.ratio * raw["iref_ua"]) - 1)
+
+    # Take the worse branch of each device's headroom
+    mirror_margin = 1000 * (min(raw["vx_v"], raw["vy_v"]) - raw["vdsat_mirror_v"])
+    cascode_margin = 1000 * (raw["vin_v"] - max(raw["vx_v"], raw["vy_v"]) - raw["vdsat_cascode_v"])
+    return {
+        f"ratio_error_pct_{cell}": abs(error),
+        f"ratio_error_signed_pct_{cell}": error,
+        f"margin_mirror_mv_{cell}": mirror_margin,
+        f"margin_cascode_mv_{cell}": cascode_margin,
+        f"margin_mv_{cell}": min(mirror_margin, cascode_margin),
+    }
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Print the ratio error and headroom of each mirror cell.")
+    parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
+    parser.add_argument("--table", default=str(table.TABLE), help="cell table")
+    options = parser.parse_args(arguments)
+    try:
+        # Find the deck's output
+        if options.log:
+            path = Path(options.log)
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+        else:
+            raise BenchError("SIGNOFF_DIR is not set and no --log was given")
+
+        # Compute every mirror cell of the table before printing any
+        cells = mirror_deck.mirror_cells(options.table)
+        values = read_values(path)
+        if SUPPLY not in values:
+            raise BenchError(f"{path}: no value for {SUPPLY}")
+        figures = {}
+        for cell, mirror in cells.items():
+            figures.update(cell_figures(cell, mirror, values, path))
+    except (BenchError, table.TableError) as problem:
+        print(f"mirror: FAIL: {problem}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    print(f"mirror: {len(cells)} cells from {path}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
