@@ -21,7 +21,7 @@ build/gds/%.gds: cells/table.tsv cells/build.tcl $(PACKAGE)
 	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
 
 # Write the schematic netlists from the same table
-schematics: build/schematic/.done build/benches/paircap.sp build/benches/caparray.sp
+schematics: build/schematic/.done build/benches/paircap.sp build/benches/caparray.sp build/benches/mirror.sp
 
 build/schematic/.done: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py
 	python3 cells/schematic.py build/schematic
@@ -34,6 +34,10 @@ build/benches/paircap.sp: cells/table.tsv cells/table.py benches/paircap_deck.py
 # Write the capacitor array deck, which signoff runs, from the same table
 build/benches/caparray.sp: cells/table.tsv cells/table.py benches/caparray_deck.py
 	python3 benches/caparray_deck.py $@
+
+# Write the current mirror deck, which signoff runs, from the same table
+build/benches/mirror.sp: cells/table.tsv cells/table.py benches/mirror_deck.py
+	python3 benches/mirror_deck.py $@
 
 # Install the Python packages that the checks and tests import
 venv: $(VENV)/.done
