@@ -16,13 +16,17 @@ from cells import table  # noqa: E402
 FREQUENCY = 1e6
 MATCHED = ("X", "Y")
 
-# Distance of X, Y from the rail, near where the ratio bench finds them
-LEVEL = 0.3
+# Hold X and Y where the ratio bench puts them
+LEVEL = mirror_deck.LEVEL
 
 # Match a capacitance line with any value, so that a garbled value is caught
 FIGURE = re.compile(r"^\s*(cap_ff_[xy]_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
+
+# Read a SPICE value with its scale letter
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt]?)[a-z]*", re.IGNORECASE)
 SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+# Match the lines of a failed ngspice run
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|too (few|many) parameters", re.IGNORECASE | re.MULTILINE)
 
@@ -264,9 +268,10 @@ def main(arguments=None):
     parser.add_argument("--cell", action="append", help="one cell only (repeatable)")
     options = parser.parse_args(arguments)
     try:
-        netlist = Path(environment("NETLIST", options.netlist))
-        header = Path(environment("HEADER", options.header))
-        folder = Path(environment("DIR", options.dir))
+        # Resolve the paths, since ngspice runs in the folder
+        netlist = Path(environment("NETLIST", options.netlist)).resolve()
+        header = Path(environment("HEADER", options.header)).resolve()
+        folder = Path(environment("DIR", options.dir)).resolve()
         word = environment("VDD", options.vdd)
         try:
             vdd = float(word)

@@ -376,6 +376,17 @@ def test_missing_setting_fails_with_no_figure(tmp_path, setting, message):
     assert not figures(result.stdout)
 
 
+def test_relative_paths_are_taken_from_where_the_script_starts(tmp_path):
+    (tmp_path / "run").mkdir()
+    shutil.copy(CAPACITORS, tmp_path / "cells.spice")
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "mirrorcap.py"), "--table", str(CASE_TABLE),
+                             "--netlist", "cells.spice", "--header", "header.spice", "--dir", "run", "--vdd", "1.8"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["cap_ff_x_mirror_nfet_small"] == pytest.approx(10, rel=1e-6)
+
+
 def test_failed_simulation_fails_with_no_figure(tmp_path):
     result = run_capacitance(tmp_path, CAPACITORS, header_text=".include /nonexistent/models.spice\n")
     assert result.returncode != 0
