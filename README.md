@@ -48,7 +48,7 @@ You need a machine with the tools below on PATH and the sky130A kit under `$PDK_
 | Netgen | layout-versus-schematic matching, called by `signoff` |
 | KLayout Python module (PyPI package `klayout`) | reads GDS in the geometry check and the capacitor bench's tests, and draws the capacitor array's plan view |
 | Python 3.11 with pytest | the schematic and deck writers, the geometry check, the benches' post scripts and their tests |
-| ngspice 45 | simulation, in the pair capacitance, capacitor array switch injection and current mirror benches that `signoff` runs and in the study decks in `benches/plan/` |
+| ngspice 45 | simulation, in the pair capacitance, capacitor array, switch injection and current mirror benches that `signoff` runs and in the study decks in `benches/plan/` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification table and the planted faults |
 
 `signoff` is the sign-off of this project. It is run whole as `signoff run signoff/crispcells.toml`, and its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the library today.
@@ -75,7 +75,7 @@ A bad option value stops the call with an error that names the option and its al
 | `cells/` | the cell table, the build script and the schematic writer |
 | `checks/` | the geometry check and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | the pair capacitance, capacitor array switch injection and current mirror benches, their deck writers and tests, and the study decks |
+| `benches/` | the pair capacitance, capacitor array, switch injection and current mirror benches, their deck writers and tests, and the study decks |
 | `tests/` | the test runner, Tcl tests, test cases and deliberate-bug patches |
 | `doc/` | user guide pages, the design review, and the capacitor array's plan view with its generator `doc/plot_caparray.py` |
 
