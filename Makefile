@@ -59,3 +59,9 @@ test: layouts schematics venv
 
 clean:
 	rm -rf build
+
+# Write the resistor array deck, which signoff runs, from the same table
+schematics: build/benches/resarray.sp
+
+build/benches/resarray.sp: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py benches/resarray_deck.py
+	python3 benches/resarray_deck.py $@

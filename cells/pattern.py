@@ -158,3 +158,90 @@ def mirror_row(ratio, fingers, dummies):
 # Source and drain of each unit in the mirror row and the cascode row
 MIRROR_NETS = {"I": ("S", "X"), "O": ("S", "Y")}
 CASCODE_NETS = {"I": ("X", "IN"), "O": ("Y", "OUT")}
+
+
+# Tapped resistor arrays
+
+def resarray_parts(segments, taps):
+    """Segments of each part of a string, from the foot: below the first tap, between taps and above the last."""
+    taps = list(taps)
+    if segments < 2 or not taps or taps != sorted(set(taps)) or taps[0] < 1 or taps[-1] >= segments:
+        raise PatternError(f"a resistor string of {segments} segments needs taps in rising order from 1 to {segments - 1}, not {taps}")
+    bounds = [0, *taps, segments]
+    return [high - low for low, high in zip(bounds, bounds[1:])]
+
+
+def resarray_couples(parts):
+    """Parts of odd count that share a pair slot, and the part at the row's centre, if any.
+
+    A row of odd count has one centre position, and one of even count
+    none. The parts of odd count but the centre's pair up in turn from
+    the foot, and the taps between the two parts of a couple are not
+    symmetric. The centre goes to the part that leaves the fewest such
+    taps, the lowest part on a tie.
+    """
+    odd = [part for part, size in enumerate(parts) if size % 2]
+    best = None
+    for centre in (odd if sum(parts) % 2 else [None]):
+        rest = [part for part in odd if part != centre]
+        couples = list(zip(rest[::2], rest[1::2]))
+        cost = sum(upper - lower for lower, upper in couples)
+        if best is None or cost < best[0]:
+            best = (cost, couples, centre)
+    return best[1], best[2]
+
+
+def resarray_row(segments, taps):
+    """Part of each position of a resistor array's row, from the bottom up, part 0 being the foot's.
+
+    Each pair slot holds the two positions at the same distance from the
+    row's centre. The couples take the slots nearest the centre, the
+    lower part in the lower position. Then the part with the most slots takes its
+    slots first, spread evenly over the free ones, and so on down to the
+    fewest.
+    """
+    parts = resarray_parts(segments, taps)
+    couples, centre = resarray_couples(parts)
+    half = segments // 2
+    free = list(range(1, half + 1))
+    owner = dict(zip(free, couples))
+    free = free[len(couples):]
+
+    # Spread each part's slots over the free ones, the most slots first
+    for slots, part in sorted(((size // 2, part) for part, size in enumerate(parts)), key=lambda entry: -entry[0]):
+        if not slots:
+            continue
+        chosen = [free[(2 * index + 1) * len(free) // (2 * slots)] for index in range(slots)]
+        owner.update({slot: (part, part) for slot in chosen})
+        free = [slot for slot in free if slot not in chosen]
+
+    # Put each slot's two positions into the row
+    row = [None] * segments
+    if segments % 2:
+        row[half] = centre
+    for slot, (lower_part, upper_part) in owner.items():
+        upper = half + slot if segments % 2 else half - 1 + slot
+        row[half - slot], row[upper] = lower_part, upper_part
+    return row
+
+
+def resarray_string(row):
+    """Positions of a resistor array's segments from the foot to the head.
+
+    The parts follow each other from the foot. Each part runs up through
+    its positions, or down when its top end lies nearer the segment
+    before it.
+    """
+    order = []
+    for part in range(max(row) + 1):
+        places = [position for position, owner in enumerate(row) if owner == part]
+        if order and abs(order[-1] - places[-1]) < abs(order[-1] - places[0]):
+            places.reverse()
+        order += places
+    return order
+
+
+def resarray_symmetric(segments, taps):
+    """For each tap, whether its lower part, and so its upper part, is symmetric about the row's centre."""
+    couples, _ = resarray_couples(resarray_parts(segments, taps))
+    return [not any(lower < number <= upper for lower, upper in couples) for number in range(1, len(taps) + 1)]

@@ -138,6 +138,58 @@ def mirror(cell, options):
 WRITERS = {"pair": pair, "ring": ring, "caparray": caparray, "mos": mos, "mirror": mirror, "switch": switch}
 
 
+# Tapped resistor arrays
+
+RESARRAY_WIDTHS = ("0.35", "0.69", "1.41", "2.85", "5.73")
+
+
+def resarray_options(options):
+    """Width, length, segments, taps and dummies of a resistor array line, checked."""
+    try:
+        width, length = options["width"], float(options["length"])
+        segments, dummies = int(options["segments"]), int(options.get("dummies", "1"))
+        taps = [int(word) for word in options["taps"].split()]
+    except (KeyError, ValueError):
+        raise table.TableError(f"no -width, -length, -segments, -taps and -dummies that can be read ({options})") from None
+    if width not in RESARRAY_WIDTHS or not length > 0 or dummies < 1:
+        raise table.TableError(f"no -width of {', '.join(RESARRAY_WIDTHS)}, positive -length and -dummies from 1 ({options})")
+    pattern.resarray_parts(segments, taps)
+    return width, length, segments, taps, dummies
+
+
+def resarray_model(width):
+    return f"sky130_fd_pr__res_high_po_{width.replace('.', 'p')}"
+
+
+def resarray_ports(taps):
+    return ["F"] + [f"T{number}" for number in range(1, len(taps) + 1)] + ["H", "B"]
+
+
+def resarray(cell, options):
+    """A resistor array: one device a segment and a dummy in row order, dummies with both ends on B.
+
+    Node i of the string follows segment i from the foot: F comes before
+    the first, a tap's port at a tap, J<i> between two segments
+    elsewhere, and H after the last.
+    """
+    width, length, segments, taps, dummies = resarray_options(options)
+    row = pattern.resarray_row(segments, taps)
+    order = pattern.resarray_string(row)
+    nodes = ["F"] + [f"T{taps.index(index) + 1}" if index in taps else f"J{index}" for index in range(1, segments)] + ["H"]
+    model, size = resarray_model(width), f"l={options['length']}"
+    lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {' '.join(resarray_ports(taps))}"]
+    lines += [f"XD{index} B B B {model} {size}" for index in range(1, dummies + 1)]
+    for position in range(segments):
+        index = order.index(position)
+        lines.append(f"XR{index + 1} {nodes[index]} {nodes[index + 1]} B {model} {size}")
+    lines += [f"XD{index} B B B {model} {size}" for index in range(dummies + 1, 2 * dummies + 1)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS["resarray"] = resarray
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

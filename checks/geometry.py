@@ -831,5 +831,227 @@ def main(arguments=None):
     return 1 if failed else 0
 
 
+# Resistor arrays: segments told apart by their ends' nets
+
+POLY_RESISTOR = (66, 13)
+RESISTOR_MODEL = "sky130_fd_pr__res_high_po_"
+RESISTOR_WIDTHS = ("0.35", "0.69", "1.41", "2.85", "5.73")
+
+# Keep the readers above under these names; the ones below take
+# res_high_po records too and hand every other record to them
+TRANSISTOR_OR_CAPACITOR = read_device
+PLAIN_EXTRACTION = read_extraction
+PLAIN_AGREEMENT = check_agreement
+
+
+def read_device(line, number):
+    """One transistor, MiM capacitor or res_high_po record.
+
+    A res_high_po gives its body's own node as its gate and its two ends
+    as terminals. Its width is that of its ends; an end that Magic merged
+    into the other, as on a dummy with both ends on B, has length 0.
+    """
+    fields = shlex.split(line)
+    if fields[1] != "rsubckt" or not fields[2].startswith(RESISTOR_MODEL):
+        return TRANSISTOR_OR_CAPACITOR(line, number)
+    left, bottom = int(fields[3]), int(fields[4])
+    index = 7
+    parameters = {}
+    while "=" in fields[index]:
+        name, value = fields[index].split("=", 1)
+        parameters[name] = int(value)
+        index += 1
+    terminals = fields[index + 1:]
+    if len(terminals) != 9:
+        raise ValueError(f"expected a body and 2 ends, found {len(terminals) / 3:g} terminals")
+    width = (int(terminals[4]) + int(terminals[7])) / 2.0
+    return Device(fields[2], left + parameters["l"] / 2.0, bottom + width / 2.0, width, parameters["l"],
+                  terminals[0], (terminals[3], terminals[6]), number, "res")
+
+
+def read_extraction(path):
+    """Read a flat .ext file, giving each res_high_po the length that Magic adds to its drawn body."""
+    extraction = PLAIN_EXTRACTION(path)
+    added = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0] == "parameters":
+            for word in words[2:]:
+                if word.startswith("l=l+"):
+                    added[words[1]] = int(word[4:])
+    for device in extraction.devices:
+        if device.kind == "res":
+            device.l += added.get(device.model, 0) * extraction.step
+    return extraction
+
+
+def check_agreement(extraction, layout, top):
+    """Confirm that the .ext and the GDS describe the same layout, every resistor on a poly resistor body."""
+    resistors = [device for device in extraction.devices if device.kind == "res"]
+    others = [device for device in extraction.devices if device.kind != "res"]
+    problems = PLAIN_AGREEMENT(Extraction(others, extraction.ports, extraction.step), layout, top)
+    bodies = region(layout, top, POLY_RESISTOR)
+    for device in resistors:
+        point = db.Point(round(device.x / layout.dbu), round(device.y / layout.dbu))
+        if not bodies.interacting(db.Region(db.Box(point, point).enlarged(1))).count():
+            problems.append(f"device on line {device.line} of the extraction lies on no poly resistor body of the GDS "
+                            f"at ({device.x:.3f}, {device.y:.3f})")
+    return problems
+
+
+def resarray_options(options):
+    """Read a resistor array's table options: width, length, segments, taps and dummies."""
+    try:
+        width, length = options["width"], float(options["length"])
+        segments, dummies = int(options["segments"]), int(options.get("dummies", "1"))
+        taps = [int(word) for word in options["taps"].split()]
+    except (KeyError, ValueError):
+        raise GeometryError(f"the table gives no width, length, segments, taps and dummies that can be read ({options})") from None
+    if width not in RESISTOR_WIDTHS or not length > 0 or dummies < 1:
+        raise GeometryError(f"the table gives no width, length, segments, taps and dummies that can be read ({options})")
+    return width, length, segments, taps, dummies
+
+
+def row_axis(devices):
+    """Index of the coordinate that runs along a row of devices: 1 when the row runs up, 0 when across."""
+    spans = [max(getattr(device, axis) for device in devices) - min(getattr(device, axis) for device in devices)
+             for axis in ("x", "y")]
+    return 1 if spans[1] >= spans[0] else 0
+
+
+def follow_string(actives, parts):
+    """Follow the string from F to H through the segments' ends.
+
+    Return {id(segment): part} with part 0 from F to T1, part 1 from T1
+    to T2 and so on, and the problems found.
+    """
+    joined = {}
+    for device in actives:
+        for net in set(device.terminals):
+            joined.setdefault(net, []).append(device)
+    found, problems = {}, []
+    if len(joined.get("F", [])) != 1:
+        return found, [f"F joins {len(joined.get('F', []))} segments, where the string's foot joins one"]
+    device, net, part = joined["F"][0], "F", 0
+    while True:
+        found[id(device)] = part
+        first, second = device.terminals
+        if first == second:
+            problems.append(f"the segment at ({device.x:.3f}, {device.y:.3f}) has both ends on {first}")
+            break
+        following = second if first == net else first
+        if following == "H":
+            break
+        if following.startswith("T") and following[1:].isdigit():
+            if int(following[1:]) != part + 1:
+                problems.append(f"the string meets {following} after {'F' if part == 0 else f'T{part}'}, not T{part + 1}")
+                break
+            part += 1
+        ahead = [other for other in joined.get(following, []) if id(other) not in found]
+        if len(ahead) != 1:
+            problems.append(f"net {following} joins {len(joined.get(following, []))} segments, where the string joins two")
+            break
+        device, net = ahead[0], following
+    if part != parts - 1 and not problems:
+        problems.append(f"the string from F to H passes {part} taps where the table gives {parts - 1}")
+    if len(found) != len(actives) and not problems:
+        problems.append(f"the string from F to H holds {len(found)} of the {len(actives)} segments")
+    return found, problems
+
+
+def check_resarray(cell, options, extraction, layout, top):
+    """Check one resistor array cell and return its problems and figures."""
+    try:
+        width, length, segments, taps, dummies = resarray_options(options)
+        row = pattern.resarray_row(segments, taps)
+        symmetric = pattern.resarray_symmetric(segments, taps)
+    except (GeometryError, pattern.PatternError) as problem:
+        return [str(problem)], {}
+    if not extraction.devices:
+        return ["the extraction lists no devices"], {}
+    step, problems = extraction.step, []
+    model = RESISTOR_MODEL + width.replace(".", "p")
+
+    # Sort the segments into dummies, with both ends on B, and the string's
+    actives, spares = [], []
+    for device in extraction.devices:
+        place = f"({device.x:.3f}, {device.y:.3f})"
+        if device.kind != "res" or device.model != model:
+            problems.append(f"device on line {device.line} ({device.model}) at {place} is no {model} segment")
+        elif device.terminals == ("B", "B"):
+            spares.append(device)
+        elif "B" in device.terminals:
+            problems.append(f"the segment at {place} has one end on B and the other on {' '.join(net for net in device.terminals if net != 'B')}")
+        else:
+            actives.append(device)
+    if len(actives) != segments:
+        problems.append(f"{len(actives)} segments found in the string where the table gives {segments}")
+    if len(spares) != 2 * dummies:
+        problems.append(f"{len(spares)} dummies with both ends on B found where the table gives {2 * dummies}")
+
+    # Check the width and length of every segment
+    for device in actives + spares:
+        if abs(device.w - float(width)) > step / 2 or abs(device.l - length) > step / 2:
+            problems.append(f"the segment at ({device.x:.3f}, {device.y:.3f}) is {device.w:g} um wide and {device.l:g} um long, "
+                            f"where the table gives {width} um and {length:g} um")
+    members = actives + spares
+    if len(members) < 2:
+        return problems + ["too few segments to form a row"], {}
+
+    # Require one straight row on one pitch, dummies at both ends
+    axis = row_axis(members)
+    along = (lambda device: device.y) if axis else (lambda device: device.x)
+    across = (lambda device: device.x) if axis else (lambda device: device.y)
+    members.sort(key=along)
+    first, last = along(members[0]), along(members[-1])
+    pitch = (last - first) / (len(members) - 1)
+    centre = (first + last) / 2
+    name = "y" if axis else "x"
+    for index, device in enumerate(members):
+        if abs(along(device) - (first + index * pitch)) > step / 2 or abs(across(device) - across(members[0])) > step / 2:
+            problems.append(f"the segment at ({device.x:.3f}, {device.y:.3f}) lies off the row's pitch of {pitch:.3f} um")
+    spare_ids = {id(device) for device in spares}
+    for end, device in (("first", members[0]), ("last", members[-1])):
+        if id(device) not in spare_ids:
+            problems.append(f"the row's {end} segment along {name}, at ({device.x:.3f}, {device.y:.3f}), is no dummy with both ends on B")
+
+    # Follow the string and read the row against the declared pattern
+    parts, broken = follow_string(actives, len(taps) + 1)
+    problems += broken
+    figures = {"segments": len(actives), "dummies": len(spares)}
+    if not broken:
+        seen = " ".join("d" if id(device) in spare_ids else str(parts.get(id(device), "?")) for device in members)
+        wanted = " ".join(["d"] * dummies + [str(part) for part in row] + ["d"] * dummies)
+        if seen != wanted:
+            problems.append(f"the row along {name} reads {seen} where the table's pattern gives {wanted} "
+                            f"(part 0 from F to T1, d a dummy)")
+
+        # Require each tap's lower part symmetric about the row's centre where the pattern says so
+        # The taps between the two parts of a couple give their offset as a figure alone
+        for number, mirrored in enumerate(symmetric, 1):
+            lower = [along(device) for device in actives if parts.get(id(device), len(taps)) < number]
+            if not lower:
+                continue
+            offset = abs(sum(lower) / len(lower) - centre) * 1000
+            figure = "centroid_offset_nm" if mirrored else "coupled_offset_nm"
+            figures[figure] = max(figures.get(figure, 0.0), offset)
+            alone = [value for value in lower if not any(abs(2 * centre - value - other) <= step / 2 for other in lower)]
+            if mirrored and (alone or offset > CENTROID_LIMIT_NM + 1e-9):
+                problems.append(f"the segments below T{number} are not symmetric about the row's centre: their centroid is "
+                                f"{offset:.1f} nm from it" + (f", and the one at {name} = {alone[0]:.3f} um has no mirror image"
+                                                              if alone else ""))
+
+    # Find the closed p-tap ring around every segment
+    boxes = [(device.x, device.y, device.x, device.y) for device in actives + spares]
+    ring = ring_around(layout, top, boxes, "psub", 1, "the segments")
+    if ring:
+        problems.append(ring)
+    return problems, figures
+
+
+CHECKS["resarray"] = check_resarray
+
+
 if __name__ == "__main__":
     sys.exit(main())
+

@@ -1198,3 +1198,208 @@ def test_switch_with_garbled_table_options_fails(tmp_path, capsys, options):
     code, output = run(capsys, tmp_path, SWITCH, table=garbled)
     assert code == 1, output
     assert "no kind, w, l and dummies that can be read" in output
+
+
+# Resistor arrays
+
+RESARRAY = "resarray_small"
+RESARRAY_CENTRED = "resarray_large"
+
+
+def resistors(path):
+    """Resistor records of an extraction as (line number, device), bottom to top."""
+    return sorted(((number, device) for number, device in device_lines(path.read_text()) if device.kind == "res"),
+                  key=lambda pair: pair[1].y)
+
+
+def move_along(line, units):
+    """Move a device record up the row by whole extraction units."""
+    fields = line.split(" ")
+    fields[4] = str(int(fields[4]) + units)
+    fields[6] = str(int(fields[6]) + units)
+    return " ".join(fields)
+
+
+def edit_resistor(path, target, change):
+    """Rewrite the record of one resistor, found by its position."""
+    edit_devices(path, lambda device, line: change(line) if (device.x, device.y) == (target.x, target.y) else line)
+
+
+def test_resarray_library_cells_pass(capsys):
+    cells = [cell for cell, (procedure, _) in geometry.table.read().items() if procedure == "resarray"]
+    print(f"checking {len(cells)} resistor arrays")
+    code = geometry.main(["--build", str(BUILD), *cells])
+    output = capsys.readouterr().out
+    assert code == 0, output
+    assert output.count(": pass (") == len(cells)
+
+
+def test_resarray_moved_segment_fails_with_hand_offset(tmp_path, capsys):
+    extraction, _ = copy_cell(RESARRAY, tmp_path)
+    foot = next(device for _, device in resistors(extraction) if "F" in device.terminals)
+
+    # Move the foot's segment, the lower part of T1 alone, 2 units of 5 nm up the row
+    edit_resistor(extraction, foot, lambda line: move_along(line, 2))
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1, output
+    assert "lies off the row's pitch" in output
+    assert "the segments below T1 are not symmetric about the row's centre: their centroid is 10.0 nm from it" in output
+
+
+def test_resarray_missing_end_dummy_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(RESARRAY, tmp_path)
+    lowest = resistors(extraction)[0][1]
+    assert lowest.terminals == ("B", "B")
+    edit_resistor(extraction, lowest, lambda line: None)
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1, output
+    assert "1 dummies with both ends on B found where the table gives 2" in output
+    assert "the row's first segment along y" in output and "is no dummy with both ends on B" in output
+
+
+def test_resarray_segment_of_another_length_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(RESARRAY, tmp_path)
+    segment = resistors(extraction)[3][1]
+    edit_resistor(extraction, segment, lambda line: re.sub(r" l=(\d+) ", lambda match: f" l={int(match.group(1)) + 2} ", line))
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1, output
+    assert "is 1.41 um wide and 0.97 um long, where the table gives 1.41 um and 0.96 um" in output
+
+
+def test_resarray_segment_of_another_width_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(RESARRAY, tmp_path)
+    segment = resistors(extraction)[2][1]
+    edit_resistor(extraction, segment, lambda line: line.replace("res_high_po_1p41", "res_high_po_2p85"))
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1, output
+    assert "(sky130_fd_pr__res_high_po_2p85)" in output and "is no sky130_fd_pr__res_high_po_1p41 segment" in output
+
+
+def test_resarray_missing_ring_fails(tmp_path, capsys):
+    _, layout = copy_cell(RESARRAY, tmp_path)
+    edit_layout(layout, lambda layout, top: top.shapes(layout.find_layer(*geometry.TAP)).clear())
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1, output
+    assert "no tap ring" in output
+
+
+def test_resarray_ring_with_a_gap_fails(tmp_path, capsys):
+    _, layout = copy_cell(RESARRAY, tmp_path)
+
+    # Cut a 1 um slot through the left side of the ring
+    def cut(layout, top):
+        index = layout.find_layer(*geometry.TAP)
+        tap = db.Region(top.shapes(index))
+        box = tap.bbox()
+        slot = db.Box(box.left - 100, box.center().y - 500, box.left + 2000, box.center().y + 500)
+        top.shapes(index).clear()
+        top.shapes(index).insert(tap - db.Region(slot))
+
+    edit_layout(layout, cut)
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1, output
+    assert "no closed p-tap ring surrounds the segments" in output
+
+
+def test_resarray_segments_of_two_parts_swapped_fail(tmp_path, capsys):
+    extraction, _ = copy_cell(RESARRAY_CENTRED, tmp_path)
+
+    # Swap the foot's segment at the bottom of the row with the head's above it
+    found = [device for _, device in resistors(extraction)]
+    foot = next(device for device in found if "F" in device.terminals)
+    head = next(device for device in found if "H" in device.terminals)
+    units = round(head.y - foot.y)
+    places = {(foot.x, foot.y): units, (head.x, head.y): -units}
+    edit_devices(extraction, lambda device, line: move_along(line, places[device.x, device.y])
+                 if (device.x, device.y) in places else line)
+    code, output = run(capsys, tmp_path, RESARRAY_CENTRED)
+    assert code == 1, output
+    assert "the row along y reads d 1 0 0 1 1 0 1 0 d where the table's pattern gives d 0 1 0 1 1 0 1 0 d" in output
+    assert "the segments below T1 are not symmetric about the row's centre" in output
+
+
+def test_resarray_dummy_with_one_end_off_the_body_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(RESARRAY, tmp_path)
+    dummy = resistors(extraction)[-1][1]
+    edit_resistor(extraction, dummy, lambda line: line.replace('"B" 564', '"net9" 282', 1).replace('"B" 0 0', '"B" 282 0'))
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1, output
+    assert "has one end on B and the other on net9" in output
+
+
+def test_resarray_broken_string_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(RESARRAY, tmp_path)
+    head = next(device for _, device in resistors(extraction) if "H" in device.terminals)
+    edit_resistor(extraction, head, lambda line: line.replace('"H"', '"loose"'))
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1, output
+    assert "net loose joins 1 segments, where the string joins two" in output
+
+
+@pytest.mark.parametrize("missing", ["extraction", "layout"])
+def test_resarray_missing_input_fails(tmp_path, capsys, missing):
+    extraction, layout = copy_cell(RESARRAY, tmp_path)
+    (extraction if missing == "extraction" else layout).unlink()
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1
+    assert f"{RESARRAY}: FAIL: no {'extraction' if missing == 'extraction' else 'GDS'} file" in output
+
+
+def test_resarray_garbled_extraction_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(RESARRAY, tmp_path)
+    edit_devices(extraction, lambda device, line: line.rsplit(" ", 3)[0])
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1
+    assert "can't read the line" in output and "expected a body and 2 ends" in output
+
+
+def test_resarray_with_no_devices_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(RESARRAY, tmp_path)
+    edit_devices(extraction, lambda device, line: None)
+    code, output = run(capsys, tmp_path, RESARRAY)
+    assert code == 1
+    assert f"{RESARRAY}: FAIL: the extraction lists no devices" in output
+
+
+@pytest.mark.parametrize("options, message", [
+    ("-width 1.4 -length 0.96 -segments 5 -taps 1", "no width, length, segments, taps and dummies that can be read"),
+    ("-width 1.41 -length abc -segments 5 -taps 1", "no width, length, segments, taps and dummies that can be read"),
+    ("-width 1.41 -length 0.96 -taps 1", "no width, length, segments, taps and dummies that can be read"),
+    ("-width 1.41 -length 0.96 -segments 5 -taps {1 x}", "no width, length, segments, taps and dummies that can be read"),
+    ("-width 1.41 -length 0.96 -segments 5 -taps 5", "needs taps in rising order from 1 to 4"),
+    ("-width 1.41 -length 0.96 -segments 5 -taps {3 1}", "needs taps in rising order from 1 to 4"),
+])
+def test_resarray_with_garbled_table_options_fails(tmp_path, capsys, options, message):
+    copy_cell(RESARRAY, tmp_path)
+    garbled = tmp_path / "table.tsv"
+    garbled.write_text(f"{RESARRAY}\tresarray\t{options}\n")
+    code, output = run(capsys, tmp_path, RESARRAY, table=garbled)
+    assert code == 1, output
+    assert message in output
+
+
+def test_resarray_table_of_another_pattern_fails(tmp_path, capsys):
+    copy_cell(RESARRAY, tmp_path)
+    other = tmp_path / "table.tsv"
+    other.write_text(f"{RESARRAY}\tresarray\t-width 1.41 -length 0.96 -segments 5 -taps 2\n")
+    code, output = run(capsys, tmp_path, RESARRAY, table=other)
+    assert code == 1, output
+    assert "the row along y reads d 1 1 0 1 1 d where the table's pattern gives d 0 1 1 1 0 d" in output
+
+
+def test_resarray_patterns_are_those_of_the_layout():
+    """The Python twins give the rows that the Tcl tests hold for crispcells::resarray_row and resarray_string."""
+    from cells import pattern
+    assert pattern.resarray_row(5, [1]) == [1, 1, 0, 1, 1]
+    assert pattern.resarray_row(8, [1]) == [1, 1, 1, 0, 1, 1, 1, 1]
+    assert pattern.resarray_row(8, [4]) == [0, 1, 0, 1, 1, 0, 1, 0]
+    assert pattern.resarray_row(7, [1, 3]) == [2, 1, 2, 0, 2, 1, 2]
+    assert pattern.resarray_row(6, [2, 3]) == [0, 2, 1, 2, 2, 0]
+    assert pattern.resarray_couples([1, 4, 11, 15, 1]) == ([(0, 2), (3, 4)], None)
+    assert pattern.resarray_couples([1, 2, 3, 1]) == ([(2, 3)], 0)
+    assert pattern.resarray_string([1, 1, 1, 0, 1, 1, 1, 1]) == [3, 0, 1, 2, 4, 5, 6, 7]
+    assert pattern.resarray_symmetric(8, [1]) == [False]
+    assert pattern.resarray_symmetric(32, [1, 5, 16, 31]) == [False, False, True, False]
+    for segments, taps in ((1, [1]), (5, []), (5, [0]), (5, [5]), (5, [2, 2]), (5, [3, 1])):
+        with pytest.raises(pattern.PatternError):
+            pattern.resarray_row(segments, taps)

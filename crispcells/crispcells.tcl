@@ -17,3 +17,6 @@ foreach part {rows mos mirror} {
 }
 
 package provide crispcells 0.1
+
+# Load the tapped resistor array
+source [file join $crispcells::here resarray.tcl]

@@ -78,6 +78,9 @@ proc crispcells::describe {kind limits unit} {
         counts {
             return "a list of whole numbers from 1 up, most significant first, that add up to at most $limits"
         }
+        positions {
+            return "a list of whole numbers from 1 to $limits in rising order, each once"
+        }
         bottom {
             return "ground or a net name of letters, digits and underscores that starts with a letter,\
                 other than G, T0, T1 and so on"
@@ -149,6 +152,19 @@ proc crispcells::accepts {kind limits value} {
                 incr total $number
             }
             return [expr {$total <= $limits}]
+        }
+        positions {
+            if {[catch {llength $value} length] || $length == 0} {
+                return 0
+            }
+            set previous 0
+            foreach number $value {
+                if {![regexp {^[1-9][0-9]{0,5}$} $number] || $number <= $previous || $number > $limits} {
+                    return 0
+                }
+                set previous $number
+            }
+            return 1
         }
         bottom {
             if {$value eq "ground"} {

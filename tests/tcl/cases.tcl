@@ -594,3 +594,139 @@ namespace eval tests {
         }
     }
 }
+
+# Resistor array cases
+namespace eval tests {
+
+    # Start from calls that draw
+    set resarray {-width 1.41 -length 0.96 -segments 5 -taps 1}
+    draws "resarray draws the x5 string" resarray $resarray
+    draws "resarray draws a centre-tapped string" resarray [changed $resarray -width 5.73 -length 2 -segments 4 -taps 2]
+    draws "resarray draws three taps and four dummies" resarray [changed $resarray -width 0.35 -segments 7 -taps {1 3 6} -dummies 4]
+
+    # Give the rows: each tap's lower part symmetric where the counts allow
+    gives "resarray row of 5 tapped at 1, the foot's segment at the centre" {crispcells::resarray_row 5 1} {1 1 0 1 1}
+    gives "resarray row of 8 tapped at 1, the foot's segment beside the centre" {crispcells::resarray_row 8 1} {1 1 1 0 1 1 1 1}
+    gives "resarray row of 8 tapped at 4" {crispcells::resarray_row 8 4} {0 1 0 1 1 0 1 0}
+    gives "resarray row of 7 tapped at 1 and 3" {crispcells::resarray_row 7 {1 3}} {2 1 2 0 2 1 2}
+    gives "resarray row of 6 tapped at 2 and 3" {crispcells::resarray_row 6 {2 3}} {0 2 1 2 2 0}
+    gives "resarray couples of parts 1 4 11 15 1" {crispcells::resarray_couples {1 4 11 15 1}} {{{0 2} {3 4}} {}}
+    gives "resarray centre to the part that leaves the fewest couples" {crispcells::resarray_couples {1 2 3 1}} {{{2 3}} 0}
+    gives "resarray string from the foot" {crispcells::resarray_string {1 1 1 0 1 1 1 1}} {3 0 1 2 4 5 6 7}
+    gives "resarray tracks of overlapping spans" {crispcells::resarray_tracks {{0 3} {1 2} {2.2 4} {3.2 5}} 0.14} {0 1 1 0}
+
+    # Refuse a bad kit and width
+    refuse "resarray -kit nokit" resarray [changed $resarray -kit nokit] -kit "sky130A"
+    set allowed "one of 0.35, 0.69, 1.41, 2.85, 5.73"
+    refuse "resarray -width missing" resarray [omitted $resarray -width] -width $allowed
+    refuse "resarray -width 1" resarray [changed $resarray -width 1] -width $allowed
+    refuse "resarray -width 1.4" resarray [changed $resarray -width 1.4] -width $allowed
+    refuse "resarray -width 1.410 spelled otherwise" resarray [changed $resarray -width 1.410] -width $allowed
+    refuse "resarray -width 11.46" resarray [changed $resarray -width 11.46] -width $allowed
+    refuse "resarray -width abc" resarray [changed $resarray -width abc] -width $allowed
+    refuse "resarray -width empty" resarray [changed $resarray -width {}] -width $allowed
+    foreach width {0.35 0.69 2.85 5.73} {
+        draws "resarray -width $width" resarray [changed $resarray -width $width]
+    }
+
+    # Refuse a bad length, and the kit's own shortest, whose body breaks poly.1a
+    set allowed "from 0.51 to 100 um on a 0.01 um grid"
+    refuse "resarray -length missing" resarray [omitted $resarray -length] -length $allowed
+    refuse "resarray -length 0.5 below the range" resarray [changed $resarray -length 0.5] -length $allowed
+    refuse "resarray -length 100.01 above the range" resarray [changed $resarray -length 100.01] -length $allowed
+    refuse "resarray -length 0" resarray [changed $resarray -length 0] -length $allowed
+    refuse "resarray -length -2" resarray [changed $resarray -length -2] -length $allowed
+    refuse "resarray -length 0.965 off the grid" resarray [changed $resarray -length 0.965] -length $allowed
+    refuse "resarray -length abc" resarray [changed $resarray -length abc] -length $allowed
+    refuse "resarray -length empty" resarray [changed $resarray -length {}] -length $allowed
+    refuse "resarray -length NaN" resarray [changed $resarray -length NaN] -length $allowed
+    refuse "resarray -length Inf" resarray [changed $resarray -length Inf] -length $allowed
+    refuse "resarray -length 0x10 in hexadecimal" resarray [changed $resarray -length 0x10] -length $allowed
+    draws "resarray -length 0.51" resarray [changed $resarray -length 0.51]
+    draws "resarray -length 100" resarray [changed $resarray -length 100]
+
+    # Refuse a bad segment count
+    set allowed "a whole number from 2 to 32"
+    refuse "resarray -segments missing" resarray [omitted $resarray -segments] -segments $allowed
+    refuse "resarray -segments 1 below the range" resarray [changed $resarray -segments 1 -taps 1] -segments $allowed
+    refuse "resarray -segments 33 above the range" resarray [changed $resarray -segments 33] -segments $allowed
+    refuse "resarray -segments 0" resarray [changed $resarray -segments 0] -segments $allowed
+    refuse "resarray -segments -5" resarray [changed $resarray -segments -5] -segments $allowed
+    refuse "resarray -segments 5.5" resarray [changed $resarray -segments 5.5] -segments $allowed
+    refuse "resarray -segments abc" resarray [changed $resarray -segments abc] -segments $allowed
+    refuse "resarray -segments 05 with a leading zero" resarray [changed $resarray -segments 05] -segments $allowed
+    refuse "resarray -segments empty" resarray [changed $resarray -segments {}] -segments $allowed
+    draws "resarray -segments 2" resarray [changed $resarray -segments 2]
+    draws "resarray -segments 32" resarray [changed $resarray -segments 32 -taps {1 16 31}]
+
+    # Refuse bad taps
+    set allowed "a list of whole numbers from 1 to 31 in rising order, each once"
+    refuse "resarray -taps missing" resarray [omitted $resarray -taps] -taps $allowed
+    refuse "resarray -taps empty" resarray [changed $resarray -taps {}] -taps $allowed
+    refuse "resarray -taps 0 at the foot" resarray [changed $resarray -taps 0] -taps $allowed
+    refuse "resarray -taps -1" resarray [changed $resarray -taps -1] -taps $allowed
+    refuse "resarray -taps 1.5" resarray [changed $resarray -taps 1.5] -taps $allowed
+    refuse "resarray -taps abc" resarray [changed $resarray -taps abc] -taps $allowed
+    refuse "resarray -taps with a word" resarray [changed $resarray -taps {1 x}] -taps $allowed
+    refuse "resarray -taps falling" resarray [changed $resarray -taps {3 1}] -taps $allowed
+    refuse "resarray -taps twice the same" resarray [changed $resarray -taps {2 2}] -taps $allowed
+    refuse "resarray -taps 01 with a leading zero" resarray [changed $resarray -taps 01] -taps $allowed
+    refuse "resarray -taps 32" resarray [changed $resarray -segments 32 -taps 32] -taps $allowed
+    refuse "resarray -taps unbalanced brace" resarray [changed $resarray -taps "\{1 2"] -taps $allowed
+
+    # Refuse a tap at the head or beyond it
+    refuse "resarray -taps 5 of 5 segments" resarray [changed $resarray -taps 5] -taps "from 1 to 4 for -segments 5"
+    refuse "resarray -taps 2 and 7 of 5 segments" resarray [changed $resarray -taps {2 7}] -taps "from 1 to 4 for -segments 5"
+    refuse "resarray -taps 2 of 2 segments" resarray [changed $resarray -segments 2 -taps 2] -taps "from 1 to 1 for -segments 2"
+    draws "resarray -taps at every joint" resarray [changed $resarray -taps {1 2 3 4}]
+
+    # Refuse a bad dummy count
+    set allowed "a whole number from 1 to 4"
+    refuse "resarray -dummies 0 below the range" resarray [changed $resarray -dummies 0] -dummies $allowed
+    refuse "resarray -dummies 5 above the range" resarray [changed $resarray -dummies 5] -dummies $allowed
+    refuse "resarray -dummies 1.5" resarray [changed $resarray -dummies 1.5] -dummies $allowed
+    refuse "resarray -dummies abc" resarray [changed $resarray -dummies abc] -dummies $allowed
+    refuse "resarray -dummies 0x2 in hexadecimal" resarray [changed $resarray -dummies 0x2] -dummies $allowed
+    draws "resarray -dummies 4" resarray [changed $resarray -dummies 4]
+
+    # Refuse a badly formed call
+    set allowed "the options are -kit, -width, -length, -segments, -taps, -dummies"
+    refuse "resarray with no options" resarray {} -width "one of 0.35, 0.69, 1.41, 2.85, 5.73"
+    refuse "resarray unknown option -w" resarray [changed $resarray -w 1.41] -w $allowed
+    refuse "resarray unknown option -tap" resarray [changed $resarray -tap 1] -tap $allowed
+    refuse "resarray odd argument count" resarray [concat $resarray -dummies] -dummies "-name value"
+
+    # Keep the caller's state and refuse a missing or busy cell
+    keeps_state "resarray keeps units, snap and box" resarray $resarray
+    keeps_state "resarray with three taps keeps units, snap and box" resarray [changed $resarray -segments 8 -taps {2 4 6} -dummies 2]
+    keeps_state "refused resarray keeps units, snap and box" resarray [changed $resarray -taps 5]
+    refuse_without_cell "resarray with no edit cell" resarray $resarray "no edit cell"
+    set message "already holds"
+    refuse_busy "resarray over metal" resarray $resarray {box values 0 0 1um 1um; paint m2} $message
+    refuse_busy "resarray over a lone label" resarray $resarray {box values 30um 30um 30.5um 30.5um; label probe c m1} $message
+    refuse_busy "resarray twice" resarray $resarray [list crispcells::resarray {*}$resarray] $message
+    refuse_busy "resarray over a pair" resarray $resarray [list crispcells::pair {*}$pair] $message
+
+    # Give every port a label, in the subcircuit's order, the body on metal 1
+    foreach port {F T1 H B} {
+        has_label "resarray has port $port" resarray $resarray $port
+    }
+    gives "resarray ports of three taps in order" {
+        tests::fresh_cell
+        crispcells::resarray -width 1.41 -length 2 -segments 8 -taps {2 4 6}
+        set found {}
+        for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+            lappend found [port $index name]
+        }
+        set found
+    } {F T1 T2 T3 H B}
+    gives "resarray body port on metal 1" {
+        tests::fresh_cell
+        crispcells::resarray -width 0.35 -length 0.51 -segments 2 -taps 1
+        findlabel B
+        select area
+        set label [lsearch -inline -index 0 [lindex [what -list] 1] B]
+        select clear
+        lindex $label 1
+    } metal1
+}

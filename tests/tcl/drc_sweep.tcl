@@ -191,6 +191,12 @@ proc sweep::switch_cell {args} {
     check switch [dict merge $base $args]
 }
 
+# Check one resistor array call with the options that differ from a base call
+proc sweep::resarray {args} {
+    set base {-width 1.41 -length 2 -segments 5 -taps 1 -dummies 1}
+    check resarray [dict merge $base $args]
+}
+
 # Load the package and run the cases.
 # Magic exits 0 after a script error, so any error here must end in
 # an explicit exit 1.
@@ -337,6 +343,26 @@ set sweep::status [catch {
         sweep::switch_cell -kind $kind -w 20 -l 0.15
         sweep::switch_cell -kind $kind -w 0.84 -l 2
     }
+
+    # Sweep the resistor array's width with the shortest and the longest
+    # segment, the fewest and the most segments, and every dummy count
+    foreach width {0.35 0.69 1.41 2.85 5.73} dummies {1 2 3 4 1} {
+        sweep::resarray -width $width -length 0.51 -segments 2 -dummies $dummies
+        sweep::resarray -width $width -length 100 -segments 3 -taps {1 2} -dummies $dummies
+        sweep::resarray -width $width -length 0.52 -segments 32 -taps {1 16 31} -dummies [expr {5 - $dummies}]
+    }
+
+    # Sweep lengths between, and strings whose jumpers fill several tracks
+    foreach length {0.53 0.96 1.01 3.13 13.7 49.99 99.99} width {0.35 1.41 5.73 2.85 0.69 1.41 0.35} {
+        sweep::resarray -width $width -length $length -segments 8 -taps {1 4}
+    }
+    sweep::resarray -width 0.35 -length 0.51 -segments 9 -taps {1 2 3 4 5 6 7 8}
+    sweep::resarray -width 5.73 -length 0.51 -segments 17 -taps {3 8 9 14} -dummies 2
+    sweep::resarray -width 0.69 -length 2 -segments 31 -taps {1 2 29 30} -dummies 3
+
+    # Sweep the far corner of every range of the resistor array
+    sweep::resarray -width 5.73 -length 100 -segments 32 -taps {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31} -dummies 4
+    sweep::resarray -width 0.35 -length 100 -segments 32 -taps 16 -dummies 4
 
     if {$sweep::passed + $sweep::failed == 0} {
         error "no case ran"

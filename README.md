@@ -14,6 +14,7 @@ The library exists because stray capacitance on weighted MiM capacitors broke th
 | `crispcells::mirror` | a cascoded 1:N current mirror of the same devices, mirror and cascode devices in two rows, each unit an island between dummies, the outputs in mirror image about the input, with a ring | [doc/mirror.md](doc/mirror.md) |
 | `crispcells::caparray` | weighted MiM capacitor units in one symmetric row, each with its own lead of equal length, inside a ring of dummy units and a tap ring, with grounded or floating bottom plates | [doc/caparray.md](doc/caparray.md) |
 | `crispcells::switch` | an nfet or CMOS switch with a half-width dummy on each side, driven by the opposite phase to cancel charge injection, and its own clock inverter, inside tap rings | [doc/switch.md](doc/switch.md) |
+| `crispcells::resarray` | a string of equal res_high_po segments in one row with taps at whole segments, each tap's lower and upper parts symmetric about the row's centre where the counts allow, with dummy segments at both ends and a ring | [doc/resarray.md](doc/resarray.md) |
 
 The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes, and the mirror at 1:4 in three nfet sizes and one pfet size. The pair, the single device and the mirror draw their rows of fingers with the same procedures, in `crispcells/rows.tcl`. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
 
@@ -30,6 +31,8 @@ The bench `switchinj` measures the charge that each extracted switch leaves on 1
 The bench `caparray` measures the extracted capacitor arrays: the ratio error and DNL of the three binary-weighted arrays and the match and strays of the floating pairs. [doc/capacitor_bench.md](doc/capacitor_bench.md) describes it.
 
 The benches `mirror` and `mirrorcap` measure the extracted mirror cells: the systematic ratio error and the devices' headroom, and the capacitance match of the inner nets X and Y per unit. [doc/mirror_bench.md](doc/mirror_bench.md) describes them.
+
+The bench `resarray` measures the extracted resistor arrays: the ratio error of each tap and the total resistance of the string. [doc/resarray.md](doc/resarray.md) describes it.
 
 ## Set-up
 
@@ -48,7 +51,7 @@ You need a machine with the tools below on PATH and the sky130A kit under `$PDK_
 | Netgen | layout-versus-schematic matching, called by `signoff` |
 | KLayout Python module (PyPI package `klayout`) | reads GDS in the geometry check and the capacitor bench's tests, and draws the capacitor array's plan view |
 | Python 3.11 with pytest | the schematic and deck writers, the geometry check, the benches' post scripts and their tests |
-| ngspice 45 | simulation, in the pair capacitance, capacitor array, switch injection and current mirror benches that `signoff` runs and in the study decks in `benches/plan/` |
+| ngspice 45 | simulation, in the pair capacitance, capacitor array, switch injection, current mirror and resistor array benches that `signoff` runs and in the study decks in `benches/plan/` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification table and the planted faults |
 
 `signoff` is the sign-off of this project. It is run whole as `signoff run signoff/crispcells.toml`, and its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the library today.
@@ -75,7 +78,7 @@ A bad option value stops the call with an error that names the option and its al
 | `cells/` | the cell table, the build script and the schematic writer |
 | `checks/` | the geometry check and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | the pair capacitance, capacitor array, switch injection and current mirror benches, their deck writers and tests, and the study decks |
+| `benches/` | the pair capacitance, capacitor array, switch injection, current mirror and resistor array benches, their deck writers and tests, and the study decks |
 | `tests/` | the test runner, Tcl tests, test cases and deliberate-bug patches |
 | `doc/` | user guide pages, the design review, and the capacitor array's plan view with its generator `doc/plot_caparray.py` |
 
