@@ -24,6 +24,11 @@ PPLUS = (94, 20)
 CAPM = (89, 44)
 
 
+POLY_RESISTOR = (66, 13)
+RESISTOR_MODEL = "sky130_fd_pr__res_high_po_"
+RESISTOR_WIDTHS = ("0.35", "0.69", "1.41", "2.85", "5.73")
+
+
 class GeometryError(Exception):
     pass
 
@@ -53,7 +58,7 @@ def read_extraction(path):
     if not path.is_file():
         raise GeometryError(f"no extraction file {path}")
     scale = None
-    devices, ports = [], {}
+    devices, ports, added = [], {}, {}
     try:
         text = path.read_text()
     except UnicodeDecodeError as problem:
@@ -72,11 +77,19 @@ def read_extraction(path):
                 ports.setdefault(fields[1], []).append(tuple(int(value) for value in fields[3:7]))
             elif words[0] == "device":
                 devices.append(read_device(line, number))
+
+            # Note the length that Magic adds to a drawn resistor body
+            elif words[0] == "parameters":
+                for word in line.split()[2:]:
+                    if word.startswith("l=l+"):
+                        added[line.split()[1]] = int(word[4:])
         except (ValueError, IndexError) as problem:
             raise GeometryError(f"{path}:{number}: can't read the line ({problem}): {line.strip()}") from None
     if scale is None:
         raise GeometryError(f"{path}: no scale line")
     for device in devices:
+        if device.kind == "res":
+            device.l += added.get(device.model, 0)
         device.x *= scale
         device.y *= scale
         device.w *= scale
@@ -86,18 +99,20 @@ def read_extraction(path):
 
 
 def read_device(line, number):
-    """One transistor or MiM capacitor record.
+    """One transistor, MiM capacitor or res_high_po record.
 
     A transistor gives its gate net and channel terminal nets, a MiM
     capacitor its top plate and bottom plate nets as terminals.
     """
     fields = shlex.split(line)
+    if fields[1] == "rsubckt" and fields[2].startswith(RESISTOR_MODEL):
+        return read_resistor(fields, number)
     if fields[1] == "msubckt":
         kind, wanted = "mos", 3
     elif fields[1] == "csubckt" and fields[2].startswith("sky130_fd_pr__cap_mim"):
         kind, wanted = "mim", 2
     else:
-        raise ValueError(f"a {fields[1]} device {fields[2]}, where only transistors and MiM capacitors are expected")
+        raise ValueError(f"a {fields[1]} device {fields[2]}, where only transistors, MiM capacitors and res_high_po are expected")
     left, bottom = int(fields[3]), int(fields[4])
     index = 7
     parameters = {}
@@ -116,6 +131,28 @@ def read_device(line, number):
         return Device(fields[2], x, y, parameters["w"], parameters["l"], "", (terminals[0], terminals[3]), number, kind)
     gate, first, second = terminals[0], terminals[3], terminals[6]
     return Device(fields[2], x, y, parameters["w"], parameters["l"], gate, (first, second), number)
+
+
+def read_resistor(fields, number):
+    """One res_high_po record.
+
+    A res_high_po gives its body's own node as its gate and its two ends
+    as terminals. Its width is that of its ends; an end that Magic merged
+    into the other, as on a dummy with both ends on B, has length 0.
+    """
+    left, bottom = int(fields[3]), int(fields[4])
+    index = 7
+    parameters = {}
+    while "=" in fields[index]:
+        name, value = fields[index].split("=", 1)
+        parameters[name] = int(value)
+        index += 1
+    terminals = fields[index + 1:]
+    if len(terminals) != 9:
+        raise ValueError(f"expected a body and 2 ends, found {len(terminals) / 3:g} terminals")
+    width = (int(terminals[4]) + int(terminals[7])) / 2.0
+    return Device(fields[2], left + parameters["l"] / 2.0, bottom + width / 2.0, width, parameters["l"],
+                  terminals[0], (terminals[3], terminals[6]), number, "res")
 
 
 def read_layout(path, cell):
@@ -161,7 +198,8 @@ def check_agreement(extraction, layout, top):
             if not inside:
                 problems.append(f"port {name} of the extraction has no label in the GDS at ({left:.3f}, {bottom:.3f})")
     places = {"mos": (region(layout, top, POLY) & region(layout, top, DIFF), "gate"),
-              "mim": (region(layout, top, CAPM), "MiM capacitor (capm)")}
+              "mim": (region(layout, top, CAPM), "MiM capacitor (capm)"),
+              "res": (region(layout, top, POLY_RESISTOR), "poly resistor body")}
     for device in extraction.devices:
         shapes, name = places[device.kind]
         point = db.Point(round(device.x / layout.dbu), round(device.y / layout.dbu))
@@ -832,71 +870,6 @@ def main(arguments=None):
 
 
 # Resistor arrays: segments told apart by their ends' nets
-
-POLY_RESISTOR = (66, 13)
-RESISTOR_MODEL = "sky130_fd_pr__res_high_po_"
-RESISTOR_WIDTHS = ("0.35", "0.69", "1.41", "2.85", "5.73")
-
-# Keep the readers above under these names; the ones below take
-# res_high_po records too and hand every other record to them
-TRANSISTOR_OR_CAPACITOR = read_device
-PLAIN_EXTRACTION = read_extraction
-PLAIN_AGREEMENT = check_agreement
-
-
-def read_device(line, number):
-    """One transistor, MiM capacitor or res_high_po record.
-
-    A res_high_po gives its body's own node as its gate and its two ends
-    as terminals. Its width is that of its ends; an end that Magic merged
-    into the other, as on a dummy with both ends on B, has length 0.
-    """
-    fields = shlex.split(line)
-    if fields[1] != "rsubckt" or not fields[2].startswith(RESISTOR_MODEL):
-        return TRANSISTOR_OR_CAPACITOR(line, number)
-    left, bottom = int(fields[3]), int(fields[4])
-    index = 7
-    parameters = {}
-    while "=" in fields[index]:
-        name, value = fields[index].split("=", 1)
-        parameters[name] = int(value)
-        index += 1
-    terminals = fields[index + 1:]
-    if len(terminals) != 9:
-        raise ValueError(f"expected a body and 2 ends, found {len(terminals) / 3:g} terminals")
-    width = (int(terminals[4]) + int(terminals[7])) / 2.0
-    return Device(fields[2], left + parameters["l"] / 2.0, bottom + width / 2.0, width, parameters["l"],
-                  terminals[0], (terminals[3], terminals[6]), number, "res")
-
-
-def read_extraction(path):
-    """Read a flat .ext file, giving each res_high_po the length that Magic adds to its drawn body."""
-    extraction = PLAIN_EXTRACTION(path)
-    added = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0] == "parameters":
-            for word in words[2:]:
-                if word.startswith("l=l+"):
-                    added[words[1]] = int(word[4:])
-    for device in extraction.devices:
-        if device.kind == "res":
-            device.l += added.get(device.model, 0) * extraction.step
-    return extraction
-
-
-def check_agreement(extraction, layout, top):
-    """Confirm that the .ext and the GDS describe the same layout, every resistor on a poly resistor body."""
-    resistors = [device for device in extraction.devices if device.kind == "res"]
-    others = [device for device in extraction.devices if device.kind != "res"]
-    problems = PLAIN_AGREEMENT(Extraction(others, extraction.ports, extraction.step), layout, top)
-    bodies = region(layout, top, POLY_RESISTOR)
-    for device in resistors:
-        point = db.Point(round(device.x / layout.dbu), round(device.y / layout.dbu))
-        if not bodies.interacting(db.Region(db.Box(point, point).enlarged(1))).count():
-            problems.append(f"device on line {device.line} of the extraction lies on no poly resistor body of the GDS "
-                            f"at ({device.x:.3f}, {device.y:.3f})")
-    return problems
 
 
 def resarray_options(options):

@@ -6,17 +6,8 @@ namespace eval crispcells {
 }
 
 # Load shared helpers, then one file a primitive family
-foreach part {options draw ring pair caparray switch} {
-    source [file join $crispcells::here $part.tcl]
-}
-
-# Load the rows of fingers that the MOS procedures share, then the
-# single device and the mirror
-foreach part {rows mos mirror} {
+foreach part {options draw ring rows pair mos mirror caparray switch resarray} {
     source [file join $crispcells::here $part.tcl]
 }
 
 package provide crispcells 0.1
-
-# Load the tapped resistor array
-source [file join $crispcells::here resarray.tcl]
