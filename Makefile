@@ -59,3 +59,9 @@ test: layouts schematics venv
 
 clean:
 	rm -rf build
+
+# Write the pnp array deck, which signoff runs, from the same table
+schematics: build/benches/pnparray.sp
+
+build/benches/pnparray.sp: cells/table.tsv cells/table.py benches/pnparray_deck.py
+	python3 benches/pnparray_deck.py $@

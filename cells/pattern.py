@@ -158,3 +158,23 @@ def mirror_row(ratio, fingers, dummies):
 # Source and drain of each unit in the mirror row and the cascode row
 MIRROR_NETS = {"I": ("S", "X"), "O": ("S", "Y")}
 CASCODE_NETS = {"I": ("X", "IN"), "O": ("Y", "OUT")}
+
+
+def pnparray_grid(dummy_ring):
+    """Rows of a pnp array, top row first: 1 for the centre unit, N for the eight around it, d for a dummy."""
+    if dummy_ring < 1:
+        raise PatternError(f"a pnp array needs at least one ring of dummies, not {dummy_ring}")
+    size = 3 + 2 * dummy_ring
+    middle = size // 2
+    rows = []
+    for row in range(size):
+        line = ""
+        for column in range(size):
+            across, down = abs(column - middle), abs(row - middle)
+            line += "1" if across == down == 0 else "N" if across <= 1 and down <= 1 else "d"
+        rows.append(line)
+    return rows
+
+
+# Emitter net of each kind of position in a pnp array; a dummy's emitter is on its base
+PNPARRAY_EMITTERS = {"1": "E1", "N": "E8", "d": "B"}

@@ -138,6 +138,29 @@ def mirror(cell, options):
 WRITERS = {"pair": pair, "ring": ring, "caparray": caparray, "mos": mos, "mirror": mirror, "switch": switch}
 
 
+PNPARRAY_PORTS = "E1 E8 B C"
+
+
+def pnparray(cell, options):
+    """A pnp array: one kit device a grid position, top row first, collector on C and base on B.
+
+    A dummy has its emitter on B, so its junction has no bias.
+    """
+    model = f"sky130_fd_pr__{options['device']}"
+    grid = pattern.pnparray_grid(int(options.get("dummy_ring", "1")))
+    lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {PNPARRAY_PORTS}"]
+    count = 0
+    for row in grid:
+        for kind in row:
+            count += 1
+            lines.append(f"XQ{count} C B {pattern.PNPARRAY_EMITTERS[kind]} {model}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS["pnparray"] = pnparray
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -785,6 +785,177 @@ CHECKS = {"pair": check_pair, "ring": check_ring_cell, "caparray": check_caparra
           "mos": check_mos, "mirror": check_mirror}
 
 
+# pnp arrays: a centre unit and eight around it, told apart by their emitter nets
+
+PNPID = (82, 44)
+PNPARRAY_DEVICES = ("pnp_05v5_W0p68L0p68", "pnp_05v5_W3p40L3p40")
+PNPARRAY_GROUPS = {"E1": "1", "E8": "N"}
+shared_read_device = read_device
+shared_check_agreement = check_agreement
+
+
+def read_device(line, number):
+    """One record, a pnp with its base as gate and its emitter and collector as terminals, or a kind read above.
+
+    Magic gives a pnp the lower-left corner of its base well as a box
+    of one unit, which serves as its place.
+    """
+    fields = shlex.split(line)
+    if fields[1] != "msubckt" or "__pnp_" not in fields[2]:
+        return shared_read_device(line, number)
+    terminals = fields[8:]
+    if len(terminals) != 9:
+        raise ValueError(f"expected 3 terminals, found {len(terminals) / 3:g}")
+    return Device(fields[2], int(fields[3]), int(fields[4]), 0, 0, terminals[0], (terminals[3], terminals[6]), number, "pnp")
+
+
+def check_agreement(extraction, layout, top):
+    """As above, where every pnp must lie on a well that carries the pnp marker."""
+    others = [device for device in extraction.devices if device.kind != "pnp"]
+    problems = shared_check_agreement(Extraction(others, extraction.ports, extraction.step), layout, top)
+    wells = region(layout, top, NWELL) & region(layout, top, PNPID)
+    for device in extraction.devices:
+        if device.kind != "pnp":
+            continue
+        point = db.Point(round(device.x / layout.dbu), round(device.y / layout.dbu))
+        if not wells.interacting(db.Region(db.Box(point, point).enlarged(1))).count():
+            problems.append(f"device on line {device.line} of the extraction lies on no pnp well of the GDS at ({device.x:.3f}, {device.y:.3f})")
+    return problems
+
+
+def pnparray_options(options):
+    """Read a pnp array's table options: the device, the ratio and the dummy rings."""
+    device = options.get("device")
+    try:
+        ratio = int(options.get("ratio", "8"))
+        rings = int(options.get("dummy_ring", "1"))
+    except ValueError:
+        raise GeometryError(f"the table gives no device, ratio and dummy rings that can be read ({options})") from None
+    if device not in PNPARRAY_DEVICES or ratio != 8 or rings < 1:
+        raise GeometryError(f"the table gives no device, ratio and dummy rings that can be read ({options})")
+    return device, ratio, rings
+
+
+def classify_pnparray(devices, model):
+    """Sort the devices into the centre unit, the eight and the dummies by their nets.
+
+    Every device has its base on B and its collector on C. A unit has
+    its emitter on E1 or E8, and a dummy on B, where it carries no
+    current.
+    """
+    groups = {"1": [], "N": [], "d": []}
+    problems = []
+    for device in devices:
+        emitter, collector = device.terminals
+        place = f"({device.x:.3f}, {device.y:.3f})"
+        if device.kind != "pnp" or device.model != model:
+            problems.append(f"device on line {device.line} ({device.model}) at {place} is no {model}")
+            continue
+        wrong = [f"its {name} on {net}, not {wanted}" for name, net, wanted in
+                 (("base", device.gate, "B"), ("collector", collector, "C")) if net != wanted]
+        if emitter in PNPARRAY_GROUPS:
+            groups[PNPARRAY_GROUPS[emitter]].append(device)
+            if wrong:
+                problems.append(f"the unit of {emitter} at {place} has {' and '.join(wrong)}")
+        elif emitter == device.gate:
+            groups["d"].append(device)
+            if wrong:
+                problems.append(f"the dummy at {place} has {' and '.join(wrong)}")
+        else:
+            problems.append(f"the device at {place} has its emitter on {emitter}, which is neither E1 nor E8 "
+                            f"nor its base {device.gate}, so as a dummy it would carry current")
+    return groups, problems
+
+
+def pnparray_centres(layout, top, devices):
+    """The centre of each device's base well in um, from the GDS."""
+    wells = [polygon.bbox() for polygon in (region(layout, top, NWELL) & region(layout, top, PNPID)).each()]
+    centres = {}
+    for device in devices:
+        point = db.Point(round(device.x / layout.dbu), round(device.y / layout.dbu))
+        found = [box for box in wells if box.enlarged(1).contains(point)]
+        if found:
+            centre = found[0].center()
+            centres[id(device)] = (centre.x * layout.dbu, centre.y * layout.dbu, found[0])
+    return centres
+
+
+def check_pnparray(cell, options, extraction, layout, top):
+    """Check one pnp array cell and return its problems and figures."""
+    try:
+        device, ratio, rings = pnparray_options(options)
+        wanted = pattern.pnparray_grid(rings)
+    except (GeometryError, pattern.PatternError) as problem:
+        return [str(problem)], {}
+    if not extraction.devices:
+        return ["the extraction lists no devices"], {}
+    groups, problems = classify_pnparray(extraction.devices, f"sky130_fd_pr__{device}")
+
+    # Count the units of each group
+    for emitter, name in PNPARRAY_GROUPS.items():
+        count = 1 if name == "1" else ratio
+        if len(groups[name]) != count:
+            problems.append(f"{len(groups[name])} units with the emitter on {emitter} found where the table gives {count}")
+    figures = {"units": len(groups["1"]) + len(groups["N"]), "dummies": len(groups["d"])}
+
+    # Compare the centre unit's place with the centroid of the eight
+    if groups["1"] and groups["N"]:
+        (cx, cy), (nx, ny) = centroid(groups["1"]), centroid(groups["N"])
+        offset = ((cx - nx) ** 2 + (cy - ny) ** 2) ** 0.5 * 1000
+        figures["centroid_offset_nm"] = offset
+        if offset > CENTROID_LIMIT_NM + 1e-9:
+            problems.append(f"the centroid of the E8 units is {offset:.1f} nm from the E1 unit, more than {CENTROID_LIMIT_NM:g} nm")
+
+    # Read the grid that the devices span against the table's pattern
+    members = groups["1"] + groups["N"] + groups["d"]
+    size = len(wanted)
+    if not members:
+        return problems, figures
+    left, right = min(device.x for device in members), max(device.x for device in members)
+    bottom, highest = min(device.y for device in members), max(device.y for device in members)
+    pitch_x, pitch_y = (right - left) / (size - 1), (highest - bottom) / (size - 1)
+    if pitch_x <= 0 or pitch_y <= 0:
+        return problems + [f"the devices do not span a grid of {size} rows and columns"], figures
+    names = {id(device): name for name, group in groups.items() for device in group}
+    places = {}
+    for member in members:
+        column, row = round((member.x - left) / pitch_x), round((highest - member.y) / pitch_y)
+
+        # Allow a quarter pitch, so that a unit moved a little is still found
+        if abs(left + column * pitch_x - member.x) > pitch_x / 4 or abs(highest - row * pitch_y - member.y) > pitch_y / 4:
+            problems.append(f"the device at ({member.x:.3f}, {member.y:.3f}) lies off the array's grid")
+        places.setdefault((row, column), []).append(member)
+    for row in range(size):
+        found = "".join("".join(names[id(member)] for member in places.get((row, column), [])) or "-" for column in range(size))
+        if found != wanted[row]:
+            problems.append(f"row {row + 1} of {size} from the top reads {found} where the table's pattern gives {wanted[row]} "
+                            f"(1 the E1 unit, N an E8 unit, d a dummy, - nothing)")
+
+    # Find the closed p-tap ring outside the grid of the units' own collector rings
+    centres = pnparray_centres(layout, top, members)
+    if len(centres) != len(members):
+        return problems + ["the GDS has no pnp well at the place of every device"], figures
+    half_x, half_y = pitch_x / 2, pitch_y / 2
+    xs = [centre[0] for centre in centres.values()]
+    ys = [centre[1] for centre in centres.values()]
+    grid = db.Box(*(round(value / layout.dbu) for value in
+                    (min(xs) - half_x, min(ys) - half_y, max(xs) + half_x, max(ys) + half_y)))
+    outside = (body_tap(layout, top, "psub") - db.Region(grid)).merged(True, 0)
+    wells = [centre[2] for centre in centres.values()]
+    closed = False
+    for polygon in outside.each():
+        holes = db.Region([db.Polygon(list(polygon.each_point_hole(hole))) for hole in range(polygon.holes())])
+        if all(holes.covering(db.Region(well)).count() for well in wells):
+            closed = True
+    if not closed:
+        problems.append("no closed p-tap ring surrounds the grid outside the units' own collector rings")
+    figures["rings"] = 1 if closed else 0
+    return problems, figures
+
+
+CHECKS["pnparray"] = check_pnparray
+
+
 def check_cell(cell, procedure, options, build):
     """Run every check of one cell; return its problems and figures."""
     if procedure not in CHECKS:

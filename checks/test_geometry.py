@@ -1198,3 +1198,206 @@ def test_switch_with_garbled_table_options_fails(tmp_path, capsys, options):
     code, output = run(capsys, tmp_path, SWITCH, table=garbled)
     assert code == 1, output
     assert "no kind, w, l and dummies that can be read" in output
+
+
+# pnp arrays
+
+PNP = "pnparray_small"
+PNP_LARGE = "pnparray_large"
+
+
+def set_pnp_nets(line, base=None, emitter=None, collector=None):
+    """Put a pnp record's base, emitter or collector on another net."""
+    fields = line.split(" ")
+    for index, net in ((8, base), (11, emitter), (14, collector)):
+        if net is not None:
+            fields[index] = f'"{net}"'
+    return " ".join(fields)
+
+
+def pnps(path, emitter=None):
+    """The pnp records on an emitter net, or all of them, bottom row first, left to right."""
+    found = [device for _, device in device_lines(path.read_text()) if emitter is None or device.terminals[0] == emitter]
+    return sorted(found, key=lambda device: (device.y, device.x))
+
+
+def edit_pnp(path, target, change):
+    edit_devices(path, lambda device, line: change(line) if (device.x, device.y) == (target.x, target.y) else line)
+
+
+def test_pnparray_cells_pass_with_their_counts(capsys):
+    for cell, rings in ((PNP, 1), (PNP_LARGE, 2)):
+        code, output = run(capsys, BUILD, cell)
+        print(output)
+        assert code == 0, output
+        dummies = (3 + 2 * rings) ** 2 - 9
+        assert f"pass (units 9, dummies {dummies}, centroid_offset_nm 0.0, rings 1)" in output
+
+
+@pytest.mark.parametrize("units, fails", [(9, True), (7, False)])
+def test_pnparray_unit_moved_at_the_limit(tmp_path, capsys, units, fails):
+    """One of the eight moved by 9 units of 5 nm moves their centroid 5.6 nm, by 7 units 4.4 nm."""
+    extraction, _ = copy_cell(PNP, tmp_path)
+    target = pnps(extraction, "E8")[0]
+    edit_pnp(extraction, target, lambda line: shift(line, units))
+    code, output = run(capsys, tmp_path, PNP)
+    if fails:
+        assert code == 1, output
+        assert "the centroid of the E8 units is 5.6 nm from the E1 unit, more than 5 nm" in output
+    else:
+        assert code == 0, output
+
+
+def test_pnparray_centre_unit_moved_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(PNP, tmp_path)
+    target = pnps(extraction, "E1")[0]
+    edit_pnp(extraction, target, lambda line: shift(line, 2))
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert "the centroid of the E8 units is 10.0 nm from the E1 unit" in output
+
+
+@pytest.mark.parametrize("which, row, found", [(0, 5, "-dddd"), (-1, 1, "dddd-")])
+def test_pnparray_missing_dummy_fails(tmp_path, capsys, which, row, found):
+    extraction, _ = copy_cell(PNP, tmp_path)
+    target = pnps(extraction, "B")[which]
+    edit_devices(extraction, lambda device, line: None if (device.x, device.y) == (target.x, target.y) else line)
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert f"row {row} of 5 from the top reads {found} where the table's pattern gives ddddd" in output
+
+
+def test_pnparray_dummy_carrying_current_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(PNP, tmp_path)
+    target = pnps(extraction, "B")[0]
+    edit_pnp(extraction, target, lambda line: set_pnp_nets(line, emitter="net7"))
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert (f"the device at {place(extraction, target)} has its emitter on net7, which is neither E1 nor E8 "
+            "nor its base B, so as a dummy it would carry current") in output
+
+
+def test_pnparray_dummy_on_the_eight_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(PNP, tmp_path)
+    target = pnps(extraction, "B")[0]
+    edit_pnp(extraction, target, lambda line: set_pnp_nets(line, emitter="E8"))
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert "9 units with the emitter on E8 found where the table gives 8" in output
+    assert "row 5 of 5 from the top reads Ndddd where the table's pattern gives ddddd" in output
+
+
+def test_pnparray_dummy_with_its_base_off_b_fails(tmp_path, capsys):
+    """A dummy with emitter and base on one net of its own carries no current but hangs off B."""
+    extraction, _ = copy_cell(PNP, tmp_path)
+    target = pnps(extraction, "B")[-1]
+    edit_pnp(extraction, target, lambda line: set_pnp_nets(line, base="net7", emitter="net7"))
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert f"the dummy at {place(extraction, target)} has its base on net7, not B" in output
+
+
+def test_pnparray_unit_of_the_eight_on_e1_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(PNP, tmp_path)
+    target = pnps(extraction, "E8")[-1]
+    edit_pnp(extraction, target, lambda line: set_pnp_nets(line, emitter="E1"))
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert "2 units with the emitter on E1 found where the table gives 1" in output
+    assert "7 units with the emitter on E8 found where the table gives 8" in output
+    assert "row 2 of 5 from the top reads dNN1d where the table's pattern gives dNNNd" in output
+
+
+@pytest.mark.parametrize("terminal, net, message", [
+    ("base", "C", "has its base on C, not B"),
+    ("collector", "B", "has its collector on B, not C"),
+])
+def test_pnparray_unit_with_a_terminal_on_the_wrong_net_fails(tmp_path, capsys, terminal, net, message):
+    extraction, _ = copy_cell(PNP, tmp_path)
+    target = pnps(extraction, "E1")[0]
+    edit_pnp(extraction, target, lambda line: set_pnp_nets(line, **{terminal: net}))
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert f"the unit of E1 at {place(extraction, target)} {message}" in output
+
+
+def test_pnparray_missing_ring_fails(tmp_path, capsys):
+    """The top cell's tap is the ring alone; the units' collector rings are in the kit's cell."""
+    _, layout = copy_cell(PNP, tmp_path)
+    edit_layout(layout, lambda layout, top: top.shapes(layout.find_layer(*geometry.TAP)).clear())
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert "no closed p-tap ring surrounds the grid outside the units' own collector rings" in output
+
+
+def test_pnparray_ring_with_a_gap_fails(tmp_path, capsys):
+    _, layout = copy_cell(PNP, tmp_path)
+
+    # Cut a slot through the left side of the ring
+    def cut(layout, top):
+        index = layout.find_layer(*geometry.TAP)
+        tap = db.Region(top.shapes(index))
+        box = tap.bbox()
+        slot = db.Box(box.left - 100, box.center().y - 250, box.left + 1000, box.center().y + 250)
+        top.shapes(index).clear()
+        top.shapes(index).insert(tap - db.Region(slot))
+
+    edit_layout(layout, cut)
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert "no closed p-tap ring surrounds the grid" in output
+
+
+def test_pnparray_device_off_the_layout_fails(tmp_path, capsys):
+    """A record moved 1 um to the left of its well's corner lies on the collector ring."""
+    extraction, _ = copy_cell(PNP, tmp_path)
+    target = pnps(extraction, "E1")[0]
+    edit_pnp(extraction, target, lambda line: shift(line, -200))
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1, output
+    assert "lies on no pnp well of the GDS" in output
+
+
+@pytest.mark.parametrize("missing", ["extraction", "layout"])
+def test_pnparray_missing_input_fails(tmp_path, capsys, missing):
+    extraction, layout = copy_cell(PNP, tmp_path)
+    (extraction if missing == "extraction" else layout).unlink()
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1
+    assert f"{PNP}: FAIL: no {'extraction' if missing == 'extraction' else 'GDS'} file" in output
+
+
+def test_pnparray_truncated_record_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(PNP, tmp_path)
+    edit_devices(extraction, lambda device, line: line.rsplit(" ", 3)[0])
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1
+    assert "can't read the line" in output and "expected 3 terminals" in output
+
+
+def test_pnparray_with_no_devices_fails(tmp_path, capsys):
+    extraction, _ = copy_cell(PNP, tmp_path)
+    edit_devices(extraction, lambda device, line: None)
+    code, output = run(capsys, tmp_path, PNP)
+    assert code == 1
+    assert f"{PNP}: FAIL: the extraction lists no devices" in output
+
+
+def test_pnparray_of_another_device_fails(tmp_path, capsys):
+    copy_cell(PNP, tmp_path)
+    other = tmp_path / "table.tsv"
+    other.write_text(f"{PNP}\tpnparray\t-device pnp_05v5_W3p40L3p40\n")
+    code, output = run(capsys, tmp_path, PNP, table=other)
+    assert code == 1, output
+    assert "is no sky130_fd_pr__pnp_05v5_W3p40L3p40" in output
+
+
+@pytest.mark.parametrize("options", ["-device pnp_05v5_W1p00L1p00", "-dummy_ring 1", "-device pnp_05v5_W0p68L0p68 -ratio 3",
+                                     "-device pnp_05v5_W0p68L0p68 -dummy_ring abc", "-device pnp_05v5_W0p68L0p68 -dummy_ring 0"])
+def test_pnparray_with_garbled_table_options_fails(tmp_path, capsys, options):
+    copy_cell(PNP, tmp_path)
+    garbled = tmp_path / "table.tsv"
+    garbled.write_text(f"{PNP}\tpnparray\t{options}\n")
+    code, output = run(capsys, tmp_path, PNP, table=garbled)
+    assert code == 1, output
+    assert "no device, ratio and dummy rings that can be read" in output

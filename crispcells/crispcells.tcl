@@ -16,4 +16,7 @@ foreach part {rows mos mirror} {
     source [file join $crispcells::here $part.tcl]
 }
 
+# Load the pnp array
+source [file join $crispcells::here pnparray.tcl]
+
 package provide crispcells 0.1

@@ -594,3 +594,67 @@ namespace eval tests {
         }
     }
 }
+
+# pnp array cases
+namespace eval tests {
+
+    # Start from calls that draw
+    set pnparray {-device pnp_05v5_W0p68L0p68}
+    draws "pnparray draws the small device" pnparray $pnparray
+    draws "pnparray draws the large device with three rings" pnparray \
+        [changed $pnparray -device pnp_05v5_W3p40L3p40 -ratio 8 -dummy_ring 3]
+    gives "pnparray grid of one ring" {crispcells::pnparray_grid 1} \
+        {{d d d d d} {d N N N d} {d N 1 N d} {d N N N d} {d d d d d}}
+    gives "pnparray grid of two rings, middle row" {lindex [crispcells::pnparray_grid 2] 3} {d d N 1 N d d}
+
+    # Refuse a bad kit
+    refuse "pnparray -kit nokit" pnparray [changed $pnparray -kit nokit] -kit "sky130A"
+
+    # Refuse a device that the generator has no pnp_05v5 for
+    set allowed "one of pnp_05v5_W0p68L0p68, pnp_05v5_W3p40L3p40"
+    refuse "pnparray -device missing" pnparray [omitted $pnparray -device] -device $allowed
+    refuse "pnparray -device W0p68L0p68 without its family" pnparray [changed $pnparray -device W0p68L0p68] -device $allowed
+    refuse "pnparray -device npn_05v5_W1p00L1p00" pnparray [changed $pnparray -device npn_05v5_W1p00L1p00] -device $allowed
+    refuse "pnparray -device pnp_05v5_W0p68L0p68 in capitals" pnparray [changed $pnparray -device PNP_05V5_W0P68L0P68] -device $allowed
+    refuse "pnparray -device nfet_01v8" pnparray [changed $pnparray -device nfet_01v8] -device $allowed
+    refuse "pnparray -device empty" pnparray [changed $pnparray -device {}] -device $allowed
+
+    # Refuse every ratio but 8, the only one that the 3x3 grid places
+    # with one unit at the centre of the others
+    set allowed "one of 8"
+    foreach ratio {1 2 3 4 9 24 0 -8 8.0 08 abc {}} {
+        refuse "pnparray -ratio \"$ratio\"" pnparray [changed $pnparray -ratio $ratio] -ratio $allowed
+    }
+
+    # Refuse a bad number of dummy rings
+    set allowed "a whole number from 1 to 3"
+    foreach rings {0 4 -1 1.5 01 abc NaN {}} {
+        refuse "pnparray -dummy_ring \"$rings\"" pnparray [changed $pnparray -dummy_ring $rings] -dummy_ring $allowed
+    }
+
+    # Refuse a badly formed call
+    set allowed "the options are -kit, -device, -ratio, -dummy_ring"
+    refuse "pnparray with no options" pnparray {} -device "one of pnp_05v5_W0p68L0p68"
+    refuse "pnparray unknown option -rings" pnparray [changed $pnparray -rings 2] -rings $allowed
+    refuse "pnparray unknown option -w" pnparray [changed $pnparray -w 1] -w $allowed
+    refuse "pnparray odd argument count" pnparray [concat $pnparray -ratio] -ratio "-name value"
+
+    # Keep the caller's state and refuse a missing or busy cell
+    keeps_state "pnparray keeps units, snap and box" pnparray $pnparray
+    keeps_state "large pnparray keeps units, snap and box" pnparray [changed $pnparray -device pnp_05v5_W3p40L3p40 -dummy_ring 2]
+    keeps_state "refused pnparray keeps units, snap and box" pnparray [changed $pnparray -ratio 4]
+    refuse_without_cell "pnparray with no edit cell" pnparray $pnparray "no edit cell"
+    set message "already holds"
+    refuse_busy "pnparray over metal" pnparray $pnparray {box values 0 0 1um 1um; paint m1} $message
+    refuse_busy "pnparray over a lone label" pnparray $pnparray {box values 30um 30um 30.5um 30.5um; label probe c m4} $message
+    refuse_busy "pnparray twice" pnparray $pnparray [list crispcells::pnparray {*}$pnparray] $message
+    refuse_busy "pnparray over a pair" pnparray $pnparray [list crispcells::pair {*}$pair] $message
+    refuse_busy "pair over a pnparray" pair $pair [list crispcells::pnparray {*}$pnparray] $message
+
+    # Give every port a label, the collector as the body on metal 1
+    foreach device {pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40} {
+        foreach port {E1 E8 B C} {
+            has_label "pnparray of $device has port $port" pnparray [changed $pnparray -device $device] $port
+        }
+    }
+}

@@ -338,6 +338,13 @@ set sweep::status [catch {
         sweep::switch_cell -kind $kind -w 0.84 -l 2
     }
 
+    # Sweep the pnp array over both devices and every number of dummy rings
+    foreach device {pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40} {
+        foreach rings {1 2 3} {
+            sweep::check pnparray [list -device $device -ratio 8 -dummy_ring $rings]
+        }
+    }
+
     if {$sweep::passed + $sweep::failed == 0} {
         error "no case ran"
     }

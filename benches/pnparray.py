@@ -1,0 +1,138 @@
+"""pnp array delta VBE."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import pnparray_deck  # noqa: E402
+from benches.common import BenchError, fail, log_path  # noqa: E402
+from cells import table  # noqa: E402
+
+RAW = ("veb1_mv", "veb8_mv", "dvbe_mv")
+TEMPERATURE = "temp_c"
+
+# Boltzmann's constant over the electron charge, in V/K, and 0 C in K
+THERMAL = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+
+# Largest difference between the deck's temperature and the corner's, in C
+TEMPERATURE_TOLERANCE = 0.01
+
+# Match a raw figure line with any value, so that a garbled value is caught
+FIGURE = re.compile(rf"^\s*({TEMPERATURE}|(?:{'|'.join(RAW)})_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
+
+
+def read_values(path):
+    """Return {figure: value} for every raw figure line of an ngspice log."""
+    if not path.is_file():
+        raise BenchError(f"no ngspice output {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise BenchError(f"{path}: not a text file ({problem})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        name = name.lower()
+
+        # Refuse a value that is no finite number, an emitter voltage that is not positive, or a second value
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {name} is {word}, not a finite number")
+        if name.startswith("veb") and value <= 0:
+            raise BenchError(f"{path}:{number}: {name} is {word}, not a forward-biased junction")
+        if name in values:
+            raise BenchError(f"{path}:{number}: {name} is printed twice")
+        values[name] = value
+    return values
+
+
+def corner_temperature(given):
+    """The corner's temperature in C: the one given, or $SIGNOFF_TEMP."""
+    word = given if given is not None else os.environ.get("SIGNOFF_TEMP")
+    if word is None:
+        raise BenchError("SIGNOFF_TEMP is not set and no --temp was given")
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"the corner's temperature '{word}' is no number") from None
+    if not math.isfinite(value) or value <= -ZERO_CELSIUS:
+        raise BenchError(f"the corner's temperature {word} C is not above absolute zero")
+    return value
+
+
+def deck_temperature(values, corner, path):
+    """The deck's temperature in C, which must be the corner's."""
+    if TEMPERATURE not in values:
+        raise BenchError(f"{path}: no value for {TEMPERATURE}")
+    found = values[TEMPERATURE]
+    if abs(found - corner) > TEMPERATURE_TOLERANCE:
+        raise BenchError(f"{path}: the deck ran at {found:g} C where the corner gives {corner:g} C")
+    return found
+
+
+def hand_mv(celsius, ratio):
+    """(kT/q) ln(ratio) in mV at a temperature in C."""
+    return 1000 * THERMAL * (celsius + ZERO_CELSIUS) * math.log(ratio)
+
+
+def cell_figures(cell, array, values, celsius, path):
+    """Return delta VBE, its hand figure and the error of one cell."""
+    names = [f"{raw}_{cell}".lower() for raw in RAW]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{path}: {cell}: no value for {', '.join(missing)}")
+    veb1, veb8, dvbe = (values[name] for name in names)
+
+    # Refuse a difference that the two voltages do not give
+    if abs(veb1 - veb8 - dvbe) > 1e-6 * max(veb1, veb8):
+        raise BenchError(f"{path}: {cell}: dvbe_mv {dvbe:g} is not veb1_mv {veb1:g} less veb8_mv {veb8:g}")
+    hand = hand_mv(celsius, array.ratio)
+    error = 100 * (dvbe / hand - 1)
+    return {"dvbe_mv": dvbe, "hand_mv": hand, "error_signed_pct": error, "error_pct": abs(error)}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Print delta VBE of each pnp array cell against (kT/q) ln N.")
+    parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
+    parser.add_argument("--table", default=str(table.TABLE), help="cell table")
+    parser.add_argument("--temp", help="the corner's temperature in C (default: $SIGNOFF_TEMP)")
+    options = parser.parse_args(arguments)
+    try:
+        path = log_path(options.log)
+
+        # Compute every pnp array cell of the table before printing any
+        cells = pnparray_deck.pnparray_cells(options.table)
+        corner = corner_temperature(options.temp)
+        values = read_values(path)
+        celsius = deck_temperature(values, corner, path)
+        figures = {cell: cell_figures(cell, array, values, celsius, path) for cell, array in cells.items()}
+    except (BenchError, table.TableError) as problem:
+        return fail("pnparray", problem)
+
+    # Print the figures and the worst cell
+    worst = max(figures, key=lambda cell: figures[cell]["error_pct"])
+    print(f"pnparray: {len(figures)} cells from {path} at {celsius:g} C", file=sys.stderr)
+    for cell, found in figures.items():
+        print(f"pnparray: {cell} delta VBE {found['dvbe_mv']:.4f} mV, hand {found['hand_mv']:.4f} mV, "
+              f"error {found['error_signed_pct']:+.3f} %", file=sys.stderr)
+        for figure, value in found.items():
+            print(f"{figure}_{cell} = {value:.6g}")
+    print(f"pnparray: worst {worst}", file=sys.stderr)
+    print(f"error_pct_worst = {figures[worst]['error_pct']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
