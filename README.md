@@ -14,6 +14,7 @@ The library exists because stray capacitance on weighted MiM capacitors broke th
 | `crispcells::mirror` | a cascoded 1:N current mirror of the same devices, mirror and cascode devices in two rows, each unit an island between dummies, the outputs in mirror image about the input, with a ring | [doc/mirror.md](doc/mirror.md) |
 | `crispcells::caparray` | weighted MiM capacitor units in one symmetric row, each with its own lead of equal length, inside a ring of dummy units and a tap ring, with grounded or floating bottom plates | [doc/caparray.md](doc/caparray.md) |
 | `crispcells::switch` | an nfet or CMOS switch with a half-width dummy on each side, driven by the opposite phase to cancel charge injection, and its own clock inverter, inside tap rings | [doc/switch.md](doc/switch.md) |
+| `crispcells::pnparray` | the pnp pair of a ΔVBE bias core: nine pnp_05v5 devices from the kit's fixed cells in a 3x3 common-centroid grid, one at the centre and eight around it, inside rings of dummy devices and a tap ring | [doc/pnparray.md](doc/pnparray.md) |
 
 The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes, and the mirror at 1:4 in three nfet sizes and one pfet size. The pair, the single device and the mirror draw their rows of fingers with the same procedures, in `crispcells/rows.tcl`. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
 
@@ -22,7 +23,7 @@ Every procedure keeps these rules.
 - It draws a DRC-clean cell for every value that its options accept. A DRC sweep in the tests draws each procedure across its ranges, and `signoff` checks the library cells.
 - It checks every option before it draws, and refuses a missing edit cell or one that already holds geometry.
 - It leaves Magic's units, snap and box as it found them.
-- It gives the body a port on metal 1, which the capacitor array calls G.
+- It gives the body a port on metal 1, which the capacitor array calls G and the pnp array C.
 - Matched nets have the same diffusion and the same neighbours. The extracted capacitance of each matched net agrees with its partner's within 1 %, which the bench `paircap` holds for every pair cell.
 
 The bench `switchinj` measures the charge that each extracted switch leaves on 1 pF when it opens, with and without its dummies. [doc/switch.md](doc/switch.md) describes it.
@@ -30,6 +31,8 @@ The bench `switchinj` measures the charge that each extracted switch leaves on 1
 The bench `caparray` measures the extracted capacitor arrays: the ratio error and DNL of the three binary-weighted arrays and the match and strays of the floating pairs. [doc/capacitor_bench.md](doc/capacitor_bench.md) describes it.
 
 The benches `mirror` and `mirrorcap` measure the extracted mirror cells: the systematic ratio error and the devices' headroom, and the capacitance match of the inner nets X and Y per unit. [doc/mirror_bench.md](doc/mirror_bench.md) describes them.
+
+The bench `pnparray` measures ΔVBE of each extracted pnp array with equal emitter currents in both groups, against (kT/q) ln 8 at each corner's temperature. [doc/pnparray.md](doc/pnparray.md) describes it.
 
 ## Set-up
 
