@@ -21,7 +21,8 @@ build/gds/%.gds: cells/table.tsv cells/build.tcl $(PACKAGE)
 	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
 
 # Write the schematic netlists from the same table
-schematics: build/schematic/.done build/benches/paircap.sp build/benches/caparray.sp build/benches/switchinj.sp build/benches/mirror.sp
+schematics: build/schematic/.done build/benches/paircap.sp build/benches/caparray.sp build/benches/switchinj.sp \
+	build/benches/mirror.sp build/benches/pnparray.sp build/benches/resarray.sp
 
 build/schematic/.done: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py
 	python3 cells/schematic.py build/schematic
@@ -43,6 +44,14 @@ build/benches/switchinj.sp: cells/table.tsv cells/table.py benches/switchinj_dec
 build/benches/mirror.sp: cells/table.tsv cells/table.py benches/mirror_deck.py
 	python3 benches/mirror_deck.py $@
 
+# Write the pnp array deck, which signoff runs, from the same table
+build/benches/pnparray.sp: cells/table.tsv cells/table.py benches/pnparray_deck.py
+	python3 benches/pnparray_deck.py $@
+
+# Write the resistor array deck, which signoff runs, from the same table
+build/benches/resarray.sp: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py benches/resarray_deck.py
+	python3 benches/resarray_deck.py $@
+
 # Install the Python packages that the checks and tests import
 venv: $(VENV)/.done
 
@@ -59,9 +68,3 @@ test: layouts schematics venv
 
 clean:
 	rm -rf build
-
-# Write the resistor array deck, which signoff runs, from the same table
-schematics: build/benches/resarray.sp
-
-build/benches/resarray.sp: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py benches/resarray_deck.py
-	python3 benches/resarray_deck.py $@

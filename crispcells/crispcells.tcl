@@ -6,7 +6,7 @@ namespace eval crispcells {
 }
 
 # Load shared helpers, then one file a primitive family
-foreach part {options draw ring rows pair mos mirror caparray switch resarray} {
+foreach part {options draw ring rows pair mos mirror caparray switch resarray pnparray} {
     source [file join $crispcells::here $part.tcl]
 }
 

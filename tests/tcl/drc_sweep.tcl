@@ -364,6 +364,13 @@ set sweep::status [catch {
     sweep::resarray -width 5.73 -length 100 -segments 32 -taps {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31} -dummies 4
     sweep::resarray -width 0.35 -length 100 -segments 32 -taps 16 -dummies 4
 
+    # Sweep the pnp array over both devices and every number of dummy rings
+    foreach device {pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40} {
+        foreach rings {1 2 3} {
+            sweep::check pnparray [list -device $device -ratio 8 -dummy_ring $rings]
+        }
+    }
+
     if {$sweep::passed + $sweep::failed == 0} {
         error "no case ran"
     }
