@@ -59,3 +59,12 @@ test: layouts schematics venv
 
 clean:
 	rm -rf build
+
+# Sweep the kit's transistors into the gm/ID tables, which frontend/tables must equal
+.PHONY: tables
+tables: build/tables/.done
+schematics: build/tables/.done
+
+build/tables/.done: frontend/sizing/sweep.py frontend/sizing/kit.py $(VENV)/.done
+	$(PYTHON) -m frontend.sizing.sweep build/tables
+	@touch $@

@@ -1,0 +1,4 @@
+"""gm/ID sizing."""
+
+from .size import Point, Sized, SizingError, size, worst
+from .table import Table, TableError, Tables

@@ -1,0 +1,93 @@
+"""gm/ID sizing command."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import bias, kit
+from .size import FINGER_LIMIT, SizingError, size, worst
+from .table import Tables
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+TABLES = ROOT / "frontend" / "tables"
+
+# Least Vds - Vdsat in V that the bias block's operating-point bench accepts
+HEADROOM = 0.05
+
+
+def bias_table(tables):
+    """Print the bias block's devices at every corner and return the exit status."""
+    print(f"sizing: fe_bias devices from {tables.folder}")
+    print(f"| device | kit device | W (um) | L (um) | fingers | Vds (V) | corner | ID (uA) | gm/ID (1/V) "
+          f"| Vgs (V) | Vdsat (V) | Vds - Vdsat (mV) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    lowest = {}
+    for budget in bias.DEVICES:
+        try:
+            sized = size(tables, budget.device, budget.current, budget.length, gm_id=budget.gm_id)
+        except SizingError as problem:
+            print(f"sizing: FAIL: {budget.name}: {problem}")
+            return 1
+        headroom = sized.headroom(budget.vds)
+        for index, corner in enumerate(kit.CORNERS):
+            point = sized.points[corner.name]
+            first = (f"{budget.name} | {budget.device} | {sized.width:g} | {sized.length:g} | "
+                     f"{sized.fingers} x {sized.finger_width:g} | {budget.vds:g}" if index == 0 else " | | | | |")
+            print(f"| {first} | {corner.name} | {point.current * 1e6:.2f} | {point.gm_id:.1f} "
+                  f"| {point.vgs:.3f} | {point.vdsat:.3f} | {headroom[corner.name] * 1e3:.0f} |")
+        lowest[budget.name] = worst(headroom)
+
+    # Name the worst corner of each device, and any below the bench's floor
+    print()
+    for name, (corner, value) in lowest.items():
+        print(f"sizing: {name}: least Vds - Vdsat {value * 1e3:.0f} mV at {corner}")
+    short = [name for name, (_, value) in lowest.items() if value < HEADROOM]
+    print(f"sizing: devices below {HEADROOM * 1e3:.0f} mV of Vds - Vdsat: {', '.join(short) or 'none'}")
+    return 0
+
+
+def device_table(tables, options):
+    """Print one device's size and its point at every corner, and return the exit status."""
+    try:
+        sized = size(tables, options.device, options.current, options.length, gm_id=options.gm_id,
+                     gm=options.gm, vdsat=options.vdsat, finger_limit=options.finger_limit)
+    except SizingError as problem:
+        print(f"sizing: FAIL: {problem}")
+        return 1
+    print(f"{sized.device}: W {sized.width:g} um, L {sized.length:g} um, "
+          f"{sized.fingers} fingers of {sized.finger_width:g} um")
+    print("| corner | ID (uA) | gm/ID (1/V) | gm (uS) | gds (uS) | Cgg (fF) | fT (GHz) | Vdsat (V) | Vgs (V) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for corner in kit.CORNERS:
+        point = sized.points[corner.name]
+        print(f"| {corner.name} | {point.current * 1e6:.3g} | {point.gm_id:.1f} | {point.gm * 1e6:.3g} "
+              f"| {point.gds * 1e6:.3g} | {point.cgg * 1e15:.3g} | {point.ft * 1e-9:.3g} "
+              f"| {point.vdsat:.3f} | {point.vgs:.3f} |")
+    return 0
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m frontend.sizing",
+                                     description="Size devices from the gm/ID tables.")
+    parser.add_argument("--tables", default=str(TABLES), help="folder of the tables")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bias", help="size the bias block's devices")
+    one = commands.add_parser("device", help="size one device")
+    one.add_argument("device", help="kit device, e.g. nfet_01v8")
+    one.add_argument("--current", type=float, required=True, help="drain current in A")
+    one.add_argument("--length", type=float, required=True, help="L in um")
+    budget = one.add_mutually_exclusive_group(required=True)
+    budget.add_argument("--gm-id", type=float, help="gm/ID in 1/V")
+    budget.add_argument("--gm", type=float, help="gm in S")
+    budget.add_argument("--vdsat", type=float, help="Vdsat in V")
+    one.add_argument("--finger-limit", type=float, default=FINGER_LIMIT, help="widest finger in um")
+    options = parser.parse_args(arguments)
+
+    tables = Tables(options.tables)
+    if options.command == "bias":
+        return bias_table(tables)
+    return device_table(tables, options)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

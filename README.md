@@ -80,3 +80,7 @@ A bad option value stops the call with an error that names the option and its al
 | `doc/` | user guide pages, the design review, and the capacitor array's plan view with its generator `doc/plot_caparray.py` |
 
 Built files go to `build/` and are never committed.
+
+## gm/ID sizing
+
+The front end's transistors are sized by hand from gm/ID tables of nfet_01v8, pfet_01v8 and their lvt variants at the three corners, committed in `frontend/tables/` with their generator. `make tables` rebuilds them from the kit's models, and `make schematics` builds them too. The package `frontend.sizing` sizes a device from them, and `python3 -m frontend.sizing bias` prints the bias block's starting devices at every corner. [doc/sizing.md](doc/sizing.md) describes the tables, the sizing code and the bias devices.
