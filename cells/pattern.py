@@ -155,9 +155,39 @@ def mirror_row(ratio, fingers, dummies):
     return ends + (ends + ends).join(unit * size for unit in units) + ends
 
 
-# Source and drain of each unit in the mirror row and the cascode row
-MIRROR_NETS = {"I": ("S", "X"), "O": ("S", "Y")}
-CASCODE_NETS = {"I": ("X", "IN"), "O": ("Y", "OUT")}
+def mirror_nodes(ratio, fingers, dummies):
+    """Row of a mirror by node: X for a finger of the input unit, Y1 to YN for the output units, d for a dummy.
+
+    The node is the unit's cascode source and mirror drain. With an even
+    ratio the output islands are Y1 to YN from the left. With an odd
+    ratio output unit k has its left half k-th from the left end and its
+    right half k-th from the right end.
+    """
+    row = mirror_row(ratio, fingers, dummies)
+    outputs = [f"Y{unit}" for unit in range(1, ratio + 1)]
+    if ratio % 2 == 0:
+        names = outputs[:ratio // 2] + ["X"] + outputs[ratio // 2:]
+    else:
+        names = outputs + ["X", "X"] + outputs[::-1]
+
+    # Give each finger the name of its island
+    nodes, island = [], -1
+    for position, label in enumerate(row):
+        if label == "d":
+            nodes.append("d")
+            continue
+        if position == 0 or row[position - 1] == "d":
+            island += 1
+        nodes.append(names[island])
+    return nodes
+
+
+def mirror_nets(nodes):
+    """Source and drain of each unit in the mirror row and in the cascode row, keyed by its node."""
+    units = {node for node in nodes if node != "d"}
+    mirror = {unit: ("S", unit) for unit in units}
+    cascode = {unit: (unit, "IN" if unit == "X" else "OUT") for unit in units}
+    return mirror, cascode
 
 
 def pnparray_grid(dummy_ring):

@@ -120,17 +120,18 @@ MIRROR_PORTS = "IN OUT VC S B"
 def mirror(cell, options):
     """A cascoded mirror: the mirror row, gates on IN, then the cascode row, gates on VC.
 
-    X joins the input unit's cascode sources to its mirror drains, and Y
-    those of the output units; both are internal nets. Every dummy has
-    its gate on S.
+    Each unit's cascode sources and mirror drains are its own internal
+    node, X for the input unit and Y1 to YN for the output units. Every
+    dummy has its gate on S.
     """
     model = f"sky130_fd_pr__{options['device']}"
-    row = pattern.mirror_row(int(options["ratio"]), int(options["fingers"]), int(options.get("dummies", "1")))
+    nodes = pattern.mirror_nodes(int(options["ratio"]), int(options["fingers"]), int(options.get("dummies", "1")))
+    mirror_nets, cascode_nets = pattern.mirror_nets(nodes)
     lines = [f"* {cell}: written by cells/schematic.py from cells/table.tsv", f".subckt {cell} {MIRROR_PORTS}"]
-    lines += row_devices(row, pattern.island_strips(row, pattern.MIRROR_NETS, "S"), "IN", "S", model,
+    lines += row_devices(nodes, pattern.island_strips(nodes, mirror_nets, "S"), "IN", "S", model,
                          f"w={options['w']} l={options['l']}", 1)
-    lines += row_devices(row, pattern.island_strips(row, pattern.CASCODE_NETS, "S"), "VC", "S", model,
-                         f"w={options['w']} l={options['cascode_l']}", len(row) + 1)
+    lines += row_devices(nodes, pattern.island_strips(nodes, cascode_nets, "S"), "VC", "S", model,
+                         f"w={options['w']} l={options['cascode_l']}", len(nodes) + 1)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

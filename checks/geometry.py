@@ -759,12 +759,38 @@ def check_mos(cell, options, extraction, layout, top):
     return problems, {"fingers": len(groups["M"]), "rows": len(row_list)}
 
 
-MIRROR_KINDS = {
-    "mirror I": ("IN", {"S", "X"}),
-    "mirror O": ("IN", {"S", "Y"}),
-    "cascode I": ("VC", {"X", "IN"}),
-    "cascode O": ("VC", {"Y", "OUT"}),
-}
+def mirror_kinds(ratio):
+    """Gate and channel nets of each kind of mirror finger, by row and by its unit's node."""
+    kinds = {}
+    for node in ["X"] + [f"Y{unit}" for unit in range(1, ratio + 1)]:
+        kinds[f"mirror {node}"] = ("IN", {"S", node})
+        kinds[f"cascode {node}"] = ("VC", {node, "IN" if node == "X" else "OUT"})
+    return kinds
+
+
+def mirror_groups(ratio):
+    """Output units whose centroid must be the input unit's: each unit of an odd ratio, whose halves lie on both
+    sides, and each unit with its mirror image of an even ratio."""
+    if ratio % 2:
+        return [(f"Y{unit}",) for unit in range(1, ratio + 1)]
+    return [(f"Y{unit}", f"Y{ratio + 1 - unit}") for unit in range(1, ratio // 2 + 1)]
+
+
+def check_nodes(row, wanted, kind_of, row_name):
+    """Compare the node of each island's fingers in one row with the pattern's, island by island."""
+    problems, island = [], 0
+    for start in range(len(wanted)):
+        if wanted[start] == "d" or (start > 0 and wanted[start - 1] != "d"):
+            continue
+        island += 1
+        end = start
+        while end < len(wanted) and wanted[end] != "d":
+            end += 1
+        found = sorted({kind_of[id(device)].split()[-1] for device in row[start:end]} - {"dummy"})
+        if found != [wanted[start]]:
+            problems.append(f"island {island} from the left of the {row_name} row holds fingers of {' and '.join(found) or 'no unit'} "
+                            f"where the pattern gives {wanted[start]}")
+    return problems
 
 
 def check_mirror(cell, options, extraction, layout, top):
@@ -773,25 +799,27 @@ def check_mirror(cell, options, extraction, layout, top):
         numbers = table_numbers(options, [("w", "real", None), ("l", "real", None), ("cascode_l", "real", None),
                                           ("ratio", "int", None), ("fingers", "int", None), ("dummies", "int", "1")])
         wanted = pattern.mirror_row(numbers["ratio"], numbers["fingers"], numbers["dummies"])
+        wanted_nodes = pattern.mirror_nodes(numbers["ratio"], numbers["fingers"], numbers["dummies"])
     except (GeometryError, pattern.PatternError) as problem:
         return [str(problem)], {}
     if not extraction.devices:
         return ["the extraction lists no devices"], {}
-    groups, problems = classify_rows(extraction.devices, MIRROR_KINDS)
+    kinds = mirror_kinds(numbers["ratio"])
+    groups, problems = classify_rows(extraction.devices, kinds)
 
-    # Count the fingers of each unit in both rows
-    for name, (gate, channel) in MIRROR_KINDS.items():
-        count = numbers["fingers"] * (1 if name.endswith("I") else numbers["ratio"])
-        unit = "input unit" if name.endswith("I") else "output units"
-        where = f"{name.split()[0]} fingers of the {unit} (gate {gate}, channel {' and '.join(sorted(channel))})"
+    # Count the fingers of each unit in both rows, each unit on its own node
+    for name, (gate, channel) in kinds.items():
+        row_name, node = name.split()
+        unit = "the input unit X" if node == "X" else f"output unit {node}"
+        where = f"{row_name} fingers of {unit} (gate {gate}, channel {' and '.join(sorted(channel))})"
         if not groups[name]:
             problems.append(f"no {where} found")
-        elif len(groups[name]) != count:
-            problems.append(f"{len(groups[name])} {where} found where the table gives {count}")
+        elif len(groups[name]) != numbers["fingers"]:
+            problems.append(f"{len(groups[name])} {where} found where the table gives {numbers['fingers']}")
 
     # Check the sizes: the mirror row has l, the cascode row cascode_l
     w, step = numbers["w"], extraction.step
-    for name in MIRROR_KINDS:
+    for name in kinds:
         length = numbers["l"] if name.startswith("mirror") else numbers["cascode_l"]
         problems += check_size_list(groups[name], f"{name.split()[0]} finger", w, length, step)
     row_list = rows([device for group in groups.values() for device in group])
@@ -806,31 +834,37 @@ def check_mirror(cell, options, extraction, layout, top):
                          if check_size_list([device], "dummy", w, numbers["cascode_l"], step)]
 
     # Read each row, the cascode row on top, against the declared pattern
-    names = {key: "d" if name == "dummy" else name[-1] for key, name in kind_of.items()}
+    names = {key: "d" if name == "dummy" else ("I" if name.endswith(" X") else "O") for key, name in kind_of.items()}
     problems += check_rows(row_list, names, [wanted, wanted], "d")
     if len(row_list) == 2:
         for row, kind, other in ((row_list[0], "mirror", "cascode"), (row_list[1], "cascode", "mirror")):
             for device in row:
                 if kind_of[id(device)].startswith(other):
                     problems.append(f"a {other} finger at ({device.x:.3f}, {device.y:.3f}) lies in the {kind} row")
+            if len(row) == len(wanted_nodes):
+                problems += check_nodes(row, wanted_nodes, kind_of, kind)
 
-    # Compare the centroid of the output units with the input unit's in each row
+    # Compare the centroid of each output unit, with its mirror image for an even ratio, with the input unit's
     figures = {"rows": len(row_list)}
     worst = None
     for kind in ("mirror", "cascode"):
-        inputs, outputs = groups[f"{kind} I"], groups[f"{kind} O"]
-        if inputs and outputs:
+        inputs = groups[f"{kind} X"]
+        for group in mirror_groups(numbers["ratio"]):
+            outputs = [device for node in group for device in groups[f"{kind} {node}"]]
+            if not inputs or not outputs:
+                continue
             (ix, iy), (ox, oy) = centroid(inputs), centroid(outputs)
             offset = ((ix - ox) ** 2 + (iy - oy) ** 2) ** 0.5 * 1000
             worst = offset if worst is None else max(worst, offset)
             if offset > CENTROID_LIMIT_NM + 1e-9:
-                problems.append(f"the centroid of the output units in the {kind} row is {offset:.1f} nm from the input unit's, "
+                units = f"output units {' and '.join(group)}" if len(group) > 1 else f"output unit {group[0]}"
+                problems.append(f"the centroid of {units} in the {kind} row is {offset:.1f} nm from the input unit's, "
                                 f"more than {CENTROID_LIMIT_NM:g} nm")
     if worst is not None:
         figures["centroid_offset_nm"] = worst
 
     # Check the ring, or the tap bands without one
-    fingers = [device for name in MIRROR_KINDS for device in groups[name]]
+    fingers = [device for name in kinds for device in groups[name]]
     problems += check_body(options, layout, top, fingers)
     return problems, figures
 

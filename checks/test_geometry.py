@@ -832,42 +832,96 @@ def test_mirror_library_cells_pass(capsys):
 
 
 def test_mirror_moved_unit_fails_with_hand_offset(tmp_path, capsys):
-    """The rightmost output unit of the mirror row moves 0.2 um right: its two of eight fingers move the centroid 50 nm."""
+    """Output unit Y4, the rightmost of the mirror row, moves 0.2 um right: its two fingers move the centroid of Y1 and Y4 by 100 nm."""
     extraction, _ = copy_cell(MIRROR, tmp_path)
-    unit = mirror_fingers(extraction, "IN", "Y")[-2:]
+    unit = mirror_fingers(extraction, "IN", "Y4")
+    assert len(unit) == 2
     edit_at(extraction, unit, lambda line: shift(line, 40))
     code, output = run(capsys, tmp_path, MIRROR)
     assert code == 1, output
-    assert "the centroid of the output units in the mirror row is 50.0 nm from the input unit's, more than 5 nm" in output
+    assert "the centroid of output units Y1 and Y4 in the mirror row is 100.0 nm from the input unit's, more than 5 nm" in output
+    assert "Y2 and Y3" not in output
     assert "cascode row is" not in output
 
 
-@pytest.mark.parametrize("row, gate, net", [("mirror", "IN", "Y"), ("cascode", "VC", "OUT")])
-@pytest.mark.parametrize("units, fails", [(8, False), (9, True)])
-def test_mirror_centroid_at_the_limit(tmp_path, capsys, row, gate, net, units, fails):
-    """One output finger of eight moves by 5 nm steps: 8 give 5 nm and pass, 9 give 5.625 nm and fail."""
+@pytest.mark.parametrize("row, gate", [("mirror", "IN"), ("cascode", "VC")])
+@pytest.mark.parametrize("units, fails", [(4, False), (5, True)])
+def test_mirror_centroid_at_the_limit(tmp_path, capsys, row, gate, units, fails):
+    """One finger of the four of Y1 and Y4 moves by 5 nm steps: 4 give 5 nm and pass, 5 give 6.25 nm and fail."""
     extraction, _ = copy_cell(MIRROR, tmp_path)
-    target = mirror_fingers(extraction, gate, net)[0]
+    target = mirror_fingers(extraction, gate, "Y1")[0]
     edit_at(extraction, [target], lambda line: shift(line, units))
     code, output = run(capsys, tmp_path, MIRROR)
     assert code == (1 if fails else 0), output
     if fails:
-        assert f"the centroid of the output units in the {row} row is 5.6 nm from the input unit's" in output
+        assert re.search(rf"the centroid of output units Y1 and Y4 in the {row} row is 6\.[23] nm from the input unit's", output)
     else:
         assert "centroid_offset_nm 5.0" in output
 
 
+@pytest.mark.parametrize("first, second", [(("IN", "Y1"), ("IN", "Y2")), (("IN", "Y2"), ("IN", "Y1")),
+                                           (("IN", "Y1"), ("VC", "Y2")), (("VC", "Y2"), ("IN", "Y1"))])
+def test_mirror_worst_centroid_is_reported(tmp_path, capsys, first, second):
+    """One finger of the first unit moves 4 steps and one of the second 2: the figure is the larger, 5 nm, either way round."""
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    for (gate, node), units in ((first, 4), (second, 2)):
+        target = mirror_fingers(extraction, gate, node)[0]
+        edit_at(extraction, [target], lambda line, units=units: shift(line, units))
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 0, output
+    assert "centroid_offset_nm 5.0" in output
+
+
+def test_mirror_unit_of_an_odd_ratio_is_checked_alone(tmp_path, capsys):
+    """In 1:3, the right half of Y2 moves 20 nm right: Y2's centroid moves 10 nm, and no other unit's."""
+    cell = "mirror_corner_wide"
+    extraction, _ = copy_cell(cell, tmp_path)
+    half = [device for device in mirror_fingers(extraction, "IN", "Y2") if device.x > 0]
+    assert len(half) == 8
+    edit_at(extraction, half, lambda line: shift(line, 4))
+    code, output = run(capsys, tmp_path, cell)
+    assert code == 1, output
+    assert "the centroid of output unit Y2 in the mirror row is 10.0 nm from the input unit's, more than 5 nm" in output
+    assert "unit Y1 " not in output and "unit Y3 " not in output
+
+
 def test_mirror_input_and_output_swapped_fail(tmp_path, capsys):
-    """The input unit of the mirror row trades nets with the output unit on its right."""
+    """The input unit of the mirror row trades nodes with output unit Y3 on its right."""
     extraction, _ = copy_cell(MIRROR, tmp_path)
     inputs = mirror_fingers(extraction, "IN", "X")
-    outputs = [device for device in mirror_fingers(extraction, "IN", "Y") if device.x > 0][:2]
-    edit_at(extraction, inputs, lambda line: set_nets(line, {"X": "Y"}))
-    edit_at(extraction, outputs, lambda line: set_nets(line, {"Y": "X"}))
+    outputs = mirror_fingers(extraction, "IN", "Y3")
+    edit_at(extraction, inputs, lambda line: set_nets(line, {"X": "Y3"}))
+    edit_at(extraction, outputs, lambda line: set_nets(line, {"Y3": "X"}))
     code, output = run(capsys, tmp_path, MIRROR)
     assert code == 1, output
     assert "row 2 from the top reads dOOddOOddOOddIIddOOd where the table's pattern gives dOOddOOddIIddOOddOOd" in output
-    assert "the centroid of the output units in the mirror row is" in output
+    assert "the centroid of output units Y2 and Y3 in the mirror row is" in output
+
+
+def test_mirror_islands_of_two_outputs_swapped_fail(tmp_path, capsys):
+    """Y1 and Y2 trade nodes in the mirror row: the counts and the row's reading stay, the islands' nodes don't."""
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    first, second = mirror_fingers(extraction, "IN", "Y1"), mirror_fingers(extraction, "IN", "Y2")
+    edit_at(extraction, first, lambda line: set_nets(line, {"Y1": "Y2"}))
+    edit_at(extraction, second, lambda line: set_nets(line, {"Y2": "Y1"}))
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert "island 1 from the left of the mirror row holds fingers of Y2 where the pattern gives Y1" in output
+    assert "island 2 from the left of the mirror row holds fingers of Y1 where the pattern gives Y2" in output
+    assert "cascode row holds" not in output
+    assert "found where the table gives" not in output
+
+
+def test_mirror_finger_on_another_unit_fails(tmp_path, capsys):
+    """One mirror finger of Y1 has its drain on Y2."""
+    extraction, _ = copy_cell(MIRROR, tmp_path)
+    target = mirror_fingers(extraction, "IN", "Y1")[0]
+    edit_at(extraction, [target], lambda line: set_nets(line, {"Y1": "Y2"}))
+    code, output = run(capsys, tmp_path, MIRROR)
+    assert code == 1, output
+    assert "1 mirror fingers of output unit Y1 (gate IN, channel S and Y1) found where the table gives 2" in output
+    assert "3 mirror fingers of output unit Y2 (gate IN, channel S and Y2) found where the table gives 2" in output
+    assert "island 1 from the left of the mirror row holds fingers of Y1 and Y2 where the pattern gives Y1" in output
 
 
 @pytest.mark.parametrize("end", ["left", "right"])
@@ -943,12 +997,12 @@ def test_mirror_table_of_other_sizes_fails(tmp_path, capsys, options, part, coun
 
 def test_mirror_cascode_finger_in_the_mirror_row_fails(tmp_path, capsys):
     extraction, _ = copy_cell(MIRROR, tmp_path)
-    target = mirror_fingers(extraction, "IN", "Y")[0]
+    target = mirror_fingers(extraction, "IN", "Y1")[0]
     edit_at(extraction, [target], lambda line: set_nets(line, {"IN": "VC", "S": "OUT"}))
     code, output = run(capsys, tmp_path, MIRROR)
     assert code == 1, output
     assert f"a cascode finger at {place_of(extraction, target)} lies in the mirror row" in output
-    assert "9 cascode fingers of the output units (gate VC, channel OUT and Y) found where the table gives 8" in output
+    assert "3 cascode fingers of output unit Y1 (gate VC, channel OUT and Y1) found where the table gives 2" in output
 
 
 def test_mirror_without_its_x_label_fails(tmp_path, capsys):
@@ -957,7 +1011,7 @@ def test_mirror_without_its_x_label_fails(tmp_path, capsys):
     edit_devices(extraction, lambda device, line: set_nets(line, {"X": "a_0_12#"}))
     code, output = run(capsys, tmp_path, MIRROR)
     assert code == 1, output
-    assert "no mirror fingers of the input unit (gate IN, channel S and X) found" in output
+    assert "no mirror fingers of the input unit X (gate IN, channel S and X) found" in output
     assert "belongs to no part of the cell" in output
 
 
@@ -1017,8 +1071,13 @@ def test_row_patterns_are_those_of_the_layout():
     assert pattern.mirror_row(2, 4, 2) == "ddOOOOddddIIIIddddOOOOdd"
     assert pattern.mirror_row(1, 4, 1) == "dOOddIIddIIddOOd"
     assert pattern.mirror_row(3, 4, 1) == "dOOddOOddOOddIIddIIddOOddOOddOOd"
-    assert pattern.island_strips(pattern.mirror_row(2, 2, 1), pattern.CASCODE_NETS, "S") == \
-        "S Y OUT Y S X IN X S Y OUT Y S".split()
+    assert "".join(pattern.mirror_nodes(4, 2, 1)) == "dY1Y1ddY2Y2ddXXddY3Y3ddY4Y4d"
+    assert " ".join(pattern.mirror_nodes(3, 4, 1)) == \
+        "d Y1 Y1 d d Y2 Y2 d d Y3 Y3 d d X X d d X X d d Y3 Y3 d d Y2 Y2 d d Y1 Y1 d"
+    nodes = pattern.mirror_nodes(2, 2, 1)
+    mirror_nets, cascode_nets = pattern.mirror_nets(nodes)
+    assert pattern.island_strips(nodes, mirror_nets, "S") == "S S Y1 S S S X S S S Y2 S S".split()
+    assert pattern.island_strips(nodes, cascode_nets, "S") == "S Y1 OUT Y1 S X IN X S Y2 OUT Y2 S".split()
     with pytest.raises(pattern.PatternError):
         pattern.mirror_row(3, 2, 1)
 

@@ -21,6 +21,12 @@ namespace eval crispcells {
         tap_space 0.27 \
         wide_metal_space 0.28 \
         metal1_hole_area 0.14 \
+        via2_size 0.28 \
+        via2_metal2_extension 0.045 \
+        via2_metal3_extension 0.025 \
+        via3_size 0.32 \
+        metal3_space 0.3 \
+        wide_metal3_space 0.4 \
         latchup_reach 14]
 }
 
@@ -113,6 +119,20 @@ proc crispcells::paint_via1 {x y {height 0}} {
         [expr {$x + $half + $more}] [expr {$y + $half_height}]
     paint_rect via1 [expr {$x - $half}] [expr {$y - $half_height}] \
         [expr {$x + $half}] [expr {$y + $half_height}]
+}
+
+# Draw a via2 with the metal 2 and metal 3 it needs.
+# Metal 2 runs 0.045 um further along x, which suits a vertical metal 2
+# wire crossing a horizontal metal 3 one.
+proc crispcells::paint_via2 {x y} {
+    variable rule
+    set half [expr {[dict get $rule via2_size] / 2.0}]
+    set more [dict get $rule via2_metal2_extension]
+    set round [dict get $rule via2_metal3_extension]
+    paint_rect m2 [expr {$x - $half - $more}] [expr {$y - $half}] [expr {$x + $half + $more}] [expr {$y + $half}]
+    paint_rect m3 [expr {$x - $half - $round}] [expr {$y - $half - $round}] \
+        [expr {$x + $half + $round}] [expr {$y + $half + $round}]
+    paint_rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Label a port on a box in um

@@ -206,7 +206,7 @@ proc crispcells::trunk_places {row_edge left right} {
     return [list $places [expr {$first + ($count - 1) * $step + $trunk / 2.0}]]
 }
 
-# Draw one row of fingers centred on x = 0 at height y.
+# Draw one row of fingers centred on x = centre at height y.
 # name: the row's part of its instances' names.
 # row: the labels left to right, d for a dummy.
 # strips: the net of each diffusion strip, left to right.
@@ -219,8 +219,9 @@ proc crispcells::trunk_places {row_edge left right} {
 #   bottom and top with {left right}.
 # reach: the slot, bottom or top, that the dummies' ties also join, or
 #   empty when they are tied to the source through the metal 2 levels only.
+# centre: the x of the row's centre.
 # Return the outer edges of the two gate slots.
-proc crispcells::draw_row {geometry name y row strips levels gates slots {reach ""}} {
+proc crispcells::draw_row {geometry name y row strips levels gates slots {reach ""} {centre 0}} {
     variable finger
     variable rule
     dict with geometry {}
@@ -231,7 +232,7 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
 
     # Place fingers and dummies
     for {set position 0} {$position < $positions} {incr position} {
-        set x [finger_x $position $positions $pitch]
+        set x [expr {$centre + [finger_x $position $positions $pitch]}]
         set kind [expr {[lindex $row $position] eq "d" ? "dummy" : "finger"}]
         add_instance $cell ${kind}_${name}_$position $x $y
     }
@@ -250,7 +251,7 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
         set to [lindex $runs end 0]
     }
     for {set position $from} {$position < $to} {incr position} {
-        set x [finger_x $position $positions $pitch]
+        set x [expr {$centre + [finger_x $position $positions $pitch]}]
         foreach sign {1 -1} {
             paint_rect m1 [expr {$x - $pad_width / 2.0}] [expr {$y + $sign * $pad - $pad_half}] \
                 [expr {$x + $pad_width / 2.0}] [expr {$y + $sign * $pad + $pad_half}]
@@ -260,7 +261,7 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
     # Join each diffusion strip to the metal 2 runs of its net
     set via_offsets [dict create]
     for {set strip 0} {$strip <= $positions} {incr strip} {
-        set x [strip_x $strip $positions $pitch]
+        set x [expr {$centre + [strip_x $strip $positions $pitch]}]
         set net [lindex $strips $strip]
         dict set via_offsets $strip {}
         foreach offset $offsets level $levels {
@@ -272,16 +273,28 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
                 }
             }
         }
+
+        # Fill the metal 1 between the vias of neighbouring levels, whose
+        # ends would otherwise leave a notch narrower than the spacing
+        set half [expr {[dict get $rule via_size] / 2.0}]
+        foreach below [lrange [dict get $via_offsets $strip] 0 end-1] \
+                above [lrange [dict get $via_offsets $strip] 1 end] {
+            set gap [expr {$above - $below - $strip_height - 2 * [dict get $rule via_extension]}]
+            if {$gap < [dict get $rule metal_space] - 1e-9} {
+                paint_rect m1 [expr {$x - $half}] [expr {$y + $below + $strip_height / 2.0}] \
+                    [expr {$x + $half}] [expr {$y + $above - $strip_height / 2.0}]
+            }
+        }
     }
 
     # Run the metal 2 strips, with their vias to the trunks
     foreach offset $offsets level $levels {
-        set centre [expr {$y + $offset}]
+        set level_y [expr {$y + $offset}]
         foreach run $level {
             lassign $run net left right trunks
-            paint_rect m2 $left [expr {$centre - $strip_height / 2.0}] $right [expr {$centre + $strip_height / 2.0}]
+            paint_rect m2 $left [expr {$level_y - $strip_height / 2.0}] $right [expr {$level_y + $strip_height / 2.0}]
             foreach x $trunks {
-                paint_via1 $x $centre $strip_height
+                paint_via1 $x $level_y $strip_height
             }
         }
     }
@@ -291,16 +304,16 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
     # row has the strips between its dummies.
     foreach run $runs {
         lassign $run from to
-        set blob_left [expr {[finger_x $from $positions $pitch] - $stub_half}]
-        set blob_right [expr {[finger_x $to $positions $pitch] + $stub_half}]
+        set blob_left [expr {$centre + [finger_x $from $positions $pitch] - $stub_half}]
+        set blob_right [expr {$centre + [finger_x $to $positions $pitch] + $stub_half}]
         set first_strip [expr {$from + 1}]
         set last_strip $to
         if {$from == 0} {
-            set blob_left [expr {[strip_x 0 $positions $pitch] - $column_half}]
+            set blob_left [expr {$centre + [strip_x 0 $positions $pitch] - $column_half}]
             set first_strip 0
         }
         if {$to == $positions - 1} {
-            set blob_right [expr {[strip_x $positions $positions $pitch] + $column_half}]
+            set blob_right [expr {$centre + [strip_x $positions $positions $pitch] + $column_half}]
             set last_strip $positions
         }
         foreach sign {1 -1} {
@@ -308,7 +321,7 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
             set inner [expr {$y + $sign * ($pad - $pad_half)}]
             paint_rect m1 $blob_left [expr {min($inner, $far)}] $blob_right [expr {max($inner, $far)}]
             for {set strip $first_strip} {$strip <= $last_strip} {incr strip} {
-                set x [strip_x $strip $positions $pitch]
+                set x [expr {$centre + [strip_x $strip $positions $pitch]}]
                 set near [expr {$y + $sign * [tie_start $half_w [dict get $via_offsets $strip] $sign $strip_height]}]
                 paint_rect m1 [expr {$x - $column_half}] [expr {min($near, $far)}] \
                     [expr {$x + $column_half}] [expr {max($near, $far)}]
@@ -340,7 +353,7 @@ proc crispcells::draw_row {geometry name y row strips levels gates slots {reach 
         paint_rect m1 $left $top_inner $right $top_outer
     }
     for {set position 0} {$position < $positions} {incr position} {
-        set x [finger_x $position $positions $pitch]
+        set x [expr {$centre + [finger_x $position $positions $pitch]}]
         set label [lindex $row $position]
         if {![dict exists $gates $label]} {
             continue

@@ -400,6 +400,14 @@ namespace eval tests {
         {crispcells::island_strips [crispcells::mirror_row 2 2 1] {I {X IN} O {Y OUT}} S} \
         {S Y OUT Y S X IN X S Y OUT Y S}
 
+    # Give every unit its own node, the halves of an odd ratio the same
+    gives "mirror nodes of 1:4" {join [crispcells::mirror_nodes 4 2 1] ""} dY1Y1ddY2Y2ddXXddY3Y3ddY4Y4d
+    gives "mirror nodes of 1:3, halves" {crispcells::mirror_nodes 3 4 1} \
+        {d Y1 Y1 d d Y2 Y2 d d Y3 Y3 d d X X d d X X d d Y3 Y3 d d Y2 Y2 d d Y1 Y1 d}
+    gives "mirror cascode strips of 1:2 by node" \
+        {crispcells::island_strips [crispcells::mirror_nodes 2 2 1] {X {X IN} Y1 {Y1 OUT} Y2 {Y2 OUT}} S} \
+        {S Y1 OUT Y1 S X IN X S Y2 OUT Y2 S}
+
     # Refuse a bad kit and device
     refuse "mirror -kit nokit" mirror [changed $mirror -kit nokit] -kit "sky130A"
     set allowed "one of nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt"
@@ -488,12 +496,14 @@ namespace eval tests {
     refuse_busy "mirror twice" mirror $mirror [list crispcells::mirror {*}$mirror] $message
     refuse_busy "mirror over a single device" mirror $mirror [list crispcells::mos -device nfet_01v8 -w 2 -l 1 -fingers 2] $message
 
-    # Give every port a label, and the internal nets X and Y
-    foreach port {IN OUT VC S B X Y} {
+    # Give every port a label, and every unit's node X and Y1 to YN
+    foreach port {IN OUT VC S B X Y1 Y2 Y3 Y4} {
         has_label "nfet mirror has label $port" mirror $mirror $port
         has_label "pfet mirror with -ring 0 has label $port" mirror [changed $mirror -device pfet_01v8 -ring 0] $port
     }
-    has_label "odd mirror has label X" mirror [changed $mirror -ratio 1 -fingers 4] X
+    foreach node {X Y1 Y2 Y3} {
+        has_label "odd mirror has label $node" mirror [changed $mirror -ratio 3 -fingers 4] $node
+    }
 }
 
 # Switch cases
