@@ -12,12 +12,12 @@ sys.path.insert(0, str(ROOT))
 from benches import mirror_deck  # noqa: E402
 from cells import table  # noqa: E402
 
-RAW = ("iref_ua", "iout_ua", "vin_v", "vc_v", "vx_v", "vy_v", "vdsat_mirror_v", "vdsat_cascode_v", "gm_id")
-LEVELS = ("vin_v", "vc_v", "vx_v", "vy_v")
+RAW = ("iref_ua", "iout_ua", "vin_v", "vc_v", "vx_v", "vdsat_mirror_v", "vdsat_cascode_v", "gm_id")
+LEVELS = ("vin_v", "vc_v", "vx_v")
 SUPPLY = "supply_v"
 
 # Match a raw figure line with any value, so that a garbled value is caught
-FIGURE = re.compile(rf"^\s*({SUPPLY}|(?:{'|'.join(RAW)})_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
+FIGURE = re.compile(rf"^\s*({SUPPLY}|(?:{'|'.join(RAW)}|vy\d+_v)_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
 
 # Largest difference between the deck's I_ref and the table's, relative
 STALE = 1e-6
@@ -25,6 +25,11 @@ STALE = 1e-6
 
 class BenchError(Exception):
     pass
+
+
+def output_levels(mirror):
+    """The raw names of the output units' nodes Y1 to YN."""
+    return tuple(f"vy{unit}_v" for unit in range(1, mirror.ratio + 1))
 
 
 def read_values(path):
@@ -58,11 +63,12 @@ def read_values(path):
 
 def cell_figures(cell, mirror, values, path):
     """Return the printed figures of one cell, nan where its operating point lies outside the supply."""
-    names = [f"{raw}_{cell}".lower() for raw in RAW]
+    outputs = output_levels(mirror)
+    names = [f"{raw}_{cell}".lower() for raw in RAW + outputs]
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"{path}: {cell}: no value for {', '.join(missing)}")
-    raw = dict(zip(RAW, (values[name] for name in names)))
+    raw = dict(zip(RAW + outputs, (values[name] for name in names)))
 
     # Refuse a deck written from another table
     expected = mirror.reference_current * 1e6
@@ -71,7 +77,7 @@ def cell_figures(cell, mirror, values, path):
                          f"{expected:.6g} uA; write the deck again")
 
     # Refuse an operating point that the supply cannot give, which an ideal source can force
-    outside = [level for level in LEVELS if raw[level] >= values[SUPPLY]]
+    outside = [level for level in LEVELS + outputs if raw[level] >= values[SUPPLY]]
     if outside:
         print(f"mirror: {cell}: {', '.join(f'{level} = {raw[level]:.6g}' for level in outside)} from the rail, "
               f"beyond the supply of {values[SUPPLY]:.6g} V, so its figures are nan", file=sys.stderr)
@@ -81,9 +87,10 @@ def cell_figures(cell, mirror, values, path):
     # Compare the output with N times the input
     error = 100 * (raw["iout_ua"] / (mirror.ratio * raw["iref_ua"]) - 1)
 
-    # Take the worse branch of each device's headroom
-    mirror_margin = 1000 * (min(raw["vx_v"], raw["vy_v"]) - raw["vdsat_mirror_v"])
-    cascode_margin = 1000 * (raw["vin_v"] - max(raw["vx_v"], raw["vy_v"]) - raw["vdsat_cascode_v"])
+    # Take the worst unit of each device's headroom
+    nodes = [raw["vx_v"]] + [raw[level] for level in outputs]
+    mirror_margin = 1000 * (min(nodes) - raw["vdsat_mirror_v"])
+    cascode_margin = 1000 * (raw["vin_v"] - max(nodes) - raw["vdsat_cascode_v"])
     return {
         f"ratio_error_pct_{cell}": abs(error),
         f"ratio_error_signed_pct_{cell}": error,

@@ -20,9 +20,9 @@ DENSITY = {
     "pfet_01v8_lvt": 0.25e-6,
 }
 
-# Level of X and Y from the rail in V.
+# Level of the units' nodes X and Y1 to YN from the rail in V.
 # A diode-connected copy of the cascode unit, carrying I_ref with its source
-# at this level, sets VC, so the cell's cascodes put X and Y there too.
+# at this level, sets VC, so the cell's cascodes put every node there too.
 LEVEL = 0.3
 
 
@@ -163,7 +163,7 @@ def measures(cell, mirror):
         ("vin_v", level(node["in"])),
         ("vc_v", level(node["vc"])),
         ("vx_v", level(f"x{name}.x")),
-        ("vy_v", level(f"x{name}.y")),
+        *((f"vy{unit}_v", level(f"x{name}.y{unit}")) for unit in range(1, mirror.ratio + 1)),
         ("vdsat_mirror_v", f"abs({probe(mirror, f'replica_{name}_mirror', 'vdsat')})"),
         ("vdsat_cascode_v", f"abs({probe(mirror, f'replica_{name}_cascode', 'vdsat')})"),
         ("gm_id", f"abs({probe(mirror, f'replica_{name}_mirror', 'gm')} / {probe(mirror, f'replica_{name}_mirror', 'id')})"),

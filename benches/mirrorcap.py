@@ -14,13 +14,12 @@ from benches import mirror_deck  # noqa: E402
 from cells import table  # noqa: E402
 
 FREQUENCY = 1e6
-MATCHED = ("X", "Y")
 
-# Hold X and Y where the ratio bench puts them
+# Hold the units' nodes where the ratio bench puts them
 LEVEL = mirror_deck.LEVEL
 
 # Match a capacitance line with any value, so that a garbled value is caught
-FIGURE = re.compile(r"^\s*(cap_ff_[xy]_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*(cap_ff_(?:x|y\d+)_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
 
 # Read a SPICE value with its scale letter
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt]?)[a-z]*", re.IGNORECASE)
@@ -33,6 +32,11 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep
 
 class BenchError(Exception):
     pass
+
+
+def matched(mirror):
+    """The units' nodes of one cell: X of the input unit, then Y1 to YN of the output units."""
+    return ("X",) + tuple(f"Y{unit}" for unit in range(1, mirror.ratio + 1))
 
 
 def spice_number(word):
@@ -112,25 +116,25 @@ def wiring(cell, lines, net, path):
     return total
 
 
-def check_cell(cell, subcircuits, path):
-    """Return the element lines of one cell, which must have the mirror's ports and matched nets."""
+def check_cell(cell, mirror, subcircuits, path):
+    """Return the element lines of one cell, which must have the mirror's ports and every unit's node."""
     if cell.lower() not in subcircuits:
         raise BenchError(f"{path}: no subcircuit {cell}")
     ports, lines = subcircuits[cell.lower()]
     if tuple(ports) != mirror_deck.PORTS:
         raise BenchError(f"{path}: {cell} has ports {' '.join(ports)}, not {' '.join(mirror_deck.PORTS)}")
     present = nodes_of(lines)
-    absent = [net for net in MATCHED if net not in present]
+    absent = [net for net in matched(mirror) if net not in present]
     if absent:
-        raise BenchError(f"{path}: {cell} has no net {' or '.join(absent)}; label the mirror's inner nets")
+        raise BenchError(f"{path}: {cell} has no net {' or '.join(absent)}; label every unit's node")
     return lines
 
 
 def probe_netlist(cells, subcircuits):
-    """Copies of the cells with X and Y brought out as ports."""
+    """Copies of the cells with every unit's node brought out as a port."""
     lines = []
-    for cell in cells:
-        lines.append(f".subckt {cell}_probe {' '.join(mirror_deck.PORTS + MATCHED)}")
+    for cell, mirror in cells.items():
+        lines.append(f".subckt {cell}_probe {' '.join(mirror_deck.PORTS + matched(mirror))}")
         lines += subcircuits[cell.lower()][1]
         lines += [".ends", ""]
     return "\n".join(lines)
@@ -140,41 +144,50 @@ def levels(mirror, vdd):
     """DC level of each port, every device off and both cascodes' drains alike."""
     rail = 0.0 if mirror.kind == "nfet" else vdd
     inner = LEVEL if mirror.kind == "nfet" else vdd - LEVEL
-    return {"IN": rail, "OUT": rail, "VC": rail, "S": rail, "B": rail, "X": inner, "Y": inner}
+    return {**{port: rail for port in mirror_deck.PORTS}, **{net: inner for net in matched(mirror)}}
 
 
 def deck(cells, header, probes, vdd):
-    """The AC deck: one copy of each cell for each matched net, that net driven."""
+    """The AC deck: one copy of each cell, and one run for each unit's node with that node driven.
+
+    Run k drives the k-th node of every cell that has one. A copy for
+    each node in one run would solve a circuit N + 1 times the size,
+    which takes ngspice minutes for 1:16.
+    """
     lines = [
         "Capacitance of the current mirror's matched nets",
         f".include {header}",
         f".include {probes}",
     ]
     for cell, mirror in cells.items():
+        name = cell.lower()
+        ports = mirror_deck.PORTS + matched(mirror)
         lines += ["", f"* {cell}, 1:{mirror.ratio}"]
-        for driven in MATCHED:
-            copy = f"{cell}_{driven}".lower()
-            ports = mirror_deck.PORTS + MATCHED
-            lines.append(f"X{copy} {' '.join(f'n_{copy}_{port.lower()}' for port in ports)} {cell}_probe")
-            for port, level in levels(mirror, vdd).items():
-                stimulus = " ac 1" if port == driven else ""
-                lines.append(f"V{copy}_{port.lower()} n_{copy}_{port.lower()} 0 dc {level:g}{stimulus}")
+        lines.append(f"X{name} {' '.join(f'n_{name}_{port.lower()}' for port in ports)} {cell}_probe")
+        for port, level in levels(mirror, vdd).items():
+            lines.append(f"V{name}_{port.lower()} n_{name}_{port.lower()} 0 dc {level:g} ac 0")
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "set noaskquit",
         "set numdgt=10",
-        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-        "let hertz = real(frequency)",
     ]
 
-    # Reverse the driving source's current, which ngspice counts flowing into the net
-    for cell in cells:
-        for driven in MATCHED:
-            copy = f"{cell}_{driven}".lower()
-            figure = f"cap_ff_{driven.lower()}_{cell}"
-            lines.append(f"let {figure} = -imag(i(v{copy}_{driven.lower()})) / (2 * pi * hertz) * 1e15")
+    # Drive the next node of each cell, and reverse the driving source's
+    # current, which ngspice counts flowing into the net
+    runs = max(len(matched(mirror)) for mirror in cells.values())
+    for run in range(runs):
+        driven = {cell: matched(mirror)[run] for cell, mirror in cells.items() if run < len(matched(mirror))}
+        for cell, mirror in cells.items():
+            if 0 < run <= len(matched(mirror)):
+                lines.append(f"alter @v{cell.lower()}_{matched(mirror)[run - 1].lower()}[acmag]=0")
+        for cell, net in driven.items():
+            lines.append(f"alter @v{cell.lower()}_{net.lower()}[acmag]=1")
+        lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "let hertz = real(frequency)"]
+        for cell, net in driven.items():
+            figure = f"cap_ff_{net.lower()}_{cell}"
+            lines.append(f"let {figure} = -imag(i(v{cell.lower()}_{net.lower()})) / (2 * pi * hertz) * 1e15")
             lines.append(f"print {figure}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -227,24 +240,28 @@ def mismatch_pct(first, second):
 
 
 def cell_figures(cell, mirror, lines, measured, netlist, log):
-    """Return the printed figures of one cell."""
+    """Return the printed figures of one cell: each node's capacitance, and X against each output unit's node."""
     figures = {}
     for kind, values in (("cap", measured), ("wiring", {})):
-        per_unit = {}
-        for net, units in (("x", 1), ("y", mirror.ratio)):
+        totals = {}
+        for net in matched(mirror):
             if kind == "cap":
                 name = f"cap_ff_{net}_{cell}".lower()
                 if name not in values:
                     raise BenchError(f"{log}: {cell}: no value for {name}")
-                total = values[name]
+                totals[net] = values[name]
             else:
-                total = wiring(cell, lines, net.upper(), netlist)
-                if total <= 0:
-                    raise BenchError(f"{netlist}: {cell}: no capacitor on {net.upper()}")
-            figures[f"{kind}_ff_{net}_{cell}"] = total
-            per_unit[net] = total / units
+                totals[net] = wiring(cell, lines, net, netlist)
+                if totals[net] <= 0:
+                    raise BenchError(f"{netlist}: {cell}: no capacitor on {net}")
+            figures[f"{kind}_ff_{net.lower()}_{cell}"] = totals[net]
+
+        # Compare X with every output unit's node and keep the worst
         prefix = "" if kind == "cap" else "wiring_"
-        figures[f"{prefix}mismatch_pct_{cell}"] = mismatch_pct(per_unit["x"], per_unit["y"])
+        mismatches = {net: mismatch_pct(totals["X"], totals[net]) for net in matched(mirror)[1:]}
+        for net, value in mismatches.items():
+            figures[f"{prefix}mismatch_pct_{net.lower()}_{cell}"] = value
+        figures[f"{prefix}mismatch_pct_{cell}"] = max(mismatches.values())
     return figures
 
 
@@ -259,7 +276,7 @@ def environment(name, given):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Print the capacitance match of each mirror cell's X and Y.")
+    parser = argparse.ArgumentParser(description="Print the capacitance match of each mirror cell's unit nodes.")
     parser.add_argument("--netlist", help="extracted cells (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--header", help="models and parameters (default: $SIGNOFF_HEADER)")
     parser.add_argument("--dir", help="folder to run in (default: $SIGNOFF_DIR)")
@@ -292,7 +309,7 @@ def main(arguments=None):
 
         # Check each cell in the netlist before simulating any
         subcircuits = read_subcircuits(netlist)
-        lines = {cell: check_cell(cell, subcircuits, netlist) for cell in cells}
+        lines = {cell: check_cell(cell, mirror, subcircuits, netlist) for cell, mirror in cells.items()}
 
         # Measure and compute every figure before printing any
         measured = simulate(folder, cells, subcircuits, header, vdd)

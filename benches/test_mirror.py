@@ -91,7 +91,8 @@ def test_margin_just_past_and_just_inside_the_limit(tmp_path):
 def test_the_worse_branch_and_device_are_picked_in_either_order(tmp_path):
     found = post_figures(tmp_path, "order.txt")
 
-    # Check the lower of X and Y for the mirror devices, and the higher for the cascodes
+    # Check the lowest of X and Y1 to YN for the mirror devices, and the highest for the cascodes: X lowest and Y3
+    # highest in one cell, Y2 lowest and X highest in the other
     assert found["margin_mirror_mv_mirror_nfet_small"] == pytest.approx(1000 * (0.28 - 0.13), rel=1e-6)
     assert found["margin_cascode_mv_mirror_nfet_small"] == pytest.approx(1000 * (0.76 - 0.32 - 0.1), rel=1e-6)
     assert found["margin_mirror_mv_mirror_pfet_medium"] == pytest.approx(1000 * (0.28 - 0.12), rel=1e-6)
@@ -107,16 +108,21 @@ def test_an_operating_point_beyond_the_supply_gives_nan(tmp_path):
     result = run_post(tmp_path, log_case="outside.txt")
     assert result.returncode == 0, result.stderr
     assert "mirror_corner_unity: vin_v = 2.5 from the rail, beyond the supply of 1.8 V" in result.stderr
+    assert "mirror_pfet_medium: vy3_v = 1.8 from the rail, beyond the supply of 1.8 V" in result.stderr
+    assert "mirror_nfet_small" not in result.stderr
     found = figures(result.stdout)
-    for name in ("ratio_error_pct", "ratio_error_signed_pct", "margin_mv"):
-        assert found[f"{name}_mirror_corner_unity"] != found[f"{name}_mirror_corner_unity"], f"{name} is not nan"
+    for cell in ("mirror_corner_unity", "mirror_pfet_medium"):
+        for name in ("ratio_error_pct", "ratio_error_signed_pct", "margin_mv"):
+            assert found[f"{name}_{cell}"] != found[f"{name}_{cell}"], f"{name} of {cell} is not nan"
+
+    # Check that a unit's node just inside the supply still gives figures
     assert found["ratio_error_pct_mirror_nfet_small"] == 0
 
 
 @pytest.mark.parametrize("log_case, message", [
     (None, "no ngspice output"),
     ("missing_cell.txt", "mirror_corner_unity: no value for iref_ua_mirror_corner_unity"),
-    ("missing_figure.txt", "mirror_pfet_medium: no value for vy_v_mirror_pfet_medium"),
+    ("missing_figure.txt", "mirror_pfet_medium: no value for vy4_v_mirror_pfet_medium"),
     ("no_supply.txt", "no value for supply_v"),
     ("garbled.txt", "iout_ua_mirror_nfet_small has no number: '3.2OOOOOOOOOe+01'"),
     ("empty_value.txt", "vx_v_mirror_corner_unity has no number: ''"),
@@ -189,7 +195,7 @@ def deck_cell(text, cell, unit):
     for role, count in (("bias", unit.fingers), ("replica", 2 * unit.fingers)):
         fingers = re.findall(rf"^X{role}_{name}_\w+ .* sky130_fd_pr__{unit.device} w=\S+ l=\S+$", text, re.MULTILINE)
         assert len(fingers) == count, f"{cell}: {len(fingers)} {role} fingers"
-    for raw in mirror.RAW:
+    for raw in mirror.RAW + mirror.output_levels(unit):
         assert len(re.findall(rf"^print {raw}_{name}$", text, re.MULTILINE)) == 1, f"{cell}: {raw}"
 
 
@@ -251,10 +257,11 @@ def test_stand_in_cells_sit_where_the_bias_puts_them(tmp_path):
         print(f"{cell}: ratio error {found[f'ratio_error_signed_pct_{cell}']:+.2e} %, V(IN) {raw[f'vin_v_{cell}']:.3f} V, "
               f"X {raw[f'vx_v_{cell}']:.3f} V, margin {found[f'margin_mv_{cell}']:.0f} mV, gm/ID {raw[f'gm_id_{cell}']:.1f}")
 
-        # Check equal branches, X and Y at the level, both devices saturated and the density's gm/ID
+        # Check equal branches, every unit's node at the level, both devices saturated and the density's gm/ID
         assert found[f"ratio_error_pct_{cell}"] < 1e-6
         assert raw[f"vx_v_{cell}"] == pytest.approx(mirror_deck.LEVEL, abs=0.01)
-        assert raw[f"vy_v_{cell}"] == pytest.approx(raw[f"vx_v_{cell}"], abs=1e-4)
+        for level in mirror.output_levels(mirror_deck.mirror_cells(CASE_TABLE)[cell]):
+            assert raw[f"{level}_{cell}"] == pytest.approx(raw[f"vx_v_{cell}"], abs=1e-4), level
         assert found[f"margin_mv_{cell}"] > 50
         assert 11 < raw[f"gm_id_{cell}"] < 16
 
@@ -328,7 +335,7 @@ def test_capacitance_mismatch_just_past_and_just_inside_the_limit(tmp_path):
     found = figures(result.stdout)
     bound = limit("mirror_cap_", "max")
 
-    # Check Y per unit larger and past, X larger and inside, X larger and past
+    # Check a unit's node larger and past, X larger and inside, X larger and past
     past = 100 * 0.101 / 10.0505
     inside = 100 * 0.099 / 10.0495
     assert found["mismatch_pct_mirror_nfet_small"] == pytest.approx(past, rel=1e-5)
@@ -336,12 +343,18 @@ def test_capacitance_mismatch_just_past_and_just_inside_the_limit(tmp_path):
     assert found["mismatch_pct_mirror_corner_unity"] == pytest.approx(past, rel=1e-5)
     assert bound < past < bound + 0.01 and bound - 0.02 < inside < bound
 
-    # Check the totals against the capacitors, the coupling of X and Y in both, a capacitor inside Y in neither
+    # Check that the worst unit is picked, the second of four in one cell and the last in the other
+    assert found["mismatch_pct_y2_mirror_nfet_small"] == pytest.approx(past, rel=1e-5)
+    assert found["mismatch_pct_y1_mirror_nfet_small"] == pytest.approx(100 * 0.05 / 10.025, rel=1e-5)
+    assert found["mismatch_pct_y4_mirror_pfet_medium"] == pytest.approx(inside, rel=1e-5)
+    assert found["mismatch_pct_y2_mirror_pfet_medium"] == pytest.approx(0, abs=1e-4)
+
+    # Check the totals against the capacitors, the coupling of X and Y1 in both, a capacitor inside Y1 in neither
     assert found["cap_ff_x_mirror_nfet_small"] == pytest.approx(10, rel=1e-6)
-    assert found["cap_ff_y_mirror_pfet_medium"] == pytest.approx(40, rel=1e-6)
-    assert found["wiring_ff_y_mirror_pfet_medium"] == pytest.approx(40, rel=1e-9)
+    assert found["cap_ff_y1_mirror_pfet_medium"] == pytest.approx(10.09, rel=1e-6)
+    assert found["wiring_ff_y1_mirror_pfet_medium"] == pytest.approx(10.09, rel=1e-9)
     assert found["cap_ff_x_mirror_corner_unity"] == pytest.approx(10.101, rel=1e-6)
-    assert found["wiring_ff_y_mirror_corner_unity"] == pytest.approx(10, rel=1e-9)
+    assert found["wiring_ff_y1_mirror_corner_unity"] == pytest.approx(10, rel=1e-9)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -350,8 +363,9 @@ def test_capacitance_mismatch_just_past_and_just_inside_the_limit(tmp_path):
     (lambda text: text.replace("mirror_pfet_medium IN OUT VC S B", "mirror_pfet_medium IN OUT VC S"),
      "mirror_pfet_medium has ports IN OUT VC S, not IN OUT VC S B"),
     (lambda text: text.replace("C1 X S 6f\nC2 X B 4f", "C1 N1 S 6f\nC2 N1 B 4f"),
-     "mirror_nfet_small has no net X; label the mirror's inner nets"),
-    (lambda text: text.replace("C3 Y S 40.404f", "C3 Y S 40.4O4f"), "capacitor value '40.4O4f' of 'C3 Y S 40.4O4f'"),
+     "mirror_nfet_small has no net X; label every unit's node"),
+    (lambda text: text.replace("C5 Y3 S 10f", "C5 N3 S 10f"), "mirror_nfet_small has no net Y3; label every unit's node"),
+    (lambda text: text.replace("C4 Y2 S 10.101f", "C4 Y2 S 10.1O1f"), "capacitor value '10.1O1f' of 'C4 Y2 S 10.1O1f'"),
     (lambda text: text + text[text.index(".subckt mirror_corner_unity"):], "mirror_corner_unity is defined twice"),
 ])
 def test_bad_netlist_fails_with_no_figure(tmp_path, edit, message):
@@ -395,8 +409,8 @@ def test_failed_simulation_fails_with_no_figure(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("cap_garbled.txt", "cap_ff_y_mirror_nfet_small has no number: '4.0O40000000e+01'"),
-    ("cap_zero.txt", "cap_ff_y_mirror_nfet_small is 0.0000000000e+00, not a positive"),
+    ("cap_garbled.txt", "cap_ff_y1_mirror_nfet_small has no number: '4.0O40000000e+01'"),
+    ("cap_zero.txt", "cap_ff_y1_mirror_nfet_small is 0.0000000000e+00, not a positive"),
     ("cap_negative.txt", "cap_ff_x_mirror_nfet_small is -1.0000000000e+01, not a positive"),
     ("cap_nan.txt", "cap_ff_x_mirror_nfet_small is nan, not a positive"),
     ("cap_printed_twice.txt", "cap_ff_x_mirror_nfet_small is printed twice"),
@@ -406,12 +420,14 @@ def test_bad_capacitance_output_is_refused(case, message):
         mirrorcap.read_capacitances(CASES / case)
 
 
-def test_capacitance_figures_need_both_nets_of_every_cell():
+def test_capacitance_figures_need_every_node_of_every_cell():
     unit = mirror_deck.mirror_cells(CASE_TABLE)["mirror_nfet_small"]
     subcircuits = mirrorcap.read_subcircuits(CAPACITORS)
-    lines = mirrorcap.check_cell("mirror_nfet_small", subcircuits, CAPACITORS)
-    with pytest.raises(mirrorcap.BenchError, match="mirror_nfet_small: no value for cap_ff_y_mirror_nfet_small"):
-        mirrorcap.cell_figures("mirror_nfet_small", unit, lines, {"cap_ff_x_mirror_nfet_small": 10.0}, CAPACITORS, Path("run"))
+    lines = mirrorcap.check_cell("mirror_nfet_small", unit, subcircuits, CAPACITORS)
+    measured = {"cap_ff_x_mirror_nfet_small": 10.0, "cap_ff_y1_mirror_nfet_small": 10.0, "cap_ff_y2_mirror_nfet_small": 10.0,
+                "cap_ff_y4_mirror_nfet_small": 10.0}
+    with pytest.raises(mirrorcap.BenchError, match="mirror_nfet_small: no value for cap_ff_y3_mirror_nfet_small"):
+        mirrorcap.cell_figures("mirror_nfet_small", unit, lines, measured, CAPACITORS, Path("run"))
 
 
 def test_extracted_wiring_equals_the_hand_sum(tmp_path):
