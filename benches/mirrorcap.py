@@ -141,7 +141,7 @@ def probe_netlist(cells, subcircuits):
 
 
 def levels(mirror, vdd):
-    """DC level of each port, every device off and both cascodes' drains alike."""
+    """DC level of each port and each unit's node, every device off and every cascode's drain alike."""
     rail = 0.0 if mirror.kind == "nfet" else vdd
     inner = LEVEL if mirror.kind == "nfet" else vdd - LEVEL
     return {**{port: rail for port in mirror_deck.PORTS}, **{net: inner for net in matched(mirror)}}
@@ -150,9 +150,9 @@ def levels(mirror, vdd):
 def deck(cells, header, probes, vdd):
     """The AC deck: one copy of each cell, and one run for each unit's node with that node driven.
 
-    Run k drives the k-th node of every cell that has one. A copy for
-    each node in one run would solve a circuit N + 1 times the size,
-    which takes ngspice minutes for 1:16.
+    Run k drives the k-th node of every cell that has one. One run with
+    a copy of each cell for each node would solve a circuit N + 1 times
+    the size.
     """
     lines = [
         "Capacitance of the current mirror's matched nets",

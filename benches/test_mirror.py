@@ -126,6 +126,7 @@ def test_an_operating_point_beyond_the_supply_gives_nan(tmp_path):
     ("no_supply.txt", "no value for supply_v"),
     ("garbled.txt", "iout_ua_mirror_nfet_small has no number: '3.2OOOOOOOOOe+01'"),
     ("empty_value.txt", "vx_v_mirror_corner_unity has no number: ''"),
+    ("garbled_node.txt", "vy3_v_mirror_nfet_small has no number: '3.0OOOOOOOOOe-01'"),
     ("negative.txt", "vdsat_mirror_v_mirror_pfet_medium is -1.2000000000e-01, not a positive"),
     ("zero.txt", "iout_ua_mirror_corner_unity is 0.0000000000e+00, not a positive"),
     ("nan.txt", "gm_id_mirror_nfet_small is nan, not a positive"),

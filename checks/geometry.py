@@ -769,8 +769,11 @@ def mirror_kinds(ratio):
 
 
 def mirror_groups(ratio):
-    """Output units whose centroid must be the input unit's: each unit of an odd ratio, whose halves lie on both
-    sides, and each unit with its mirror image of an even ratio."""
+    """Groups of output units whose centroid must be the input unit's.
+
+    Each unit of an odd ratio has its two halves on both sides of the
+    input, and each unit of an even ratio its mirror image.
+    """
     if ratio % 2:
         return [(f"Y{unit}",) for unit in range(1, ratio + 1)]
     return [(f"Y{unit}", f"Y{ratio + 1 - unit}") for unit in range(1, ratio // 2 + 1)]
