@@ -11,7 +11,7 @@ The library exists because stray capacitance on weighted MiM capacitors broke th
 | `crispcells::pair` | two matched nfet_01v8 or pfet_01v8 transistors (lvt variants too), interdigitated in one row or common-centroid in two rows, with dummies, symmetric routing and a ring | [doc/pair.md](doc/pair.md) |
 | `crispcells::ring` | a continuous psub or n-well tap ring with local interconnect and metal 1 strapping around a box | [doc/pair.md](doc/pair.md) |
 | `crispcells::mos` | one multi-finger nfet_01v8 or pfet_01v8 (lvt variants too), its fingers one island between end dummies that touch its source, with routing on both sides and a ring | [doc/mos.md](doc/mos.md) |
-| `crispcells::mirror` | a cascoded 1:N current mirror of the same devices, mirror and cascode devices in two rows, each unit an island between dummies, the outputs in mirror image about the input, with a ring | [doc/mirror.md](doc/mirror.md) |
+| `crispcells::mirror` | a cascoded 1:N current mirror of the same devices, mirror and cascode devices in two rows, each unit an island between dummies with an inner node of its own, the outputs in mirror image about the input, with a ring | [doc/mirror.md](doc/mirror.md) |
 | `crispcells::caparray` | weighted MiM capacitor units in one symmetric row, each with its own lead of equal length, inside a ring of dummy units and a tap ring, with grounded or floating bottom plates | [doc/caparray.md](doc/caparray.md) |
 | `crispcells::switch` | an nfet or CMOS switch with a half-width dummy on each side, driven by the opposite phase to cancel charge injection, and its own clock inverter, inside tap rings | [doc/switch.md](doc/switch.md) |
 | `crispcells::pnparray` | the pnp pair of a ΔVBE bias core: nine pnp_05v5 devices from the kit's fixed cells in a 3x3 common-centroid grid, one at the centre and eight around it, inside rings of dummy devices and a tap ring | [doc/pnparray.md](doc/pnparray.md) |
@@ -31,7 +31,7 @@ The bench `switchinj` measures the charge that each extracted switch leaves on 1
 
 The bench `caparray` measures the extracted capacitor arrays: the ratio error and DNL of the three binary-weighted arrays and the match and strays of the floating pairs. [doc/capacitor_bench.md](doc/capacitor_bench.md) describes it.
 
-The benches `mirror` and `mirrorcap` measure the extracted mirror cells: the systematic ratio error and the devices' headroom, and the capacitance match of the inner nets X and Y per unit. [doc/mirror_bench.md](doc/mirror_bench.md) describes them.
+The benches `mirror` and `mirrorcap` measure the extracted mirror cells: the systematic ratio error and the devices' headroom, and the capacitance match of the input unit's inner node against each output unit's. [doc/mirror_bench.md](doc/mirror_bench.md) describes them.
 
 The bench `resarray` measures the extracted resistor arrays: the ratio error of each tap and the total resistance of the string. [doc/resarray.md](doc/resarray.md) describes it.
 
