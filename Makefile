@@ -60,8 +60,12 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
+# Sign off the library and the front end, and fail if either fails
 signoff: layouts schematics venv
-	$(WITH_VENV) signoff run signoff/crispcells.toml
+	@status=0; \
+	$(WITH_VENV) signoff run signoff/crispcells.toml || status=1; \
+	$(WITH_VENV) signoff run signoff/frontend.toml || status=1; \
+	exit $$status
 
 test: layouts schematics venv
 	$(WITH_VENV) PYTHON=$(PYTHON) tests/run
@@ -77,3 +81,25 @@ schematics: build/tables/.done
 build/tables/.done: frontend/sizing/sweep.py frontend/sizing/kit.py $(VENV)/.done
 	$(PYTHON) -m frontend.sizing.sweep build/tables
 	@touch $@
+
+# Draw the bias block's schematic, netlist it with xschem and write its decks.
+# The drawing must equal the committed one, which signoff/frontend.toml holds.
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BIAS_SOURCES := frontend/sizing/bias.py frontend/schematic/devices.py frontend/schematic/draw.py cells/pattern.py
+.PHONY: frontend
+frontend: build/frontend/bias.sp build/frontend/bias_startup.sp
+schematics: frontend
+
+build/frontend/fe_bias.sch: $(BIAS_SOURCES)
+	python3 -m frontend.schematic.draw $@
+
+build/frontend/fe_bias.spice: build/frontend/fe_bias.sch
+	cd build/frontend && xschem -q -x -n -s --tcl 'set top_is_subckt 1' --rcfile $(XSCHEM_RC) -o . fe_bias.sch \
+		> xschem.log 2>&1 || { cat xschem.log; exit 1; }
+	@grep -q '^\.subckt fe_bias ' $@ || { echo "xschem wrote no subcircuit fe_bias"; cat build/frontend/xschem.log; exit 1; }
+
+build/frontend/bias.sp: build/frontend/fe_bias.spice benches/bias_deck.py
+	python3 benches/bias_deck.py $@ --netlist $<
+
+build/frontend/bias_startup.sp: build/frontend/fe_bias.spice benches/bias_startup_deck.py
+	python3 benches/bias_startup_deck.py $@ --netlist $<

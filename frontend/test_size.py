@@ -206,7 +206,8 @@ def test_sized_devices_meet_their_budget_in_a_direct_run(tmp_path, tables):
     corner = kit.corner("tt")
     sized = {}
     for budget in bias.DEVICES:
-        sized[budget.name] = size(tables, budget.device, budget.current, budget.length, gm_id=budget.gm_id)
+        sized[budget.name] = size(tables, budget.device, budget.current, budget.length, gm_id=budget.gm_id,
+                                  step=budget.step)
 
     # Add a length between the tables' by Vdsat, and another by gm
     sized["pfet_by_vdsat"] = size(tables, "pfet_01v8", 20e-6, 0.7, vdsat=0.15)
@@ -268,9 +269,8 @@ def test_bias_command_prints_every_device_at_every_corner():
     assert len(rows) == 1 + len(bias.DEVICES) * len(kit.CORNERS)
     for budget in bias.DEVICES:
         assert f"| {budget.name} | {budget.device} |" in result.stdout
-        assert re.search(rf"^sizing: {budget.name}: least Vds - Vdsat \d+ mV at \w+$", result.stdout,
-                         re.MULTILINE)
-    assert "sizing: devices below 50 mV of Vds - Vdsat: none" in result.stdout
+        assert re.search(rf"^sizing: {budget.name}: largest Vdsat \d+ mV at \w+$", result.stdout, re.MULTILINE)
+    assert re.search(r"^sizing: \d+ groups draw their sized devices$", result.stdout, re.MULTILINE)
 
 
 def test_device_command_fails_past_the_limit():

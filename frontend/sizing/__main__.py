@@ -5,44 +5,47 @@ import sys
 from pathlib import Path
 
 from . import bias, kit
-from .size import FINGER_LIMIT, SizingError, size, worst
+from .size import FINGER_LIMIT, SizingError, size
 from .table import Tables
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 TABLES = ROOT / "frontend" / "tables"
 
-# Least Vds - Vdsat in V that the bias block's operating-point bench accepts
-HEADROOM = 0.05
-
-
 def bias_table(tables):
-    """Print the bias block's devices at every corner and return the exit status."""
+    """Print the bias block's sized devices at every corner, check its groups and return the exit status."""
     print(f"sizing: fe_bias devices from {tables.folder}")
-    print(f"| device | kit device | W (um) | L (um) | fingers | Vds (V) | corner | ID (uA) | gm/ID (1/V) "
-          f"| Vgs (V) | Vdsat (V) | Vds - Vdsat (mV) |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
-    lowest = {}
+    print("| device | kit device | W (um) | L (um) | fingers | corner | ID (uA) | gm/ID (1/V) "
+          "| Vgs (V) | Vdsat (V) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    sized = {}
     for budget in bias.DEVICES:
         try:
-            sized = size(tables, budget.device, budget.current, budget.length, gm_id=budget.gm_id)
+            device = size(tables, budget.device, budget.current, budget.length, gm_id=budget.gm_id, step=budget.step)
         except SizingError as problem:
             print(f"sizing: FAIL: {budget.name}: {problem}")
             return 1
-        headroom = sized.headroom(budget.vds)
+        sized[budget.name] = device
         for index, corner in enumerate(kit.CORNERS):
-            point = sized.points[corner.name]
-            first = (f"{budget.name} | {budget.device} | {sized.width:g} | {sized.length:g} | "
-                     f"{sized.fingers} x {sized.finger_width:g} | {budget.vds:g}" if index == 0 else " | | | | |")
+            point = device.points[corner.name]
+            first = (f"{budget.name} | {budget.device} | {device.width:g} | {device.length:g} | "
+                     f"{device.fingers} x {device.finger_width:g}" if index == 0 else " | | | |")
             print(f"| {first} | {corner.name} | {point.current * 1e6:.2f} | {point.gm_id:.1f} "
-                  f"| {point.vgs:.3f} | {point.vdsat:.3f} | {headroom[corner.name] * 1e3:.0f} |")
-        lowest[budget.name] = worst(headroom)
+                  f"| {point.vgs:.3f} | {point.vdsat:.3f} |")
 
-    # Name the worst corner of each device, and any below the bench's floor
+    # Name the largest Vdsat of each device, which the headroom bench must cover
     print()
-    for name, (corner, value) in lowest.items():
-        print(f"sizing: {name}: least Vds - Vdsat {value * 1e3:.0f} mV at {corner}")
-    short = [name for name, (_, value) in lowest.items() if value < HEADROOM]
-    print(f"sizing: devices below {HEADROOM * 1e3:.0f} mV of Vds - Vdsat: {', '.join(short) or 'none'}")
+    for name, device in sized.items():
+        corner, vdsat = max(((corner, point.vdsat) for corner, point in device.points.items()),
+                            key=lambda each: each[1])
+        print(f"sizing: {name}: largest Vdsat {vdsat * 1e3:.0f} mV at {corner}")
+
+    # Check that every group draws its sized devices
+    problems = [problem for group in bias.GROUPS for problem in bias.mismatches(group, sized)]
+    for problem in problems:
+        print(f"sizing: FAIL: {problem}")
+    if problems:
+        return 1
+    print(f"sizing: {sum(1 for group in bias.GROUPS if group.sized_by)} groups draw their sized devices")
     return 0
 
 

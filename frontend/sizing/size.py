@@ -55,8 +55,12 @@ class Sized:
         return {corner: vds - point.vdsat for corner, point in self.points.items()}
 
 
-def size(tables, device, current, length, gm_id=None, gm=None, vdsat=None, finger_limit=FINGER_LIMIT):
-    """Size a device for a drain current in A and one of gm/ID, gm or Vdsat at the sizing corner."""
+def size(tables, device, current, length, gm_id=None, gm=None, vdsat=None, finger_limit=FINGER_LIMIT, step=2):
+    """Size a device for a drain current in A and one of gm/ID, gm or Vdsat at the sizing corner.
+
+    The finger count is a multiple of step, 2 for a single device and 4 where a
+    primitive's pattern needs it.
+    """
     given = [name for name, value in (("gm_id", gm_id), ("gm", gm), ("vdsat", vdsat)) if value is not None]
     if len(given) != 1:
         raise SizingError(f"{device}: give exactly one of gm_id, gm and vdsat, got {given or 'none'}")
@@ -65,6 +69,8 @@ def size(tables, device, current, length, gm_id=None, gm=None, vdsat=None, finge
     if not finger_limit >= NARROWEST_FINGER:
         raise SizingError(f"{device}: finger width limit {finger_limit} um is below the narrowest "
                           f"finger of {NARROWEST_FINGER} um")
+    if step not in (2, 4):
+        raise SizingError(f"{device}: finger step {step} is not 2 or 4")
     try:
         kit.device(device)
         table = tables.get(device, SIZING_CORNER)
@@ -81,7 +87,7 @@ def size(tables, device, current, length, gm_id=None, gm=None, vdsat=None, finge
 
     # Choose W from the current density, then the fingers
     width = current / (curve.at("id_per_w_ua_per_um", vgs) * 1e-6)
-    fingers, finger_width = split(device, width, finger_limit)
+    fingers, finger_width = split(device, width, finger_limit, step)
     total = round(fingers * finger_width, 2)
 
     # Evaluate every corner at the current density of the drawn W
@@ -107,13 +113,14 @@ def usable(tables, device, length):
     return curve.window(curve.crossings(column, low)[0], curve.crossings(column, high)[0])
 
 
-def split(device, width, finger_limit):
-    """Return the even count of fingers whose width on the grid is nearest the tables' width."""
-    if width < 2 * NARROWEST_FINGER:
-        raise SizingError(f"{device}: W {width:.3g} um is narrower than two {NARROWEST_FINGER} um fingers; "
+def split(device, width, finger_limit, step=2):
+    """Return the count of fingers, a multiple of step, whose width on the grid is nearest the tables' width."""
+    if width < step * NARROWEST_FINGER:
+        count = {2: "two", 4: "four"}[step]
+        raise SizingError(f"{device}: W {width:.3g} um is narrower than {count} {NARROWEST_FINGER} um fingers; "
                           f"lengthen L, raise gm/ID or raise the current")
     choices = []
-    for fingers in range(2, MOST_FINGERS + 1, 2):
+    for fingers in range(step, MOST_FINGERS + 1, step):
         finger_width = round(round(width / fingers / GRID) * GRID, 2)
         if NARROWEST_FINGER <= finger_width <= finger_limit:
             choices.append((abs(finger_width - kit.WIDTH), fingers, finger_width))

@@ -1,0 +1,175 @@
+"""Bias block operating point figures."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.common import BenchError, fail, log_path  # noqa: E402
+from frontend.sizing import bias  # noqa: E402
+
+# Boltzmann's constant over the electron charge, in V/K, and 0 C in K
+THERMAL = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+
+# Emitter area ratio of the core's pnp pair
+RATIO = 8
+
+# Largest difference between the deck's temperature and the corner's, in C
+TEMPERATURE_TOLERANCE = 0.01
+
+# Raw figures that the deck prints once each
+SINGLE = ("supply_v", "temperature_c", "supply_ua", "segment_ohm", "reference_ua", "injector_ua", "checked_devices")
+
+# Match a raw figure line with any value, so that a garbled value is caught
+FIGURE = re.compile(r"^\s*((?:supply|temperature|segment|reference|injector|checked|output|vds|vdsat|curve)\w*)"
+                    r"\s*=\s*(.*?)\s*$", re.IGNORECASE)
+
+
+def read_values(path):
+    """Return {figure: value} for every raw figure line of an ngspice log."""
+    if not path.is_file():
+        raise BenchError(f"no ngspice output {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise BenchError(f"{path}: not a text file ({problem})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        name = name.lower()
+
+        # Refuse a value that is no finite number, or a second value
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {name} is {word}, not a finite number")
+        if name in values:
+            raise BenchError(f"{path}:{number}: {name} is printed twice")
+        values[name] = value
+    return values
+
+
+def corner_temperature(given):
+    """The corner's temperature in C: the one given, or $SIGNOFF_TEMP."""
+    word = given if given is not None else os.environ.get("SIGNOFF_TEMP")
+    if word is None:
+        raise BenchError("SIGNOFF_TEMP is not set and no --temp was given")
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"the corner's temperature '{word}' is no number") from None
+    if not math.isfinite(value) or value <= -ZERO_CELSIUS:
+        raise BenchError(f"the corner's temperature {word} C is not above absolute zero")
+    return value
+
+
+def single(values, path):
+    """The raw figures printed once, each checked for a sign that makes sense."""
+    missing = [name for name in SINGLE if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no value for {', '.join(missing)}")
+    for name in ("supply_v", "supply_ua", "segment_ohm", "reference_ua", "checked_devices"):
+        if values[name] <= 0:
+            raise BenchError(f"{path}: {name} is {values[name]:g}, not positive")
+    if values["injector_ua"] < 0:
+        raise BenchError(f"{path}: injector_ua is {values['injector_ua']:g}, not a magnitude")
+    return {name: values[name] for name in SINGLE}
+
+
+def hand_ua(celsius, ohms):
+    """(kT/q) ln 8 / R in uA at a temperature in C."""
+    return 1e6 * THERMAL * (celsius + ZERO_CELSIUS) * math.log(RATIO) / ohms
+
+
+def headroom(values, count, path):
+    """Return {device: Vds - Vdsat in mV} of every checked device, which must number count."""
+    names = sorted(name[len("vds_mv_"):] for name in values if name.startswith("vds_mv_"))
+    if len(names) != count:
+        raise BenchError(f"{path}: {len(names)} devices have a Vds where the deck checks {count:g}")
+    margins = {}
+    for name in names:
+        if f"vdsat_mv_{name}" not in values:
+            raise BenchError(f"{path}: {name} has a Vds and no Vdsat")
+        vds, vdsat = values[f"vds_mv_{name}"], values[f"vdsat_mv_{name}"]
+        if vdsat <= 0:
+            raise BenchError(f"{path}: {name} has Vdsat {vdsat:g} mV, not positive")
+        margins[name] = vds - vdsat
+    return margins
+
+
+def outputs(values, reference, path):
+    """Return {port: (uA, error in %)} of every output against its ratio to the reference current."""
+    found = {}
+    for output in bias.OUTPUTS:
+        name = f"output_ua_{output.port.lower()}"
+        if name not in values:
+            raise BenchError(f"{path}: no value for {name}")
+        design = reference * output.current / bias.CORE_CURRENT
+        found[output.port] = (values[name], 100 * (values[name] / design - 1))
+    return found
+
+
+def figures(values, corner, path):
+    """Every figure of one run, and the names of the worst device and output."""
+    raw = single(values, path)
+    if abs(raw["temperature_c"] - corner) > TEMPERATURE_TOLERANCE:
+        raise BenchError(f"{path}: the deck ran at {raw['temperature_c']:g} C where the corner gives {corner:g} C")
+    margins = headroom(values, round(raw["checked_devices"]), path)
+    currents = outputs(values, raw["reference_ua"], path)
+    hand = hand_ua(raw["temperature_c"], raw["segment_ohm"])
+
+    # Pick the least margin and the largest output error
+    device = min(margins, key=margins.get)
+    port = max(currents, key=lambda each: abs(currents[each][1]))
+    result = {
+        "headroom_mv": margins[device],
+        "reference_ua": raw["reference_ua"],
+        "hand_ua": hand,
+        "reference_error_signed_pct": 100 * (raw["reference_ua"] / hand - 1),
+        "reference_error_pct": abs(100 * (raw["reference_ua"] / hand - 1)),
+        "injector_pct": 100 * raw["injector_ua"] / raw["reference_ua"],
+        "output_error_pct": abs(currents[port][1]),
+        "power_mw": raw["supply_v"] * raw["supply_ua"] * 1e-3,
+    }
+    for each, (current, error) in currents.items():
+        result[f"output_ua_{each.lower()}"] = current
+        result[f"output_error_signed_pct_{each.lower()}"] = error
+    return result, device, port, margins
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Print the bias block's headroom, currents and power.")
+    parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
+    parser.add_argument("--temp", help="the corner's temperature in C (default: $SIGNOFF_TEMP)")
+    options = parser.parse_args(arguments)
+    try:
+        path = log_path(options.log)
+        corner = corner_temperature(options.temp)
+        result, device, port, margins = figures(read_values(path), corner, path)
+    except BenchError as problem:
+        return fail("bias", problem)
+
+    # Report the worst device and output, then print the figures
+    print(f"bias: {len(margins)} devices from {path} at {corner:g} C", file=sys.stderr)
+    print(f"bias: least Vds - Vdsat {result['headroom_mv']:.1f} mV in {device}", file=sys.stderr)
+    print(f"bias: reference {result['reference_ua']:.4f} uA, hand {result['hand_ua']:.4f} uA, "
+          f"error {result['reference_error_signed_pct']:+.2f} %", file=sys.stderr)
+    print(f"bias: largest output error {result[f'output_error_signed_pct_{port.lower()}']:+.2f} % in {port}",
+          file=sys.stderr)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
