@@ -282,4 +282,4 @@ def test_device_command_fails_past_the_limit():
 def test_command_without_tables_fails_naming_the_file(tmp_path):
     result = run_command("--tables", str(tmp_path), "bias")
     assert result.returncode == 1
-    assert f"{tmp_path / 'pfet_01v8_tt.csv'}: no such table" in result.stdout
+    assert f"{tmp_path / (bias.DEVICES[0].device + '_tt.csv')}: no such table" in result.stdout

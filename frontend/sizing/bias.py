@@ -185,7 +185,7 @@ GROUPS = (
           "lowers the diode's source by five times Delta VBE"),
 ) + tuple(source_mirror(output) for output in OUTPUTS if output.direction == "source") + (
 
-    # Start-up: an inverter on SENSE_A turns the injector on while the core is off
+    # Start-up: an inverter on BRANCH_A turns the injector on while the core is off
     Group("startup_pullup", "mos", "-device pfet_01v8 -w 1.2 -l 4 -fingers 2",
           {"D": "START", "G": "BRANCH_A", **PFET_RAILS}, "inverter pfet, long and weak"),
     Group("startup_pulldown", "mos", "-device nfet_01v8 -w 1.2 -l 2 -fingers 2",

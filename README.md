@@ -17,7 +17,7 @@ The library exists because stray capacitance on weighted MiM capacitors broke th
 | `crispcells::pnparray` | the pnp pair of a ΔVBE bias core: nine pnp_05v5 devices from the kit's fixed cells in a 3x3 common-centroid grid, one at the centre and eight around it, inside rings of dummy devices and a tap ring | [doc/pnparray.md](doc/pnparray.md) |
 | `crispcells::resarray` | a string of equal res_high_po segments in one row with taps at whole segments, each tap's lower and upper parts symmetric about the row's centre where the counts allow, with dummy segments at both ends and a ring | [doc/resarray.md](doc/resarray.md) |
 
-The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes, and the mirror at 1:4 in three nfet sizes and one pfet size. The pair, the single device and the mirror draw their rows of fingers with the same procedures, in `crispcells/rows.tcl`. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
+The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes, and the mirror at 1:4 in three nfet sizes and one pfet size. The pair, the single device and the mirror draw their rows of fingers with the same procedures, in `crispcells/rows.tcl`. The front end's bias block `fe_bias` is built at schematic level, and its other blocks are not built yet. `signoff/pending` lists each part that is still open, with its reason.
 
 Every procedure keeps these rules.
 
@@ -34,6 +34,8 @@ The bench `caparray` measures the extracted capacitor arrays: the ratio error an
 The benches `mirror` and `mirrorcap` measure the extracted mirror cells: the systematic ratio error and the devices' headroom, and the capacitance match of the inner nets X and Y per unit. [doc/mirror_bench.md](doc/mirror_bench.md) describes them.
 
 The bench `resarray` measures the extracted resistor arrays: the ratio error of each tap and the total resistance of the string. [doc/resarray.md](doc/resarray.md) describes it.
+
+The benches `bias` and `bias_startup` of `signoff/frontend.toml` measure the bias block's schematic at every corner and crossing: the headroom of every device, the reference current against (kT/q) ln 8 / R, the output currents, the power and the start-up. [doc/frontend.md](doc/frontend.md) describes the block and its results.
 
 The bench `pnparray` measures ΔVBE of each extracted pnp array with equal emitter currents in both groups, against (kT/q) ln 8 at each corner's temperature. [doc/pnparray.md](doc/pnparray.md) describes it.
 
@@ -54,12 +56,13 @@ You need a machine with the tools below on PATH and the sky130A kit under `$PDK_
 | Netgen | layout-versus-schematic matching, called by `signoff` |
 | KLayout Python module (PyPI package `klayout`) | reads GDS in the geometry check and the capacitor bench's tests, and draws the capacitor array's plan view |
 | Python 3.11 with pytest | the schematic and deck writers, the geometry check, the benches' post scripts and their tests |
-| ngspice 45 | simulation, in the pair capacitance, capacitor array, switch injection, current mirror and resistor array benches that `signoff` runs and in the study decks in `benches/plan/` |
+| ngspice 45 | simulation, in the pair capacitance, capacitor array, switch injection, current mirror, resistor array, pnp array and bias benches that `signoff` runs and in the study decks in `benches/plan/` |
+| xschem 3.4 with the kit's symbols | the bias block's schematic, netlisted in batch by `make schematics` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification table and the planted faults |
 
-`signoff` is the sign-off of this project. It is run whole as `signoff run signoff/crispcells.toml`, and its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the library today.
+`signoff` is the sign-off of this project. It is run whole as `signoff run signoff/crispcells.toml` for the library and `signoff run signoff/frontend.toml` for the front end, and its last line is the verdict. `make` runs both. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the library today.
 
-The schematic netlists for LVS are SPICE, written by `cells/schematic.py` from the same cell table that the layout scripts read. No xschem schematic exists yet.
+The schematic netlists of the library cells are SPICE, written by `cells/schematic.py` from the same cell table that the layout scripts read. The bias block's schematic is an xschem drawing, generated by `frontend/schematic/draw.py` from its groups and netlisted by xschem.
 
 ## Using the library in Magic
 
@@ -81,7 +84,8 @@ A bad option value stops the call with an error that names the option and its al
 | `cells/` | the cell table, the build script and the schematic writer |
 | `checks/` | the geometry check and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | the pair capacitance, capacitor array, switch injection, current mirror and resistor array benches, their deck writers and tests, and the study decks |
+| `benches/` | the pair capacitance, capacitor array, switch injection, current mirror, resistor array, pnp array and bias benches, their deck writers and tests, and the study decks |
+| `frontend/` | the gm/ID tables, the sizing package and the bias block's schematic generator |
 | `tests/` | the test runner, Tcl tests, test cases and deliberate-bug patches |
 | `doc/` | user guide pages, the design review, and the capacitor array's plan view with its generator `doc/plot_caparray.py` |
 

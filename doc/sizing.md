@@ -41,7 +41,7 @@ ID, gm, gds and vdsat are the model's operating-point values. Cgg is the derivat
     make tables
     cp build/tables/*.csv frontend/tables/
 
-A fresh build is byte for byte the same as the committed tables. The test `test_fresh_build_equals_the_committed_tables` holds them equal, and `signoff/frontend.toml` will hold them equal with this entry once that configuration exists.
+A fresh build is byte for byte the same as the committed tables. The test `test_fresh_build_equals_the_committed_tables` holds them equal, and so does this entry of `signoff/frontend.toml`.
 
     [[rebuilt]]
     committed = "frontend/tables/*.csv"
@@ -68,7 +68,7 @@ It prints W, L and the fingers, then ID, gm/ID, gm, gds, Cgg, fT, Vdsat and Vgs 
 ### How the size is found
 
 1. At tt, the code finds the Vgs at which the table meets the budget. gm/ID of pfet_01v8 has a local rise in moderate inversion, so a gm/ID can be met at up to three Vgs. The code takes the highest, which is the smallest device.
-2. W is the drain current over ID/W at that Vgs. The code splits W into an even number of fingers, on a 0.01 um grid, whose width lies nearest the tables' 2 um. A finger is at least 1.2 um and at most the finger width limit, 4 um unless you give another, and a device has at most 32 fingers, the limits of `crispcells::mos`.
+2. W is the drain current over ID/W at that Vgs. The code splits W into an even number of fingers, or a multiple of four if you give `step=4`, on a 0.01 um grid, whose width lies nearest the tables' 2 um. A finger is at least 1.2 um and at most the finger width limit, 4 um unless you give another, and a device has at most 32 fingers, the limits of `crispcells::mos`.
 3. At each corner, the code finds the Vgs at which the table gives the drawn device's ID/W, and reads every other column there.
 
 A length between two of the tables' is interpolated in log L between the lengths on either side, at equal ID/W times L. Both lengths are then at nearly the same inversion level, which follows the threshold's shift with length far better than equal Vgs does.
@@ -82,7 +82,8 @@ Every stop raises `SizingError` with a message that names the device, the corner
 | gm/ID above the weak-inversion limit | `gm/ID ... is above the weak-inversion limit at tt` |
 | gm/ID below the strong-inversion end, or Vdsat outside the table | `... is below the strong-inversion end`, `... is above the largest` |
 | a length outside the tables | `length ... um is outside the table of ...` |
-| W under two 1.2 um fingers, or over 32 fingers at the limit | `narrower than two 1.2 um fingers`, `needs more than 32 fingers` |
+| W under two (or four) 1.2 um fingers, or over 32 fingers at the limit | `narrower than two 1.2 um fingers`, `needs more than 32 fingers` |
+| a finger step other than 2 or 4 | `finger step ... is not 2 or 4` |
 | a drawn ID/W outside another corner's table | `ID/W ... at ss_hot ... is outside the table's ...` |
 | a missing, garbled or out-of-order table | the file, its line and what is wrong |
 
@@ -103,45 +104,34 @@ A sized device drawn as its fingers keeps its budget. The test `test_sized_devic
 
 | device | fingers x width (um) | L (um) | ID (uA) | Vgs error (mV) | gm/ID error |
 |---|---|---|---|---|---|
+| core_source, pfet_01v8_lvt | 8 x 2 | 2 | 5 | 0 | 0.0 % |
 | amplifier_input, nfet_01v8_lvt | 2 x 1.71 | 2 | 2.5 | +1 | -0.4 % |
-| mirror, nfet_01v8 | 2 x 1.39 | 2 | 5 | +3 | -2.0 % |
+| nfet_mirror, nfet_01v8 | 4 x 1.24 | 2 | 2.5 | +2 | -2.6 % |
+| pfet_mirror, pfet_01v8 | 2 x 1.86 | 1 | 2.5 | -3 | +0.1 % |
 | pfet_01v8, sized by Vdsat 0.15 V | 10 x 1.86 | 0.7 | 20 | +3 | +0.1 % |
 | nfet_01v8, sized by gm 600 uS | 4 x 1.61 | 0.35 | 50 | -9 | -1.0 % |
+
+The pfet_01v8_lvt devices at 2 um fingers agree exactly, because their fingers are the tables' own width and length.
 
 The largest errors come from fingers narrower than the tables' 2 um and from Vgs between two of the tables' lengths. The sweep runs at half the supply, so gm/gds and ID at your own Vds differ from the tables' where the device's Vds is far from it.
 
 ## Bias block devices
 
-The starting devices of `fe_bias` are listed in `frontend/sizing/bias.py`, which you change as the bias block's design moves on. Each gives its kit device, drain current, length, gm/ID at tt and a Vds that holds at every corner.
+The devices of `fe_bias` are listed in `frontend/sizing/bias.py`, with the primitive groups that draw them. Each gives its kit device, drain current, length, gm/ID at tt and finger step. [frontend.md](frontend.md) describes the circuit.
 
 | device | role |
 |---|---|
-| core_source | the pfet current source of each branch of the PTAT core, long for output resistance |
+| core_source | the pfet_01v8_lvt current source of each core branch, and the feeds of the mirror lines at its current density |
 | amplifier_input | one side of the loop amplifier's nfet_01v8_lvt input pair, half of a 5 uA tail |
-| mirror | the lower device of each cascoded nfet mirror |
-| mirror_cascode | the cascode device of each cascoded nfet mirror |
+| amplifier_load | one side of the amplifier's pfet mirror load |
+| mirror_feed, cascode_feed | copies of a core source that feed the nfet mirror line and its cascode bias |
+| nfet_mirror | one unit of the nfet mirrors' lower row, also the amplifier's tail and the pfet cascode bias sink |
+| pfet_mirror | one unit of the pfet mirrors' upper row |
 
-The nfet mirrors run at gm/ID 11 rather than 10. At gm/ID 10 their 5 uA needs W 2.26 um at L 2 um, narrower than two 1.2 um fingers.
+The nfet mirror units run at gm/ID 17 and a step of four fingers, which puts their 2.5 uA in four fingers of 1.24 um. Every mirror on one input line has the same unit, so the input current splits evenly. The cascode rows use the units' fingers at their own length, 1 um for the nfet and 0.5 um for the pfet.
 
-`python3 -m frontend.sizing bias` sizes them from the committed tables and prints this table. The Vds values are first estimates until the operating-point bench of `fe_bias` gives its own.
-
-| device | kit device | W (um) | L (um) | fingers | Vds (V) | corner | ID (uA) | gm/ID (1/V) | Vgs (V) | Vdsat (V) | Vds - Vdsat (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| core_source | pfet_01v8 | 9 | 2 | 4 x 2.25 | 0.8 | tt | 5.00 | 10.0 | 1.163 | 0.171 | 629 |
-|  | | | | | | ss_hot | 5.00 | 8.9 | 1.097 | 0.193 | 607 |
-|  | | | | | | ff_cold | 5.00 | 12.2 | 1.252 | 0.142 | 658 |
-| amplifier_input | nfet_01v8_lvt | 3.42 | 2 | 2 x 1.71 | 0.6 | tt | 2.50 | 15.0 | 0.548 | 0.101 | 499 |
-|  | | | | | | ss_hot | 2.50 | 13.4 | 0.543 | 0.119 | 481 |
-|  | | | | | | ff_cold | 2.50 | 18.2 | 0.568 | 0.076 | 524 |
-| mirror | nfet_01v8 | 2.78 | 2 | 2 x 1.39 | 0.3 | tt | 5.00 | 11.0 | 0.731 | 0.157 | 143 |
-|  | | | | | | ss_hot | 5.00 | 9.8 | 0.727 | 0.184 | 116 |
-|  | | | | | | ff_cold | 5.00 | 13.2 | 0.747 | 0.120 | 180 |
-| mirror_cascode | nfet_01v8 | 2.78 | 2 | 2 x 1.39 | 0.5 | tt | 5.00 | 11.0 | 0.731 | 0.157 | 343 |
-|  | | | | | | ss_hot | 5.00 | 9.8 | 0.727 | 0.184 | 316 |
-|  | | | | | | ff_cold | 5.00 | 13.2 | 0.747 | 0.120 | 380 |
-
-Every device's least Vds - Vdsat is at ss_hot, where the slow devices run in stronger inversion. The smallest is the mirror's 116 mV, above the 50 mV that the operating-point bench will require. The command names the worst corner of each device, and the devices below 50 mV if there are any.
+`python3 -m frontend.sizing bias` sizes them from the committed tables and prints W, L, fingers, ID, gm/ID, Vgs and Vdsat at each corner, and the largest Vdsat of each device with its corner. It then checks each group of the block against its sized device: the finger width must be the sized one, the fingers a whole multiple of the sized count, and the length the budget's. It names every group that differs and exits with 1. The headroom itself is the operating-point bench's, which measures Vds at every corner and crossing.
 
 ## Tests
 
-`tests/run` runs the tests in `frontend/` with pytest. They cover the sweep's deck and the reading of its output, with a missing kit and garbled output, and the table reader on the cases in `tests/cases/gmid/`, each a table with one fault. They also size devices at each limit, from just inside to just outside, and compare the tables and sized devices with direct ngspice runs as above.
+`tests/run` runs the tests in `frontend/` with pytest. They cover the sweep's deck and the reading of its output, with a missing kit and garbled output, and the table reader on the cases in `tests/cases/gmid/`, each a table with one fault. They also size devices at each limit, from just inside to just outside, and compare the tables and sized devices with direct ngspice runs as above. `frontend/test_bias.py` tests the four-finger step and the check of the bias block's groups, with each kind of difference.
