@@ -83,7 +83,8 @@ build/tables/.done: frontend/sizing/sweep.py frontend/sizing/kit.py $(VENV)/.don
 	@touch $@
 
 # Draw the bias block's schematic, netlist it with xschem and write its decks.
-# The drawing must equal the committed one, which signoff/frontend.toml holds.
+# The drawing must equal the committed one, which signoff/frontend.toml holds,
+# and the list of its groups is what tests/tcl/bias_groups.tcl draws.
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BIAS_SOURCES := frontend/sizing/bias.py frontend/schematic/devices.py frontend/schematic/draw.py cells/pattern.py
 .PHONY: frontend
@@ -91,7 +92,7 @@ frontend: build/frontend/bias.sp build/frontend/bias_startup.sp
 schematics: frontend
 
 build/frontend/fe_bias.sch: $(BIAS_SOURCES)
-	python3 -m frontend.schematic.draw $@
+	python3 -m frontend.schematic.draw $@ --groups build/frontend/groups.txt
 
 build/frontend/fe_bias.spice: build/frontend/fe_bias.sch
 	cd build/frontend && xschem -q -x -n -s --tcl 'set top_is_subckt 1' --rcfile $(XSCHEM_RC) -o . fe_bias.sch \

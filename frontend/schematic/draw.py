@@ -109,10 +109,19 @@ def drawing(groups):
     return "\n".join(lines) + "\n"
 
 
+def group_list(groups):
+    """One line a group, its name, procedure and options, for the Tcl test that draws each."""
+    return "".join(f"{group.name}\t{group.primitive}\t{group.options}\n" for group in groups)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write the bias block's xschem schematic from its group table.")
     parser.add_argument("output", nargs="?", default=str(SCHEMATIC), help="schematic to write")
+    parser.add_argument("--groups", help="also write the list of groups to this file")
     options = parser.parse_args(arguments)
+    if options.groups:
+        Path(options.groups).parent.mkdir(parents=True, exist_ok=True)
+        Path(options.groups).write_text(group_list(bias.GROUPS))
     try:
         text_of_drawing = drawing(bias.GROUPS)
     except devices.GroupError as problem:

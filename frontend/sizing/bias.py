@@ -114,6 +114,7 @@ OUTPUTS = (
 # Port order of the block
 PORTS = ("VDD", "VSS") + tuple(output.port for output in OUTPUTS)
 
+# Give every mirror of a line the same unit, and tie each primitive's source and body to its rail
 NFET_MIRROR = "-device nfet_01v8 -w 1.24 -l 2 -cascode_l 1 -fingers 4"
 PFET_MIRROR = "-device pfet_01v8 -w 1.86 -l 1 -cascode_l 0.5 -fingers 2"
 NFET_RAILS = {"S": "VSS", "B": "VSS"}

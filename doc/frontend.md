@@ -112,7 +112,7 @@ The five pfet output mirrors share one line of options. The inverter pfet and nf
     python3 -m frontend.schematic.draw
     make schematics
 
-Each instance of the drawing is one kit device per part of a primitive, with one finger's W, nf 1 and mult set to its fingers, and the dummies the same way. The test `test_each_group_holds_the_library_schematics_devices` compares every group with the library's own schematic writer, finger by finger, and `signoff/frontend.toml` holds the committed drawing equal to a fresh one.
+Each instance of the drawing is one kit device per part of a primitive, with one finger's W, nf 1 and mult set to its fingers, and the dummies the same way. The test `test_each_group_holds_the_library_schematics_devices` compares every group with the library's own schematic writer, finger by finger, and `signoff/frontend.toml` holds the committed drawing equal to a fresh one. `tests/tcl/bias_groups.tcl`, which `make test` runs, draws every group with its crispcells procedure in Magic and requires it to be clean in the full DRC, so each group is one that its primitive accepts.
 
 ### Benches
 
