@@ -98,7 +98,7 @@ HEADROOM = 4
 
 # Lift the mirror feed's drain by seven segments at the core current.
 # The nfet mirrors' input sits near 0.65 V and the core branches near 1.05 V at tt,
-# and without the lift the feed's longer Vds copies the core current 3 to 4 % high.
+# and without the lift the feed's longer Vds copies the core current 2 to 4 % high.
 FEED = 7
 
 # The output mirrors feed these blocks, each of which mirrors its reference up

@@ -54,7 +54,7 @@ The three segments below each tap lift the amplifier's inputs, so its tail keeps
 
 The start-up circuit is an inverter on BRANCH_A and an nfet injector on VG. While the core carries no current, BRANCH_A is low, the inverter's output START is high, and the injector pulls VG down until the core conducts. In operation START is at ground and the injector is off.
 
-A third pfet_01v8_lvt source on VG feeds the nfet mirror line through seven segments, which lift its drain to the core branches' level. Without them its larger Vds copies the core current 3 to 4 % high. The nfet line's cascoded mirrors sink the pfet mirror line's input and one output, SAMPLER_SINK. The pfet line's cascoded mirrors source the other five outputs. Each line's cascode gate is set by a diode-connected copy of a cascode unit whose source sits ten segments from the rail at half the core current. That places the inner nodes of every mirror five times ΔVBE from its rail, about 270 mV at tt, which follows the mirror devices' Vdsat with temperature.
+A third pfet_01v8_lvt source on VG feeds the nfet mirror line through seven segments, which lift its drain to the core branches' level. Without them its larger Vds copies the core current 2 to 4 % high. The nfet line's cascoded mirrors sink the pfet mirror line's input and one output, SAMPLER_SINK. The pfet line's cascoded mirrors source the other five outputs. Each line's cascode gate is set by a diode-connected copy of a cascode unit whose source sits ten segments from the rail at half the core current. That places the inner nodes of every mirror five times ΔVBE from its rail, about 270 mV at tt, which follows the mirror devices' Vdsat with temperature.
 
 ### Ports
 
