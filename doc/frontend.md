@@ -131,7 +131,7 @@ The hand figure is (kT/q) ln 8 / R at the run's temperature. R is the simulated 
 | bias_reference | reference current against the hand figure | at most 5 % | the pnp array's own ΔVBE row |
 | bias_startup_off | injector current against the reference current | at most 1 % | an injector that stays on moves the reference |
 | bias_outputs | largest output error against twice the reference current | at most 3 % | inside the 4.7 % that the plan keeps between 5.73 mW at the worst crossing and 6 mW |
-| bias_power | supply power | at most 0.287 mW | the plan's 0.2 mW scaled by 1.364 and 1.05, as the plan scales the whole front end |
+| bias_power | supply power | at most 0.286 mW | the plan's 0.2 mW scaled by 1.364 and 1.05, as the plan scales the whole front end |
 | bias_power_nominal | supply power at tt | at most 0.2 mW | the plan's budget |
 | bias_startup | slowest start-up delay of the three runs | at most 5 us | the bias block's start-up requirement |
 
