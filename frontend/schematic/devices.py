@@ -156,27 +156,30 @@ def mos(group):
 
 def mirror(group):
     values = options(group.options, group.name)
-    nets = port_nets(group, ("IN", "OUT", "VC", "S", "B"), internal=("X", "Y"))
     model = mos_device(values, group.name)
     try:
-        row = pattern.mirror_row(number(values, "ratio", group.name, True),
-                                 number(values, "fingers", group.name, True), int(values.get("dummies", "1")))
+        nodes = pattern.mirror_nodes(number(values, "ratio", group.name, True),
+                                     number(values, "fingers", group.name, True), int(values.get("dummies", "1")))
     except pattern.PatternError as problem:
         raise GroupError(f"{group.name}: {problem}") from None
+    units = sorted({node for node in nodes if node != "d"}, key=lambda unit: (unit != "X", len(unit), unit))
+    nets = port_nets(group, ("IN", "OUT", "VC", "S", "B"), internal=units)
+    mirror_nets, cascode_nets = pattern.mirror_nets(nodes)
     width = number(values, "w", group.name)
+    parts = {unit: "input" if unit == "X" else f"output{unit[1:]}" for unit in units}
 
     # Draw the lower row, gates on IN
-    strips = [nets[strip] for strip in pattern.island_strips(row, pattern.MIRROR_NETS, "S")]
-    lower = rows_of_fingers(group.name, model, [(row, strips)], width, number(values, "l", group.name),
-                            {"I": ("input", nets["X"], nets["S"]), "O": ("output", nets["Y"], nets["S"])},
-                            {"input": nets["IN"], "output": nets["IN"]}, nets["S"], nets["B"])
+    strips = [nets[strip] for strip in pattern.island_strips(nodes, mirror_nets, "S")]
+    lower = rows_of_fingers(group.name, model, [(nodes, strips)], width, number(values, "l", group.name),
+                            {unit: (parts[unit], nets[unit], nets["S"]) for unit in units},
+                            {part: nets["IN"] for part in parts.values()}, nets["S"], nets["B"])
 
     # Draw the cascode row, gates on VC
-    strips = [nets[strip] for strip in pattern.island_strips(row, pattern.CASCODE_NETS, "S")]
-    upper = rows_of_fingers(f"{group.name}_cascode", model, [(row, strips)], width,
+    strips = [nets[strip] for strip in pattern.island_strips(nodes, cascode_nets, "S")]
+    upper = rows_of_fingers(f"{group.name}_cascode", model, [(nodes, strips)], width,
                             number(values, "cascode_l", group.name),
-                            {"I": ("input", nets["IN"], nets["X"]), "O": ("output", nets["OUT"], nets["Y"])},
-                            {"input": nets["VC"], "output": nets["VC"]}, nets["S"], nets["B"])
+                            {unit: (parts[unit], nets["IN" if unit == "X" else "OUT"], nets[unit]) for unit in units},
+                            {part: nets["VC"] for part in parts.values()}, nets["S"], nets["B"])
     return lower + upper
 
 
