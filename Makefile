@@ -22,7 +22,8 @@ build/gds/%.gds: cells/table.tsv cells/build.tcl $(PACKAGE)
 
 # Write the schematic netlists from the same table
 schematics: build/schematic/.done build/benches/paircap.sp build/benches/caparray.sp build/benches/switchinj.sp \
-	build/benches/mirror.sp build/benches/pnparray.sp build/benches/resarray.sp
+	build/benches/mirror.sp build/benches/pnparray.sp build/benches/resarray.sp \
+	build/schematic/fe_preamp.spice build/benches/preamp.done
 
 build/schematic/.done: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py
 	python3 cells/schematic.py build/schematic
@@ -76,4 +77,19 @@ schematics: build/tables/.done
 
 build/tables/.done: frontend/sizing/sweep.py frontend/sizing/kit.py $(VENV)/.done
 	$(PYTHON) -m frontend.sizing.sweep build/tables
+	@touch $@
+
+# Netlist the preamplifier's xschem schematic in batch, with the kit's symbols
+XSCHEM_RC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+build/schematic/fe_preamp.spice: frontend/schematic/fe_preamp.sch
+	@mkdir -p build/schematic build/log
+	xschem --rcfile $(XSCHEM_RC) --tcl "set top_is_subckt 1" -n -s -q --no_x -o build/schematic \
+		-N fe_preamp.spice frontend/schematic/fe_preamp.sch > build/log/fe_preamp_netlist.log 2>&1 || \
+		{ cat build/log/fe_preamp_netlist.log; exit 1; }
+	@grep -q '^.subckt fe_preamp ' $@ || { echo "netlist: $@ holds no subcircuit fe_preamp"; exit 1; }
+
+# Write the preamplifier's decks, which signoff runs on the netlist
+build/benches/preamp.done: benches/preamp_deck.py frontend/sizing/preamp.py frontend/schematic/fe_preamp.py \
+		frontend/tables/*.csv cells/schematic.py cells/pattern.py
+	python3 benches/preamp_deck.py build/benches
 	@touch $@

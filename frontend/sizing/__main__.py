@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bias, kit
+from . import bias, kit, preamp
 from .size import FINGER_LIMIT, SizingError, size, worst
 from .table import Tables
 
@@ -66,12 +66,45 @@ def device_table(tables, options):
     return 0
 
 
+def preamp_table(tables):
+    """Print the preamplifier's stages and groups with the figures that the sizing predicts."""
+    try:
+        design = preamp.design(tables)
+    except preamp.SizingError as problem:
+        print(f"sizing: FAIL: {problem}")
+        return 1
+    print(f"sizing: fe_preamp from {tables.folder}")
+    print("| stage | pair gm (mS) | pair and load noise (nV/rtHz) | Miller capacitor (pF) | nulling resistor (Ohm) "
+          "| A2 | gain-bandwidth (MHz) |")
+    print("|---|---|---|---|---|---|---|")
+    for stage in (design.first, design.second, design.buffer):
+        units, side = preamp.capacitor_units(stage.compensation)
+        print(f"| {stage.name} | {stage.gm * 1e3:.3g} | {stage.noise * 1e9:.3g} "
+              f"| {units * preamp.mim(side) * 1e12:.3g} | {stage.zero:.0f} | {stage.second_gain:.3g} "
+              f"| {preamp.drawn_bandwidth(stage) / 1e6:.0f} |")
+    print()
+    print(f"sizing: white density at IN at x40 {design.noise_x40() * 1e9:.3g} nV/rtHz; "
+          f"the plan's 4 nV/rtHz a front would take {preamp.noise_tail(preamp.NOISE_DENSITY) * 1e6:.0f} uA "
+          f"a tail against the drawn {preamp.FIRST_TAIL * preamp.REFERENCE_CURRENT * 1e6:.0f} uA")
+    print(f"sizing: strings {design.first_string:.0f} Ohm and {design.second_string:.0f} Ohm, VCM filter "
+          f"{design.filter_resistance / 1e3:.0f} kOhm and {design.filter_capacitance * 1e12:.3g} pF, corner "
+          f"{1 / (2 * 3.141592653589793 * design.filter_resistance * design.filter_capacitance) / 1e3:.1f} kHz, "
+          f"{design.switches} restore pairs")
+    print()
+    print("| group | primitive | options |")
+    print("|---|---|---|")
+    for group in design.groups:
+        print(f"| {group.name} | {group.primitive} | {group.options} |")
+    return 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m frontend.sizing",
                                      description="Size devices from the gm/ID tables.")
     parser.add_argument("--tables", default=str(TABLES), help="folder of the tables")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bias", help="size the bias block's devices")
+    commands.add_parser("preamp", help="size the preamplifier")
     one = commands.add_parser("device", help="size one device")
     one.add_argument("device", help="kit device, e.g. nfet_01v8")
     one.add_argument("--current", type=float, required=True, help="drain current in A")
@@ -86,6 +119,8 @@ def main(arguments=None):
     tables = Tables(options.tables)
     if options.command == "bias":
         return bias_table(tables)
+    if options.command == "preamp":
+        return preamp_table(tables)
     return device_table(tables, options)
 
 

@@ -17,7 +17,7 @@ The library exists because stray capacitance on weighted MiM capacitors broke th
 | `crispcells::pnparray` | the pnp pair of a ΔVBE bias core: nine pnp_05v5 devices from the kit's fixed cells in a 3x3 common-centroid grid, one at the centre and eight around it, inside rings of dummy devices and a tap ring | [doc/pnparray.md](doc/pnparray.md) |
 | `crispcells::resarray` | a string of equal res_high_po segments in one row with taps at whole segments, each tap's lower and upper parts symmetric about the row's centre where the counts allow, with dummy segments at both ends and a ring | [doc/resarray.md](doc/resarray.md) |
 
-The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes, and the mirror at 1:4 in three nfet sizes and one pfet size. The pair, the single device and the mirror draw their rows of fingers with the same procedures, in `crispcells/rows.tcl`. The other primitives and the front end are not built yet. `signoff/pending` lists each part that is still open, with its reason.
+The library cells are listed in `cells/table.tsv`, one line a cell: the three sizes of each procedure and cells at the ends of its option ranges. The capacitor array is built as the 32:16:8:4:2:1 array and as a floating pair, each at three sizes, and the mirror at 1:4 in three nfet sizes and one pfet size. The pair, the single device and the mirror draw their rows of fingers with the same procedures, in `crispcells/rows.tcl`. The front end's preamplifier exists as a schematic, and its other blocks are not built yet. `signoff/pending` lists each part that is still open, with its reason.
 
 Every procedure keeps these rules.
 
@@ -90,3 +90,7 @@ Built files go to `build/` and are never committed.
 ## gm/ID sizing
 
 The front end's transistors are sized from gm/ID tables of nfet_01v8, pfet_01v8 and their lvt variants at the three corners, committed in `frontend/tables/` with their generator. `make tables` rebuilds them from the kit's models, and `make schematics` builds them too. The package `frontend.sizing` sizes a device from them, and `python3 -m frontend.sizing bias` prints the bias block's starting devices at every corner. [doc/sizing.md](doc/sizing.md) describes the tables, the sizing code and the bias devices.
+
+## Preamplifier
+
+The preamplifier `fe_preamp` is an xschem schematic of kit symbols, written by `python3 -m frontend.schematic.fe_preamp` from its sizing in `frontend/sizing/preamp.py` and committed as `frontend/schematic/fe_preamp.sch`. `make schematics` netlists it in batch and writes its benches, which `signoff run signoff/frontend.toml` runs on the schematic until the layout exists. `python3 -m frontend.sizing preamp` prints its groups and the figures that its sizing predicts. [doc/frontend.md](doc/frontend.md) describes the circuit and its results.
