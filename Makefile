@@ -90,6 +90,6 @@ build/schematic/fe_preamp.spice: frontend/schematic/fe_preamp.sch
 
 # Write the preamplifier's decks, which signoff runs on the netlist
 build/benches/preamp.done: benches/preamp_deck.py frontend/sizing/preamp.py frontend/schematic/fe_preamp.py \
-		frontend/tables/*.csv cells/schematic.py cells/pattern.py
-	python3 benches/preamp_deck.py build/benches
+		frontend/tables/*.csv cells/schematic.py cells/pattern.py $(VENV)/.done
+	$(PYTHON) benches/preamp_deck.py build/benches
 	@touch $@

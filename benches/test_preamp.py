@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import preamp, preamp_deck
+from benches import preamp_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "preamp"

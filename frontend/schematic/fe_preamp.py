@@ -13,7 +13,7 @@ from frontend.sizing import Tables, preamp  # noqa: E402
 SCHEMATIC = ROOT / "frontend" / "schematic" / "fe_preamp.sch"
 COMMAND = "python3 -m frontend.schematic.fe_preamp"
 
-# Ports of each primitive's subcircuit, as cells/schematic.py writes them
+# Prefix of the kit's device models
 KIT = "sky130_fd_pr__"
 
 # Pin positions of the kit's symbols, and the side of each pin's label

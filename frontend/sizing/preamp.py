@@ -32,11 +32,12 @@ MIM_EDGE = 0.19e-15
 # Largest MiM unit that crispcells::caparray draws, in um
 LARGEST_UNIT = 30.0
 
-# res_high_po in Ohm at tt: head per contact width and body per square; the widths and the shortest
-# segment that crispcells::resarray draws, in um
+# res_high_po in Ohm at tt: head per contact width and body per square, and the shortest segment in um.
+# A nulling resistor is two segments 1.41 um wide, at least 791 Ohm, above the (1 + CL/Cc) / gm2 of
+# the x5 stage and the buffer; drawn at their 411 and 223 Ohm in wider segments, the x5 stage rang
+# with 44 % overshoot at ff_cold.
 HEAD = 345.8
 SHEET = 325.0
-RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 SHORTEST_SEGMENT = 0.51
 
 # Capacitance on the x1/x8 stage's output besides its string, in F: the filter's input cell
@@ -226,16 +227,6 @@ def segment_length(width, resistance):
     return round((resistance - HEAD / (width + 0.155)) * (width - 0.001) / SHEET - 0.247, 2)
 
 
-def zero_shape(resistance):
-    """Width and length of the two segments of a nulling resistor: the narrowest width whose segment is not
-    shorter than crispcells::resarray's shortest at that resistance."""
-    for width in RESISTOR_WIDTHS:
-        length = segment_length(width, resistance / 2)
-        if length >= SHORTEST_SEGMENT:
-            return width, length
-    return RESISTOR_WIDTHS[-1], SHORTEST_SEGMENT
-
-
 def restore_cells():
     """Restore cells in parallel for the restore to settle at the measured on-resistance."""
     needed = RESTORE_TIME / (COUPLING * math.log(RESTORE_START / RESTORE_ERROR))
@@ -307,7 +298,7 @@ def amplifier(prefix, stage, mirror, stack, port, tail, output_current, output):
     """
     upper = prefix.upper()
     units, side = capacitor_units(stage.compensation)
-    zero_width, zero_length = zero_shape(stage.zero)
+    zero_length = max(segment_length(1.41, stage.zero / 2), SHORTEST_SEGMENT)
     bias = f"{upper}_BIAS"
     return [
         Group(f"{prefix}_reference", "mos", mos_options(mirror), {"D": bias, "G": bias, **NFET_RAILS},
@@ -330,7 +321,7 @@ def amplifier(prefix, stage, mirror, stack, port, tail, output_current, output):
               "diode of the output's pfet source", BOTH),
         *copies(f"{prefix}_source", stage.source, output_current // FEED, output, f"{upper}_SOURCE_GATE",
                 "pfet current source of the output"),
-        Group(f"{prefix}_zero", "resarray", f"-width {zero_width:g} -length {zero_length:g} -segments 2 -taps 1",
+        Group(f"{prefix}_zero", "resarray", f"-width 1.41 -length {zero_length:g} -segments 2 -taps 1",
               {"F": f"{upper}_STAGE", "T1": f"{upper}_ZERO_JOINT", "H": f"{upper}_ZERO", "B": "VSS"},
               "nulling resistor of the Miller capacitor"),
         Group(f"{prefix}_compensation", "caparray", f"-unit {side:g} -weights {{{units}}} -bottom BOT",

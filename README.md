@@ -55,11 +55,12 @@ You need a machine with the tools below on PATH and the sky130A kit under `$PDK_
 | KLayout Python module (PyPI package `klayout`) | reads GDS in the geometry check and the capacitor bench's tests, and draws the capacitor array's plan view |
 | Python 3.11 with pytest | the schematic and deck writers, the geometry check, the benches' post scripts and their tests |
 | ngspice 45 | simulation, in the pair capacitance, capacitor array, switch injection, current mirror and resistor array benches that `signoff` runs and in the study decks in `benches/plan/` |
+| xschem 3.4 with the sky130A symbols | netlists the preamplifier's generated schematic in batch |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification table and the planted faults |
 
 `signoff` is the sign-off of this project. It is run whole as `signoff run signoff/crispcells.toml`, and its last line is the verdict. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the library today.
 
-The schematic netlists for LVS are SPICE, written by `cells/schematic.py` from the same cell table that the layout scripts read. No xschem schematic exists yet.
+The schematic netlists of the library cells for LVS are SPICE, written by `cells/schematic.py` from the same cell table that the layout scripts read. The preamplifier is the one xschem schematic.
 
 ## Using the library in Magic
 

@@ -1,6 +1,6 @@
 # CCD front end
 
-The front end is not built yet. This page holds its design as planned and the rules that the design must keep, so that each block starts from them. The specification rows and every block stand open in `signoff/pending`.
+Of the front end, only the preamplifier is built, as a schematic. This page holds the design as planned, the rules that the design must keep, and the preamplifier as built. The specification rows and every other block stand open in `signoff/pending`.
 
 ## Signal chain
 
@@ -41,3 +41,112 @@ The foot of the preamplifier's feedback string must not return to the VCM port i
 The string's foot is therefore driven by an on-chip VCM buffer in fe_preamp. Its output impedance must stay small against the x40 tap resistance up to the filter corner. Its noise and power belong in the budgets before the preamplifier is sized, and so does the thermal noise of the string's x40 tap, which the noise budget of the plan leaves out.
 
 `benches/plan/feedback_string_vcm.sp` shows both effects with an ideal amplifier. The figures are in the design review.
+
+## Preamplifier
+
+The preamplifier `fe_preamp` amplifies IN against the VCM buffer's output by 5 or 40. It is an xschem schematic of the kit's symbols, drawn as crispcells primitives with their dummies, and it is signed off at schematic level until its layout exists.
+
+### Circuit
+
+The block has three Miller amplifiers of one design. Each has an nfet input pair, an nfet cascode on the pair's output side, a pfet mirror load, and a second stage of an nfet common source with a pfet current source. The Miller capacitor, a floating MiM array, has its bottom plate on the output and a res_high_po nulling resistor in series.
+
+- The x5 stage takes IN on its non-inverting input and the tap at 1/5 of its string on the inverting input. The string is `resarray_small`'s shape, five segments of 499 Ohm from the buffer's output to the stage's output.
+- The x1/x8 stage has two input pairs on one load, both with the x5 stage's output on their non-inverting inputs. The x8 pair takes the tap at 1/8 of its string, eight segments of 2008 Ohm, and the x1 pair takes the output. G40 steers each pair's tail current either to its pair or to VDD through a steering pair, so no switch sits in a loop. The x1 pair's tail is a quarter of the x8 pair's, which keeps its unity-gain loop stable.
+- The VCM buffer is the third amplifier in unity gain. Its input comes from VCM through an on-chip low-pass of 810 kOhm of res_high_po and 10.9 pF of MiM, with its corner at 18 kHz. Its output drives both strings' feet and is the block's port VCM_OUT.
+- The DC restore ties IN to VCM_OUT while PHI_RESTORE is high, through two pairs of an nfet_01v8_lvt and a pfet_01v8_lvt of 20 um each, with PHI_RESTORE's inverter.
+
+Each output sources only its pfet source's current and sinks through its common source. When the reset spike rails the x5 stage high, the stage pushes at most that current through its string into the buffer's output, which the buffer sinks.
+
+Each reference current enters a diode stacked on a mirror unit's diode. The mirror unit's gate line sets the tails and the feeds of the pfet sources, and the port itself, one diode higher, biases the cascodes. The stacked diode and the cascode are sized so that the pair's two drains sit within a few mV of each other at tt, which keeps the stage's systematic offset small.
+
+### Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 V to 1.89 V, and ground |
+| IN | input | CCD output through the external 20 pF coupling capacitor |
+| VCM | input | 0.9 V reference, the buffer's input through the on-chip filter |
+| G40 | input | low for x5, high for x40 |
+| PHI_RESTORE | input | ties IN to VCM_OUT while high |
+| PREAMP_FIRST, PREAMP_SECOND, VCM_BUFFER | input | 10 uA at 300.15 K, proportional to T, sourced by fe_bias into the x5 stage's, the x1/x8 stage's and the buffer's reference; each port sits at 1.30 V at tt, 1.28 V at ss_hot and 1.36 V at ff_cold |
+| OUT | output | the preamplifier's output, which the filter takes against VCM_OUT |
+| VCM_OUT | output | the buffer's output, the strings' feet and the restore's reference |
+
+### Sizes
+
+`frontend/sizing/preamp.py` sizes the devices from the gm/ID tables, and `python3 -m frontend.sizing preamp` prints every group with its options and the figures below. The sizing takes the channel noise of the kit's devices as 1.6 times 4kT gm for nfet_01v8 and 0.97 times for pfet_01v8, from a .noise run of one device, because the kit's nfet gives 2.5 times the long-channel value.
+
+| stage | input pair | load | second stage | tail, output source (uA at tt) | Miller capacitor | gm of the pair | pair and load noise at IN | gain-bandwidth |
+|---|---|---|---|---|---|---|---|---|
+| x5 | nfet_01v8, 32 x 10.94 / 1 um a side | pfet_01v8, 18 x 1.9 / 1 um | nfet_01v8, 28 x 2.03 / 0.5 um | 240, 200 | 1.64 pF | 2.4 mS | 5.11 nV/rtHz | 200 MHz |
+| x1/x8, x8 pair | nfet_01v8, 22 x 1.94 / 0.5 um | pfet_01v8, 6 x 1.9 / 1 um | nfet_01v8, 22 x 2.07 / 0.5 um | 80, 160 | 0.36 pF | 0.76 mS | 9.12 nV/rtHz | 320 MHz |
+| buffer | nfet_01v8, 32 x 10.94 / 1 um | pfet_01v8, 18 x 1.9 / 1 um | nfet_01v8, 32 x 2.84 / 0.5 um | 240, 320 | 1.69 pF | 2.4 mS | 5.11 nV/rtHz | 200 MHz |
+
+The x1 pair is 6 x 1.78 / 0.5 um a side on a tail of 20 uA. The nulling resistors are two res_high_po segments 1.41 um wide, 1063 Ohm in the x1/x8 stage and 791 Ohm, the shortest segments, in the x5 stage and the buffer. Their sized (1 + CL/Cc)/gm2 of 411 Ohm and 223 Ohm, drawn in wider segments, left the x5 stage ringing with 44 % overshoot at ff_cold. The Miller capacitor is sized for its gain-bandwidth with the second stage's gain as its string loads it, 6.6 in the x5 stage and 9.0 in the buffer.
+
+The plan's 4 nV/rtHz for the x5 pair and for the buffer's would take 392 uA a tail with the kit's channel noise, 1.6 times the 240 uA drawn. The drawn pairs give 5.11 nV/rtHz each with their loads, which the power keeps.
+
+The sizing's figures agree with the schematic at tt within 10 %, which `frontend/test_preamp.py` holds: the x5 pair's gm (2.40 mS sized, 2.42 mS simulated), the x5 stage's gain-bandwidth from its loop at 2 MHz (200 MHz against 209 MHz) and the channel noise of the x5 pair and its load at IN at 10 MHz (5.11 nV/rtHz against 5.35 nV/rtHz).
+
+### Working with the schematic
+
+You change a size in `frontend/sizing/preamp.py`, then draw the schematic again and commit both.
+
+    python3 -m frontend.schematic.fe_preamp
+    make schematics
+
+The generator takes each group's devices from the primitive's own netlist writer in `cells/schematic.py`, so every finger and dummy is there, and merges equal devices in parallel into one kit instance with `mult`. A test fails when the committed `fe_preamp.sch` differs from a fresh drawing. `make schematics` netlists the schematic with xschem in batch to `build/schematic/fe_preamp.spice` and writes the benches to `build/benches/`.
+
+### Benches
+
+Every bench feeds the three reference inputs from bench sources of 10 uA times T/300.15, drives IN from the CCD stimulus through 20 pF and VCM through 1 kOhm with 10 pF to ground. Each transient bench starts with the coupling capacitor at its steady-state charge, from `.ic` on IN and the block's outputs. The AC and noise benches hold IN with 10 MOhm to VCM_OUT for the operating point, and `.nodeset` keeps them off the block's second operating point. `benches/preamp.py` computes the figures from each run.
+
+| bench | what it runs | figures |
+|---|---|---|
+| preamp_gain | a falling step in the second pixel, 40 mV at x5 and 5 mV at x40, and the same pixels without signal | gain error: the change of OUT against VCM_OUT from the reset sample at 95 ns to the signal sample at 195 ns, over the fall of IN, less the change without signal; each output's overshoot |
+| preamp_loop | AC of each stage's output against VCM_OUT over its input against VCM_OUT | -3 dB bandwidth and peaking of the x5 stage and of the x1/x8 stage at each gain |
+| preamp_noise | .noise of OUT against VCM_OUT, restore open | density at IN, its floor from 1 to 20 MHz and its 1/f corner; the integral from 1 kHz to 1 GHz through a 30 MHz second-order low-pass and 4 sin^2(pi f 100 ns), referred to IN by the gain at 100 kHz |
+| preamp_spike | two standard pixels with and without the spike through a behavioural 30 MHz low-pass | the difference at the second reset sample |
+| preamp_restore | one pixel with the coupling capacitor 20 mV off its steady-state charge | IN against VCM_OUT as PHI_RESTORE falls |
+| preamp_buffer | an AC current into VCM_OUT at 1 kHz | the buffer's output impedance |
+| preamp_operating | one pixel at each gain | the least Vds - Vdsat of every device that must saturate, read at 80 ns; the block's supply power over the pixel |
+| preamp_offset | one pixel without signal at x40, 40 mismatch samples | OUT against VCM_OUT at 195 ns |
+| preamp_g40 | G40 switched at 197.5 ns, against the same pixels at a fixed gain | the second pixel's reset sample less its signal sample, against the fixed gain |
+
+### Results
+
+These figures come from `signoff run -j 3 signoff/frontend.toml` on the schematic netlist, and the crossings from the same run's rows with `at`.
+
+| figure | row's limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gain error at x5 | -2 % to 2 % | -0.19 % | +0.22 % | -0.21 % |
+| gain error at x40, VCM through 1 kOhm | -2 % to 2 % | -0.33 % | +0.70 % | -0.34 % |
+| x5 stage's bandwidth | 30 MHz, 40 MHz at tt | 49.2 MHz | 43.6 MHz | 52.0 MHz |
+| x1/x8 stage's bandwidth at x8 | 30 MHz, 40 MHz at tt | 47.7 MHz | 41.5 MHz | 49.8 MHz |
+| x1/x8 stage's bandwidth at x1 | 30 MHz, 40 MHz at tt | 120 MHz | 107 MHz | 128 MHz |
+| overshoot of OUT and of the x5 stage's output | 10 % | 0 % | 0 % | 0 % |
+| noise integral at x5 | 150 uV, plan 100 uV | 73.6 uV | 79.4 uV | 64.8 uV |
+| noise integral at x40 | 150 uV, plan 50 uV | 60.4 uV | 64.9 uV | 52.6 uV |
+| density floor at x40 | plan 6.2 nV/rtHz | 8.84 nV/rtHz | 9.74 nV/rtHz | 7.62 nV/rtHz |
+| density floor at x5 | | 9.70 nV/rtHz | 10.7 nV/rtHz | 8.42 nV/rtHz |
+| 1/f corner at x40 | target 20 kHz | 200 kHz | 168 kHz | 266 kHz |
+| spike residue at x40 | -0.3 to 0.3 mV | -0.06 mV | +0.23 mV | -0.12 mV |
+| spike residue at x5 | -0.3 to 0.3 mV | -0.02 mV | 0.00 mV | -0.02 mV |
+| restore error | 100 uV | 2.2 uV | 2.5 uV | 0.5 uV |
+| buffer's output impedance | 4.99 Ohm | 0.32 Ohm | 0.44 Ohm | 0.24 Ohm |
+| least Vds - Vdsat | 50 mV | 97 mV | 77 mV | 99 mV |
+| supply power | 2.85 mW, plan 1.9 mW at tt | 2.34 mW | 2.67 mW | 1.81 mW |
+| error after G40 rises | -1 to 1 mV | +0.04 mV | +0.03 mV | +0.06 mV |
+| error after G40 falls | -1 to 1 mV | -0.01 mV | -0.01 mV | -0.01 mV |
+
+At the slow and cold crossing (ss, -50 C, 1.71 V) the restore leaves 23.7 uV. Over every corner's process with -50 C or 85 C and 1.71 V or 1.89 V, the least Vds - Vdsat is 65.6 mV, at ss with 85 C and 1.89 V. The supply power reaches 2.93 mW at ff with 85 C and 1.89 V, above the row's 2.85 mW.
+
+The output offset at x40 over 40 mismatch samples at tt is -9.3 mV mean with a 3 sigma of 65.6 mV, so the row's mean +/- 3 sigma spans -74.9 mV to 56.3 mV against +/-100 mV.
+
+The noise integral refers the output's noise to IN by the gain at 100 kHz, because the chain samples a settled signal. Above the stages' bandwidth the input-referred density rises, since the output's own noise no longer falls with the gain. The floor is about 1.5 times the plan's, from the kit's channel noise, and the 1/f corner lies near 200 kHz.
+
+### What is open
+
+`signoff/pending` lists every row, because no layout exists, and the two power rows that the schematic misses. The supply power is 2.34 mW at tt against the plan's 1.9 mW. The x5 pair and the buffer's take 240 uA of tail each for their noise, and the class A outputs source 200 uA, 160 uA and 320 uA, so that the buffer keeps its phase margin while it sources the strings' current at full scale at x5 at ff_cold.
+
+With PHI_RESTORE high the block has a second operating point, in which the railed x5 stage overdrives the buffer through its string and the restore closes the loop. The benches start near the common mode and never see it, and no bench powers the block up yet.

@@ -145,3 +145,7 @@ Every device's least Vds - Vdsat is at ss_hot, where the slow devices run in str
 ## Tests
 
 `tests/run` runs the tests in `frontend/` with pytest. They cover the sweep's deck and the reading of its output, with a missing kit and garbled output, and the table reader on the cases in `tests/cases/gmid/`, each a table with one fault. They also size devices at each limit, from just inside to just outside, and compare the tables and sized devices with direct ngspice runs as above.
+
+## Preamplifier devices
+
+The preamplifier's devices are listed in `frontend/sizing/preamp.py`, with its budgets, its primitive groups and the figures that its sizing predicts. `python3 -m frontend.sizing preamp` prints them, and `frontend/test_preamp.py` holds the pair's gm, the x5 stage's gain-bandwidth and its front's noise density within 10 % of a simulation of the schematic. [frontend.md](frontend.md) describes the circuit, its sizes and its results.
