@@ -78,14 +78,14 @@ STACK = ("nfet_01v8", 1.0, 23.0)
 # output, and the feed of that source's diode. An output sinks strongly and sources only its
 # pfet's current, so the x5 stage, railed high by the reset spike, pushes at most that current
 # into the buffer. The buffer sources both strings' signal current, 116 uA at full scale at x5,
-# and its loop loses its phase margin when that leaves its output device less than half of its
-# source's current at ff_cold.
+# 86 uA at ff_cold; with 160 uA of source at tt its loop rang at ff_cold, where that current left
+# its output device a quarter of the source's.
 FIRST_TAIL = 24
 FIRST_SOURCE = 20
 SECOND_TAIL = 8
-SECOND_SOURCE = 16
+SECOND_SOURCE = 10
 BUFFER_TAIL = 24
-BUFFER_SOURCE = 32
+BUFFER_SOURCE = 24
 FEED = 2
 
 # The x1 pair has a tail of its own, a quarter of the x8 pair's: at unity feedback its loop then

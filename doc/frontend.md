@@ -44,7 +44,7 @@ The string's foot is therefore driven by an on-chip VCM buffer in fe_preamp. Its
 
 ## Preamplifier
 
-The preamplifier `fe_preamp` amplifies IN against the VCM buffer's output by 5 or 40. It is an xschem schematic of the kit's symbols, drawn as crispcells primitives with their dummies, and it is signed off at schematic level until its layout exists.
+The preamplifier `fe_preamp` amplifies IN against the VCM buffer's output by 5 or 40. It is an xschem schematic of the kit's symbols, drawn as crispcells primitives with their dummies, and its rows are judged on the schematic until its layout exists.
 
 ### Circuit
 
@@ -79,12 +79,12 @@ Each reference current enters a diode stacked on a mirror unit's diode. The mirr
 | stage | input pair | load | second stage | tail, output source (uA at tt) | Miller capacitor | gm of the pair | pair and load noise at IN | gain-bandwidth |
 |---|---|---|---|---|---|---|---|---|
 | x5 | nfet_01v8, 32 x 10.94 / 1 um a side | pfet_01v8, 18 x 1.9 / 1 um | nfet_01v8, 28 x 2.03 / 0.5 um | 240, 200 | 1.64 pF | 2.4 mS | 5.11 nV/rtHz | 200 MHz |
-| x1/x8, x8 pair | nfet_01v8, 22 x 1.94 / 0.5 um | pfet_01v8, 6 x 1.9 / 1 um | nfet_01v8, 22 x 2.07 / 0.5 um | 80, 160 | 0.36 pF | 0.76 mS | 9.12 nV/rtHz | 320 MHz |
-| buffer | nfet_01v8, 32 x 10.94 / 1 um | pfet_01v8, 18 x 1.9 / 1 um | nfet_01v8, 32 x 2.84 / 0.5 um | 240, 320 | 1.69 pF | 2.4 mS | 5.11 nV/rtHz | 200 MHz |
+| x1/x8, x8 pair | nfet_01v8, 22 x 1.94 / 0.5 um | pfet_01v8, 6 x 1.9 / 1 um | nfet_01v8, 14 x 2.03 / 0.5 um | 80, 100 | 0.36 pF | 0.76 mS | 9.12 nV/rtHz | 320 MHz |
+| buffer | nfet_01v8, 32 x 10.94 / 1 um | pfet_01v8, 18 x 1.9 / 1 um | nfet_01v8, 32 x 2.13 / 0.5 um | 240, 240 | 1.64 pF | 2.4 mS | 5.11 nV/rtHz | 200 MHz |
 
-The x1 pair is 6 x 1.78 / 0.5 um a side on a tail of 20 uA. The nulling resistors are two res_high_po segments 1.41 um wide, 1063 Ohm in the x1/x8 stage and 791 Ohm, the shortest segments, in the x5 stage and the buffer. Their sized (1 + CL/Cc)/gm2 of 411 Ohm and 223 Ohm, drawn in wider segments, left the x5 stage ringing with 44 % overshoot at ff_cold. The Miller capacitor is sized for its gain-bandwidth with the second stage's gain as its string loads it, 6.6 in the x5 stage and 9.0 in the buffer.
+The x1 pair is 6 x 1.78 / 0.5 um a side on a tail of 20 uA. The nulling resistors are two res_high_po segments 1.41 um wide, 1718 Ohm in the x1/x8 stage and 791 Ohm, the shortest segments, in the x5 stage and the buffer. Drawn at the x5 stage's sized (1 + CL/Cc)/gm2 of 411 Ohm in wider segments, the x5 stage rang with 44 % overshoot at ff_cold. The Miller capacitor is sized for its gain-bandwidth with the second stage's gain as its string loads it, 6.6 in the x5 stage and 6.9 in the buffer.
 
-The plan's 4 nV/rtHz for the x5 pair and for the buffer's would take 392 uA a tail with the kit's channel noise, 1.6 times the 240 uA drawn. The drawn pairs give 5.11 nV/rtHz each with their loads, which the power keeps.
+The plan's 4 nV/rtHz for the x5 pair and for the buffer's would take 392 uA a tail with the kit's channel noise, 1.6 times the 240 uA drawn. The drawn tails keep the block's power near the plan's, and each pair gives 5.11 nV/rtHz with its load.
 
 The sizing's figures agree with the schematic at tt within 10 %, which `frontend/test_preamp.py` holds: the x5 pair's gm (2.40 mS sized, 2.42 mS simulated), the x5 stage's gain-bandwidth from its loop at 2 MHz (200 MHz against 209 MHz) and the channel noise of the x5 pair and its load at IN at 10 MHz (5.11 nV/rtHz against 5.35 nV/rtHz).
 
@@ -115,38 +115,40 @@ Every bench feeds the three reference inputs from bench sources of 10 uA times T
 
 ### Results
 
-These figures come from `signoff run -j 3 signoff/frontend.toml` on the schematic netlist, and the crossings from the same run's rows with `at`.
+These figures come from `signoff run signoff/frontend.toml` on the schematic netlist, and the crossings from the same run's rows with `at`.
 
 | figure | row's limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain error at x5 | -2 % to 2 % | -0.19 % | +0.22 % | -0.21 % |
-| gain error at x40, VCM through 1 kOhm | -2 % to 2 % | -0.33 % | +0.70 % | -0.34 % |
-| x5 stage's bandwidth | 30 MHz, 40 MHz at tt | 49.2 MHz | 43.6 MHz | 52.0 MHz |
-| x1/x8 stage's bandwidth at x8 | 30 MHz, 40 MHz at tt | 47.7 MHz | 41.5 MHz | 49.8 MHz |
-| x1/x8 stage's bandwidth at x1 | 30 MHz, 40 MHz at tt | 120 MHz | 107 MHz | 128 MHz |
-| overshoot of OUT and of the x5 stage's output | 10 % | 0 % | 0 % | 0 % |
-| noise integral at x5 | 150 uV, plan 100 uV | 73.6 uV | 79.4 uV | 64.8 uV |
-| noise integral at x40 | 150 uV, plan 50 uV | 60.4 uV | 64.9 uV | 52.6 uV |
-| density floor at x40 | plan 6.2 nV/rtHz | 8.84 nV/rtHz | 9.74 nV/rtHz | 7.62 nV/rtHz |
-| density floor at x5 | | 9.70 nV/rtHz | 10.7 nV/rtHz | 8.42 nV/rtHz |
+| gain error at x5 | -2 % to 2 % | -0.23 % | +0.18 % | -0.26 % |
+| gain error at x40, VCM through 1 kOhm | -2 % to 2 % | -0.41 % | +0.61 % | -0.41 % |
+| x5 stage's bandwidth | 30 MHz, 40 MHz at tt | 49.3 MHz | 43.7 MHz | 52.1 MHz |
+| x1/x8 stage's bandwidth at x8 | 30 MHz, 40 MHz at tt | 48.7 MHz | 41.8 MHz | 51.5 MHz |
+| x1/x8 stage's bandwidth at x1 | 30 MHz, 40 MHz at tt | 123 MHz | 110 MHz | 131 MHz |
+| overshoot of the x5 stage's output at x5 | 10 % | 0 % | 0 % | 0.54 % |
+| overshoot of OUT at x5 | 10 % | 0 % | 0 % | 0.20 % |
+| overshoot of OUT at x40 | 10 % | 0 % | 0 % | 0 % |
+| noise integral at x5 | 150 uV, plan 100 uV | 73.6 uV | 79.3 uV | 64.9 uV |
+| noise integral at x40 | 150 uV, plan 50 uV | 60.0 uV | 64.4 uV | 52.2 uV |
+| density floor at x40 | plan 6.2 nV/rtHz | 8.85 nV/rtHz | 9.75 nV/rtHz | 7.64 nV/rtHz |
+| density floor at x5 | | 9.72 nV/rtHz | 10.7 nV/rtHz | 8.43 nV/rtHz |
 | 1/f corner at x40 | target 20 kHz | 200 kHz | 168 kHz | 266 kHz |
-| spike residue at x40 | -0.3 to 0.3 mV | -0.06 mV | +0.23 mV | -0.12 mV |
+| spike residue at x40 | -0.3 to 0.3 mV | -0.08 mV | +0.23 mV | -0.19 mV |
 | spike residue at x5 | -0.3 to 0.3 mV | -0.02 mV | 0.00 mV | -0.02 mV |
-| restore error | 100 uV | 2.2 uV | 2.5 uV | 0.5 uV |
-| buffer's output impedance | 4.99 Ohm | 0.32 Ohm | 0.44 Ohm | 0.24 Ohm |
+| restore error | 100 uV | 2.2 uV | 2.7 uV | 9.9 uV |
+| buffer's output impedance | 4.99 Ohm | 0.43 Ohm | 0.59 Ohm | 0.33 Ohm |
 | least Vds - Vdsat | 50 mV | 97 mV | 77 mV | 99 mV |
-| supply power | 2.85 mW, plan 1.9 mW at tt | 2.34 mW | 2.67 mW | 1.81 mW |
-| error after G40 rises | -1 to 1 mV | +0.04 mV | +0.03 mV | +0.06 mV |
-| error after G40 falls | -1 to 1 mV | -0.01 mV | -0.01 mV | -0.01 mV |
+| supply power | 2.85 mW, plan 1.9 mW at tt | 2.09 mW | 2.38 mW | 1.61 mW |
+| error after G40 rises | -1 to 1 mV | +0.03 mV | +0.02 mV | +0.07 mV |
+| error after G40 falls | -1 to 1 mV | -0.01 mV | -0.01 mV | 0.00 mV |
 
-At the slow and cold crossing (ss, -50 C, 1.71 V) the restore leaves 23.7 uV. Over every corner's process with -50 C or 85 C and 1.71 V or 1.89 V, the least Vds - Vdsat is 65.6 mV, at ss with 85 C and 1.89 V. The supply power reaches 2.93 mW at ff with 85 C and 1.89 V, above the row's 2.85 mW.
+At the slow and cold crossing (ss, -50 C, 1.71 V) the restore leaves 25.2 uV. Over every corner's process with -50 C or 85 C and 1.71 V or 1.89 V, the least Vds - Vdsat is 65.4 mV, at ss with 85 C and 1.89 V, and the supply power reaches 2.61 mW, at ff with 85 C and 1.89 V.
 
-The output offset at x40 over 40 mismatch samples at tt is -9.3 mV mean with a 3 sigma of 65.6 mV, so the row's mean +/- 3 sigma spans -74.9 mV to 56.3 mV against +/-100 mV.
+The output offset at x40 over 40 mismatch samples at tt is -9.4 mV mean with a 3 sigma of 66.0 mV, so the row's mean +/- 3 sigma spans -75.4 mV to 56.6 mV against +/-100 mV.
 
-The noise integral refers the output's noise to IN by the gain at 100 kHz, because the chain samples a settled signal. Above the stages' bandwidth the input-referred density rises, since the output's own noise no longer falls with the gain. The floor is about 1.5 times the plan's, from the kit's channel noise, and the 1/f corner lies near 200 kHz.
+The noise integral refers the output's noise to IN by the gain at 100 kHz, because the chain samples a settled signal. Above the stages' bandwidth the input-referred density rises, since the output's own noise no longer falls with the gain. The floor is about 1.4 times the plan's, from the kit's channel noise, and the 1/f corner lies near 200 kHz.
 
 ### What is open
 
-`signoff/pending` lists every row, because no layout exists, and the two power rows that the schematic misses. The supply power is 2.34 mW at tt against the plan's 1.9 mW. The x5 pair and the buffer's take 240 uA of tail each for their noise, and the class A outputs source 200 uA, 160 uA and 320 uA, so that the buffer keeps its phase margin while it sources the strings' current at full scale at x5 at ff_cold.
+`signoff/pending` lists every row, because no layout exists, and the power budget, which the schematic misses. The supply power is 2.09 mW at tt against the plan's 1.9 mW. The x5 pair and the buffer's take 240 uA of tail each for their noise, and the class A outputs source 200 uA, 100 uA and 240 uA. The buffer's source must stay well above the 116 uA of the strings at full scale at x5, which it sources, and the x5 stage's above the 100 uA of its own string.
 
 With PHI_RESTORE high the block has a second operating point, in which the railed x5 stage overdrives the buffer through its string and the restore closes the loop. The benches start near the common mode and never see it, and no bench powers the block up yet.
