@@ -220,8 +220,29 @@ def test_headroom_fails_on_a_missing_vdsat_or_an_empty_log(tmp_path):
         "operating", "buffer_x5_worse", tmp_path)
 
 
-def test_offset_and_g40_figures(tmp_path):
+def test_offset_figure_and_one_just_past_the_row(tmp_path):
     assert case_figures("offset", "offset", tmp_path)["output_mv"] == pytest.approx(50.0, abs=1e-9)
+    past = case_figures("offset", "offset_past", tmp_path)["output_mv"]
+    assert past == pytest.approx(-100.1, abs=1e-9)
+    assert not holds("preamp_offset.output_mv", past)
+
+
+def test_offset_spike_and_g40_fail_on_missing_or_garbled_input(tmp_path):
+    def drop_reference(folder):
+        path = folder / "run.log"
+        path.write_text(path.read_text().replace("offset_reference", "reference"))
+
+    def garble(folder):
+        path = folder / "preamp_spike.dat"
+        path.write_text(path.read_text().replace("e-02", "e-0z", 1))
+
+    assert "no value for offset_reference" in case_fails("offset", "offset", tmp_path, drop_reference)
+    assert "not all numbers" in case_fails("spike", "spike_past_x40", tmp_path, garble)
+    assert "no waveform file" in case_fails("g40", "g40_past", tmp_path,
+                                            lambda folder: (folder / "preamp_g40.dat").unlink())
+
+
+def test_g40_figures(tmp_path):
     figures = case_figures("g40", "g40_past", tmp_path)
     assert figures["error_to_x40_mv"] == pytest.approx(1.001, abs=1e-6)
     assert figures["error_to_x5_mv"] == pytest.approx(-0.5, abs=1e-6)

@@ -110,6 +110,8 @@ def main():
         "tail 49.9 mV, listed first")
     log(HERE / "operating_missing" / "ngspice.out", operating[:-1], "no Vdsat for the load")
     log(HERE / "offset" / "ngspice.out", [("offset_out", 0.95), ("offset_reference", 0.9)], "OUT 50 mV above")
+    log(HERE / "offset_past" / "ngspice.out", [("offset_out", 0.7999), ("offset_reference", 0.9)],
+        "OUT 100.1 mV below, past the row's -100 mV as a sample")
 
     # Filter outputs of the spike bench, and the G40 bench's outputs, at the samples
     spike_case("spike_past_x40", 0.301e-3, 0.0, "x40 residue 0.301 mV")
