@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -43,6 +44,39 @@ def test_every_group_is_a_primitive_and_every_device_a_kit_device(design):
         words = line.split()
         assert words[0][0] in "xX", f"{words[0]} is not a kit subcircuit"
         assert any(word.startswith("sky130_fd_pr__") for word in words), f"{words[0]} is not a kit device"
+
+
+DRAW = """lappend auto_path {root}
+package require crispcells
+set failed 0
+foreach {{name procedure options}} {{{groups}}} {{
+    load group_$name
+    if {{[catch {{crispcells::$procedure {{*}}$options}} problem]}} {{
+        puts "FAIL $name: $problem"
+        incr failed
+    }} else {{
+        puts "ok $name"
+    }}
+}}
+puts "drawn with $failed failed"
+quit -noprompt
+"""
+
+
+def test_every_group_is_drawn_by_its_primitive(design, tmp_path):
+    # Draw each distinct group once in Magic, so that every option lies in its primitive's range
+    distinct = {}
+    for group in design.groups:
+        distinct.setdefault((group.primitive, group.options), group.name)
+    groups = " ".join(f"{name} {primitive} {{{options}}}" for (primitive, options), name in distinct.items())
+    script = tmp_path / "draw.tcl"
+    script.write_text(DRAW.format(root=ROOT, groups=groups))
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=tmp_path,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=900)
+    failures = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+    print(f"magic drew {len(distinct)} distinct groups: exit {result.returncode}, {len(failures)} failed")
+    assert "drawn with 0 failed" in result.stdout, "\n".join(failures) or result.stdout[-2000:]
 
 
 def test_port_order_of_the_netlist(design):

@@ -45,17 +45,18 @@ SECOND_LOAD = 0.5e-12
 
 # Restore switch. A switch_cmos cell of 20 um at 0.15 um, as crispcells::switch draws it, measures
 # 7.86 kOhm at a 0.9 V node at ss, -50 C and 1.71 V in its schematic, so the restore takes lvt devices
-# as two crispcells::mos cells: an nfet_01v8_lvt of 20 um at 0.15 um and a pfet_01v8_lvt of 20 um at
-# 0.35 um, the kit's shortest, which together measure 516 Ohm there in a .op of the two devices.
+# as two crispcells::mos cells: an nfet_01v8_lvt of 20 um at 0.25 um, the shortest that
+# crispcells::mos draws, and a pfet_01v8_lvt of 20 um at 0.35 um, the kit's shortest, which together
+# measure 502 Ohm there in a .op of the two devices.
 # The budget takes IN from 20 mV off (the spike's shift without a restore, finding 1) to within
 # 0.1 mV in the 65 ns of PHI_RESTORE on the 20 pF coupling capacitor.
-RESTORE_RESISTANCE = 516.0
+RESTORE_RESISTANCE = 502.0
 
-# In the block one such pair restored IN with a time constant of 14.7 ns at that crossing, against
-# 10.3 ns from 516 Ohm on 20 pF: IN starts 26 mV above the buffer's output, which itself recovers
+# In the block one such pair, its nfet then 0.15 um long and the pair 516 Ohm, restored IN with a time
+# constant of 14.7 ns at that crossing, against 10.3 ns from 516 Ohm on 20 pF: IN starts 26 mV above the buffer's output, which itself recovers
 # from the spike, and the x5 pair's gate adds to the coupling capacitor
 RESTORE_DERATING = 14.7 / 10.3
-RESTORE_NFET = "-device nfet_01v8_lvt -w 2.5 -l 0.15 -fingers 8"
+RESTORE_NFET = "-device nfet_01v8_lvt -w 2.5 -l 0.25 -fingers 8"
 RESTORE_PFET = "-device pfet_01v8_lvt -w 2.5 -l 0.35 -fingers 8"
 COUPLING = 20e-12
 RESTORE_TIME = 65e-9
@@ -104,7 +105,7 @@ FILTER_UNITS = 6
 FILTER_SIDE = 30.0
 
 # The steering pairs: wide short devices that conduct a tail with a few mV of drop
-STEERING = "-device nfet_01v8 -w 4 -l 0.15 -fingers 8 -pattern interdigitated"
+STEERING = "-device nfet_01v8 -w 4 -l 0.25 -fingers 8 -pattern interdigitated"
 
 PORTS = ("VDD", "VSS", "IN", "VCM", "G40", "PHI_RESTORE", "PREAMP_FIRST", "PREAMP_SECOND", "VCM_BUFFER",
          "OUT", "VCM_OUT")
@@ -385,9 +386,9 @@ def design(tables):
               {"DA": "SECOND_ONE", "DB": "VDD", "GA": "G40_B", "GB": "G40", "S": "UNITY_TAIL", "B": "VSS"},
               "steers the x1 pair's tail to the pair when G40 is low, else to VDD"),
         *copies("unity_tail", mirror, UNITY_TAIL, "UNITY_TAIL", "SECOND_BIAS", "the x1 pair's tail"),
-        Group("gain_inverter_n", "mos", "-device nfet_01v8 -w 1.2 -l 0.15 -fingers 2",
+        Group("gain_inverter_n", "mos", "-device nfet_01v8 -w 1.2 -l 0.25 -fingers 2",
               {"D": "G40_B", "G": "G40", **NFET_RAILS}, "G40's inverter, nfet"),
-        Group("gain_inverter_p", "mos", "-device pfet_01v8 -w 1.2 -l 0.15 -fingers 4",
+        Group("gain_inverter_p", "mos", "-device pfet_01v8 -w 1.2 -l 0.25 -fingers 4",
               {"D": "G40_B", "G": "G40", **PFET_RAILS}, "G40's inverter, pfet"),
     ]
     groups += amplifier("second", second, mirror, stack, "PREAMP_SECOND", SECOND_TAIL, SECOND_SOURCE, "OUT")
@@ -415,9 +416,9 @@ def design(tables):
                   {"D": "IN", "G": "PHI_RESTORE_B", "S": "VCM_OUT", "B": "VDD"}, "DC-restore switch, pfet"),
         ]
     groups += [
-        Group("restore_inverter_n", "mos", "-device nfet_01v8 -w 2 -l 0.15 -fingers 2",
+        Group("restore_inverter_n", "mos", "-device nfet_01v8 -w 2 -l 0.25 -fingers 2",
               {"D": "PHI_RESTORE_B", "G": "PHI_RESTORE", **NFET_RAILS}, "PHI_RESTORE's inverter, nfet"),
-        Group("restore_inverter_p", "mos", "-device pfet_01v8 -w 2 -l 0.15 -fingers 4",
+        Group("restore_inverter_p", "mos", "-device pfet_01v8 -w 2 -l 0.25 -fingers 4",
               {"D": "PHI_RESTORE_B", "G": "PHI_RESTORE", **PFET_RAILS}, "PHI_RESTORE's inverter, pfet"),
     ]
     return Design(first, second, buffer, unity_pair, mirror, tuple(groups), first_string, second_string,

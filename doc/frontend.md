@@ -84,6 +84,8 @@ Each reference current enters a diode stacked on a mirror unit's diode. The mirr
 
 The x1 pair is 6 x 1.78 / 0.5 um a side on a tail of 20 uA. The nulling resistors are two res_high_po segments 1.41 um wide, 1718 Ohm in the x1/x8 stage and 791 Ohm, the shortest segments, in the x5 stage and the buffer. Drawn at the x5 stage's sized (1 + CL/Cc)/gm2 of 411 Ohm in wider segments, the x5 stage rang with 44 % overshoot at ff_cold. The Miller capacitor is sized for its gain-bandwidth with the second stage's gain as its string loads it, 6.6 in the x5 stage and 6.9 in the buffer.
 
+Each restore pair is an nfet_01v8_lvt of 8 x 2.5 / 0.25 um and a pfet_01v8_lvt of 8 x 2.5 / 0.35 um, which measure 502 Ohm together at ss, -50 C and 1.71 V at a 0.9 V node. A switch_cmos cell of 20 um measures 7.86 kOhm there in its schematic, so the restore does not use crispcells::switch, which draws no lvt device. Two pairs take IN from 20 mV off to within 0.1 mV in the 65 ns of PHI_RESTORE, with the time constant that one pair showed in the block.
+
 The plan's 4 nV/rtHz for the x5 pair and for the buffer's would take 392 uA a tail with the kit's channel noise, 1.6 times the 240 uA drawn. The drawn tails keep the block's power near the plan's, and each pair gives 5.11 nV/rtHz with its load.
 
 The sizing's figures agree with the schematic at tt within 10 %, which `frontend/test_preamp.py` holds: the x5 pair's gm (2.40 mS sized, 2.42 mS simulated), the x5 stage's gain-bandwidth from its loop at 2 MHz (200 MHz against 209 MHz) and the channel noise of the x5 pair and its load at IN at 10 MHz (5.11 nV/rtHz against 5.35 nV/rtHz).
@@ -119,31 +121,31 @@ These figures come from `signoff run signoff/frontend.toml` on the schematic net
 
 | figure | row's limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain error at x5 | -2 % to 2 % | -0.23 % | +0.18 % | -0.26 % |
-| gain error at x40, VCM through 1 kOhm | -2 % to 2 % | -0.41 % | +0.61 % | -0.41 % |
-| x5 stage's bandwidth | 30 MHz, 40 MHz at tt | 49.3 MHz | 43.7 MHz | 52.1 MHz |
-| x1/x8 stage's bandwidth at x8 | 30 MHz, 40 MHz at tt | 48.7 MHz | 41.8 MHz | 51.5 MHz |
-| x1/x8 stage's bandwidth at x1 | 30 MHz, 40 MHz at tt | 123 MHz | 110 MHz | 131 MHz |
-| overshoot of the x5 stage's output at x5 | 10 % | 0 % | 0 % | 0.54 % |
-| overshoot of OUT at x5 | 10 % | 0 % | 0 % | 0.20 % |
+| gain error at x5 | -2 % to 2 % | -0.23 % | +0.18 % | -0.37 % |
+| gain error at x40, VCM through 1 kOhm | -2 % to 2 % | -0.40 % | +0.58 % | -0.41 % |
+| x5 stage's bandwidth | 30 MHz, 40 MHz at tt | 49.3 MHz | 43.7 MHz | 52.2 MHz |
+| x1/x8 stage's bandwidth at x8 | 30 MHz, 40 MHz at tt | 48.6 MHz | 41.8 MHz | 51.5 MHz |
+| x1/x8 stage's bandwidth at x1 | 30 MHz, 40 MHz at tt | 124 MHz | 111 MHz | 132 MHz |
+| overshoot of the x5 stage's output at x5 | 10 % | 0 % | 0 % | 0.56 % |
+| overshoot of OUT at x5 | 10 % | 0 % | 0 % | 0.34 % |
 | overshoot of OUT at x40 | 10 % | 0 % | 0 % | 0 % |
 | noise integral at x5 | 150 uV, plan 100 uV | 73.6 uV | 79.3 uV | 64.9 uV |
 | noise integral at x40 | 150 uV, plan 50 uV | 60.0 uV | 64.4 uV | 52.2 uV |
 | density floor at x40 | plan 6.2 nV/rtHz | 8.85 nV/rtHz | 9.75 nV/rtHz | 7.64 nV/rtHz |
 | density floor at x5 | | 9.72 nV/rtHz | 10.7 nV/rtHz | 8.43 nV/rtHz |
 | 1/f corner at x40 | target 20 kHz | 200 kHz | 168 kHz | 266 kHz |
-| spike residue at x40 | -0.3 to 0.3 mV | -0.08 mV | +0.23 mV | -0.19 mV |
+| spike residue at x40 | -0.3 to 0.3 mV | -0.08 mV | +0.27 mV | -0.16 mV |
 | spike residue at x5 | -0.3 to 0.3 mV | -0.02 mV | 0.00 mV | -0.02 mV |
-| restore error | 100 uV | 2.2 uV | 2.7 uV | 9.9 uV |
+| restore error | 100 uV | 3.1 uV | 3.6 uV | 4.1 uV |
 | buffer's output impedance | 4.99 Ohm | 0.43 Ohm | 0.59 Ohm | 0.33 Ohm |
-| least Vds - Vdsat | 50 mV | 97 mV | 77 mV | 99 mV |
+| least Vds - Vdsat | 50 mV | 96 mV | 75 mV | 99 mV |
 | supply power | 2.85 mW, plan 1.9 mW at tt | 2.09 mW | 2.38 mW | 1.61 mW |
-| error after G40 rises | -1 to 1 mV | +0.03 mV | +0.02 mV | +0.07 mV |
+| error after G40 rises | -1 to 1 mV | +0.03 mV | +0.03 mV | +0.04 mV |
 | error after G40 falls | -1 to 1 mV | -0.01 mV | -0.01 mV | 0.00 mV |
 
-At the slow and cold crossing (ss, -50 C, 1.71 V) the restore leaves 25.2 uV. Over every corner's process with -50 C or 85 C and 1.71 V or 1.89 V, the least Vds - Vdsat is 65.4 mV, at ss with 85 C and 1.89 V, and the supply power reaches 2.61 mW, at ff with 85 C and 1.89 V.
+At the slow and cold crossing (ss, -50 C, 1.71 V) the restore leaves 0.3 uV. Over every corner's process with -50 C or 85 C and 1.71 V or 1.89 V, the least Vds - Vdsat is 63.8 mV, at ss with 85 C and 1.89 V, and the supply power reaches 2.61 mW, at ff with 85 C and 1.89 V.
 
-The output offset at x40 over 40 mismatch samples at tt is -9.4 mV mean with a 3 sigma of 66.0 mV, so the row's mean +/- 3 sigma spans -75.4 mV to 56.6 mV against +/-100 mV.
+The output offset at x40 over 40 mismatch samples at tt is -23.4 mV mean with a 3 sigma of 65.8 mV, so the row's mean +/- 3 sigma spans -89.1 mV to 42.4 mV against +/-100 mV. The mean holds the charge that the restore leaves on IN when it opens, times 40.
 
 The noise integral refers the output's noise to IN by the gain at 100 kHz, because the chain samples a settled signal. Above the stages' bandwidth the input-referred density rises, since the output's own noise no longer falls with the gain. The floor is about 1.4 times the plan's, from the kit's channel noise, and the 1/f corner lies near 200 kHz.
 
