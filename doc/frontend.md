@@ -9,7 +9,7 @@ The CCD's source follower drives IN through an external 20 pF coupling capacitor
 | block | cell | design |
 |---|---|---|
 | bias | fe_bias | PTAT current from a 1:8 pnp pair and a res_high_po resistor, with start-up, distributed by cascoded mirrors |
-| preamplifier | fe_preamp | non-inverting amplifier at VCM, two nfet input pairs on the 1/5 and 1/40 taps of one res_high_po string, gain chosen by steering their tails |
+| preamplifier | fe_preamp | two non-inverting stages, x5 then x1 or x8, whose strings' feet a VCM buffer in the block drives; the x1/x8 stage's gain chosen by steering the tails of its two input pairs |
 | low-pass filter | fe_lpf | fully differential gm-C filter with degenerated gm cells, set to 30 MHz with Q near 0.707 |
 | double sampler | fe_cds | fully differential switched-capacitor stage with 1 pF MiM capacitors and a folded-cascode OTA |
 | top | ccd_frontend | the four blocks with guard rings around the input pair and the OTAs |
@@ -147,7 +147,7 @@ At the slow and cold crossing (ss, -50 C, 1.71 V) the restore leaves 0.3 uV. Ove
 
 The output offset at x40 over 40 mismatch samples at tt is -23.4 mV mean with a 3 sigma of 65.8 mV, so the row's mean +/- 3 sigma spans -89.1 mV to 42.4 mV against +/-100 mV. The mean holds the charge that the restore leaves on IN when it opens, times 40.
 
-The noise integral refers the output's noise to IN by the gain at 100 kHz, because the chain samples a settled signal. Above the stages' bandwidth the input-referred density rises, since the output's own noise no longer falls with the gain. The floor is about 1.4 times the plan's, from the kit's channel noise, and the 1/f corner lies near 200 kHz.
+The noise integral refers the output's noise to IN by the gain at 100 kHz, because the chain samples a settled signal. Above the stages' bandwidth the input-referred density rises, since the output's own noise no longer falls with the gain. The floor is about 1.4 times the plan's, from the kit's channel noise. The 1/f corner lies near 200 kHz: at 100 kHz the input pairs' flicker noise and the VCM filter's 810 kOhm, which its capacitor rolls off only above 18 kHz, each give about 18 nV/rtHz at IN. The double sampler removes most of both, and the integral holds them.
 
 ### What is open
 
