@@ -147,7 +147,7 @@ At the slow and cold crossing (ss, -50 C, 1.71 V) the restore leaves 0.3 uV. Ove
 
 The output offset at x40 over 40 mismatch samples at tt is -23.4 mV mean with a 3 sigma of 65.8 mV, so the row's mean +/- 3 sigma spans -89.1 mV to 42.4 mV against +/-100 mV. The mean holds the charge that the restore leaves on IN when it opens, times 40.
 
-The noise integral refers the output's noise to IN by the gain at 100 kHz, because the chain samples a settled signal. Above the stages' bandwidth the input-referred density rises, since the output's own noise no longer falls with the gain. The floor is about 1.4 times the plan's, from the kit's channel noise. The 1/f corner lies near 200 kHz: at 100 kHz the input pairs' flicker noise and the VCM filter's 810 kOhm, which its capacitor rolls off only above 18 kHz, each give about 18 nV/rtHz at IN. The double sampler removes most of both, and the integral holds them.
+The noise integral refers the output's noise to IN by the gain at 100 kHz, because the chain samples a settled signal. Above the stages' bandwidth the input-referred density rises, since the output's own noise no longer falls with the gain. The floor is about 1.4 times the plan's, from the kit's channel noise. The 1/f corner lies near 200 kHz: at 100 kHz the input pairs' flicker noise and the VCM filter's 810 kOhm, which its capacitor rolls off only above 18 kHz, each give about 18 nV/rtHz at IN. The double sampler removes most of both, and the integral includes what is left.
 
 ### What is open
 
