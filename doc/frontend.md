@@ -153,4 +153,6 @@ The noise integral refers the output's noise to IN by the gain at 100 kHz, becau
 
 `signoff/pending` lists every row, because no layout exists, and the power budget, which the schematic misses. The supply power is 2.09 mW at tt against the plan's 1.9 mW. The x5 pair and the buffer's take 240 uA of tail each for their noise, and the class A outputs source 200 uA, 100 uA and 240 uA. The buffer's source must stay well above the 116 uA of the strings at full scale at x5, which it sources, and the x5 stage's above the 100 uA of its own string.
 
+Each reference input sits at 1.30 V at tt, a diode above the mirror's gate line, and fe_bias's cascoded outputs must stay saturated there at 1.71 V. A draft with the inputs at one Vgs and the cascodes biased by a branch of their own doubled the spike residue at ss_hot.
+
 With PHI_RESTORE high the block has a second operating point, in which the railed x5 stage overdrives the buffer through its string and the restore closes the loop. The benches start near the common mode and never see it, and no bench powers the block up yet.
