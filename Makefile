@@ -22,7 +22,8 @@ build/gds/%.gds: cells/table.tsv cells/build.tcl $(PACKAGE)
 
 # Write the schematic netlists from the same table
 schematics: build/schematic/.done build/benches/paircap.sp build/benches/caparray.sp build/benches/switchinj.sp \
-	build/benches/mirror.sp build/benches/pnparray.sp build/benches/resarray.sp
+	build/benches/mirror.sp build/benches/pnparray.sp build/benches/resarray.sp \
+	build/frontend/fe_preamp.sch build/frontend/fe_preamp.spice build/benches/preamp.done
 
 build/schematic/.done: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py
 	python3 cells/schematic.py build/schematic
@@ -104,3 +105,23 @@ build/frontend/bias.sp: build/frontend/fe_bias.spice benches/bias_deck.py
 
 build/frontend/bias_startup.sp: build/frontend/fe_bias.spice benches/bias_startup_deck.py
 	python3 benches/bias_startup_deck.py $@ --netlist $<
+
+# Draw the preamplifier's schematic afresh, which must equal the committed one,
+# and netlist the committed drawing with xschem
+build/frontend/fe_preamp.sch: frontend/sizing/preamp.py frontend/schematic/fe_preamp.py cells/schematic.py cells/pattern.py \
+		frontend/tables/*.csv $(VENV)/.done
+	@mkdir -p build/frontend
+	$(PYTHON) -m frontend.schematic.fe_preamp $@
+
+build/frontend/fe_preamp.spice: frontend/schematic/fe_preamp.sch
+	@mkdir -p build/frontend
+	xschem --rcfile $(XSCHEM_RC) --tcl "set top_is_subckt 1" -n -s -q --no_x -o build/frontend \
+		-N fe_preamp.spice frontend/schematic/fe_preamp.sch > build/frontend/fe_preamp_netlist.log 2>&1 || \
+		{ cat build/frontend/fe_preamp_netlist.log; exit 1; }
+	@grep -q '^.subckt fe_preamp ' $@ || { echo "netlist: $@ holds no subcircuit fe_preamp"; exit 1; }
+
+# Write the preamplifier's decks, which signoff runs on the netlist
+build/benches/preamp.done: benches/preamp_deck.py frontend/sizing/preamp.py frontend/schematic/fe_preamp.py \
+		frontend/tables/*.csv cells/schematic.py cells/pattern.py $(VENV)/.done
+	$(PYTHON) benches/preamp_deck.py build/benches
+	@touch $@

@@ -132,6 +132,10 @@ The nfet mirror units run at gm/ID 17 and a step of four fingers, which puts the
 
 `python3 -m frontend.sizing bias` sizes them from the committed tables and prints W, L, fingers, ID, gm/ID, Vgs and Vdsat at each corner, and the largest Vdsat of each device with its corner. It then checks each group of the block against its sized device: the finger width must be the sized one, the fingers a whole multiple of the sized count, and the length the budget's. It names every group that differs and exits with 1. The headroom itself is the operating-point bench's, which measures Vds at every corner and crossing.
 
+## Preamplifier devices
+
+The preamplifier's devices are listed in `frontend/sizing/preamp.py`, with its budgets, its primitive groups and the figures that its sizing predicts. `python3 -m frontend.sizing preamp` prints them, and `frontend/test_preamp.py` holds the pair's gm, the x5 stage's gain-bandwidth and its front's noise density within 10 % of a simulation of the schematic. [frontend.md](frontend.md) describes the circuit, its sizes and its results.
+
 ## Tests
 
 `tests/run` runs the tests in `frontend/` with pytest. They cover the sweep's deck and the reading of its output, with a missing kit and garbled output, and the table reader on the cases in `tests/cases/gmid/`, each a table with one fault. They also size devices at each limit, from just inside to just outside, and compare the tables and sized devices with direct ngspice runs as above. `frontend/test_bias.py` tests the four-finger step and the check of the bias block's groups, with each kind of difference.
