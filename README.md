@@ -37,6 +37,8 @@ The bench `resarray` measures the extracted resistor arrays: the ratio error of 
 
 The benches `bias` and `bias_startup` of `signoff/frontend.toml` measure the bias block's schematic at every corner and crossing: the headroom of every device, the reference current against (kT/q) ln 8 / R, the output currents, the power and the start-up. [doc/frontend.md](doc/frontend.md) describes the block and its results.
 
+The nine `preamp_*` benches of `signoff/frontend.toml` measure the preamplifier's schematic at every corner with the plan's source: gain and its sign, loop bandwidth and overshoot, input noise through the double sampler's band, the spike residue, the DC restore, the VCM buffer's output impedance, the output offset over 40 mismatch samples, G40 switching, headroom and power. [doc/frontend.md](doc/frontend.md) describes them.
+
 The bench `pnparray` measures ΔVBE of each extracted pnp array with equal emitter currents in both groups, against (kT/q) ln 8 at each corner's temperature. [doc/pnparray.md](doc/pnparray.md) describes it.
 
 ## Set-up
@@ -84,8 +86,8 @@ A bad option value stops the call with an error that names the option and its al
 | `cells/` | the cell table, the build script and the schematic writer |
 | `checks/` | the geometry check and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | the pair capacitance, capacitor array, switch injection, current mirror, resistor array, pnp array and bias benches, their deck writers and tests, and the study decks |
-| `frontend/` | the gm/ID tables, the sizing package and the bias block's schematic generator |
+| `benches/` | the pair capacitance, capacitor array, switch injection, current mirror, resistor array, pnp array, bias and preamplifier benches, their deck writers and tests, and the study decks |
+| `frontend/` | the gm/ID tables, the sizing package, and the bias block's and the preamplifier's schematic generators with their committed drawings |
 | `tests/` | the test runner, Tcl tests, test cases and deliberate-bug patches |
 | `doc/` | user guide pages, the design review, and the capacitor array's plan view with its generator `doc/plot_caparray.py` |
 
