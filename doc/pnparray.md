@@ -68,7 +68,7 @@ The areas are the `area_um2` figures of `signoff run signoff/crispcells.toml`, r
 | pnparray_medium | `-device pnp_05v5_W3p40L3p40` | 5x5 | 1118.9 |
 | pnparray_large | `-device pnp_05v5_W3p40L3p40 -dummy_ring 2` | 7x7 | 2146.5 |
 | pnparray_corner_many | `-device pnp_05v5_W0p68L0p68 -dummy_ring 3` | 9x9 | 1206.2 |
-| pnparray_corner_largest | `-device pnp_05v5_W3p40L3p40 -dummy_ring 3` | 9x9 | 2146.5ST |
+| pnparray_corner_largest | `-device pnp_05v5_W3p40L3p40 -dummy_ring 3` | 9x9 | 3505.8 |
 
 ## Building and checking
 
