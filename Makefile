@@ -100,10 +100,11 @@ build/frontend/fe_bias.spice: build/frontend/fe_bias.sch
 		> xschem.log 2>&1 || { cat xschem.log; exit 1; }
 	@grep -q '^\.subckt fe_bias ' $@ || { echo "xschem wrote no subcircuit fe_bias"; cat build/frontend/xschem.log; exit 1; }
 
-build/frontend/bias.sp: build/frontend/fe_bias.spice benches/bias_deck.py
+build/frontend/bias.sp: build/frontend/fe_bias.spice build/frontend/fe_preamp.spice benches/bias_deck.py
 	python3 benches/bias_deck.py $@ --netlist $<
 
-build/frontend/bias_startup.sp: build/frontend/fe_bias.spice benches/bias_startup_deck.py
+build/frontend/bias_startup.sp: build/frontend/fe_bias.spice build/frontend/fe_preamp.spice benches/bias_deck.py \
+		benches/bias_startup_deck.py
 	python3 benches/bias_startup_deck.py $@ --netlist $<
 
 # Draw the preamplifier's schematic afresh, which must equal the committed one,

@@ -108,14 +108,16 @@ def headroom(values, count, path):
 
 
 def outputs(values, reference, path):
-    """Return {port: (uA, error in %)} of every output against its ratio to the reference current."""
+    """Return {port: (uA, error in %, V)} of every output, its error against its ratio to the reference."""
     found = {}
     for output in bias.OUTPUTS:
-        name = f"output_ua_{output.port.lower()}"
-        if name not in values:
-            raise BenchError(f"{path}: no value for {name}")
+        names = [f"output_{quantity}_{output.port.lower()}" for quantity in ("ua", "v")]
+        for name in names:
+            if name not in values:
+                raise BenchError(f"{path}: no value for {name}")
+        current, voltage = (values[name] for name in names)
         design = reference * output.current / bias.CORE_CURRENT
-        found[output.port] = (values[name], 100 * (values[name] / design - 1))
+        found[output.port] = (current, 100 * (current / design - 1), voltage)
     return found
 
 
@@ -141,9 +143,10 @@ def figures(values, corner, path):
         "output_error_pct": abs(currents[port][1]),
         "power_mw": raw["supply_v"] * raw["supply_ua"] * 1e-3,
     }
-    for each, (current, error) in currents.items():
+    for each, (current, error, voltage) in currents.items():
         result[f"output_ua_{each.lower()}"] = current
         result[f"output_error_signed_pct_{each.lower()}"] = error
+        result[f"output_v_{each.lower()}"] = voltage
     return result, device, port, margins
 
 

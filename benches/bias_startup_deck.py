@@ -26,7 +26,7 @@ def ramp_time(name):
     return dict(RAMPS).get(name, 0.0)
 
 
-def deck(parts, include=None, vdd=None):
+def deck(parts, loads, include=None, vdd=None):
     """The start-up deck: one instance for each ramp, and one from the zero-current state."""
     reference = bias_deck.named(parts, bias_deck.REFERENCE)
     names = [name for name, _ in RAMPS] + ["zero"]
@@ -35,15 +35,16 @@ def deck(parts, include=None, vdd=None):
         "Start-up of fe_bias",
         "",
         "* Two instances see the supply ramp from 0 V, and the third starts with the",
-        "* supply already up and the block in its zero-current state. A replica of",
-        "* the core's Delta VBE segment gives R for the hand figure.",
+        "* supply already up and the block in its zero-current state. Each loads its",
+        "* outputs as the operating point deck does. A replica of the core's Delta VBE",
+        "* segment gives R for the hand figure.",
     ]
     lines += bias_deck.preamble(include, vdd)
 
     # Place the instances and their supplies
     for name in names:
         supply = f"vdd_{name}"
-        lines += [""] + bias_deck.instance(name, supply)
+        lines += [""] + bias_deck.instance(name, supply, loads)
         if name == "zero":
             lines.append(f"V{supply} {supply} 0 {{vdd}}")
         else:

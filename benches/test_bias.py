@@ -18,6 +18,7 @@ from frontend.sizing import bias as block
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bias"
 NETLIST = ROOT / "build" / "frontend" / "fe_bias.spice"
+PREAMP_NETLIST = ROOT / "build" / "frontend" / "fe_preamp.spice"
 CONFIGURATION = ROOT / "signoff" / "frontend.toml"
 
 # Boltzmann's constant and the electron charge, exact in SI since 2019
@@ -137,6 +138,7 @@ def test_the_deck_temperature_must_be_the_corners(tmp_path, offset, passes):
     (lambda text: drop(text, "vds_mv_core_sources_a"), "where the deck checks"),
     (lambda text: drop(text, "vdsat_mv_core_sources_a"), "has a Vds and no Vdsat"),
     (lambda text: drop(text, "output_ua_filter"), "no value for output_ua_filter"),
+    (lambda text: drop(text, "output_v_preamp_first"), "no value for output_v_preamp_first"),
     (lambda text: replace(text, "injector_ua", "-1"), "not a magnitude"),
     (lambda text: "", "no value for"),
 ])
@@ -265,6 +267,21 @@ def parts():
     return bias_deck.read(NETLIST)[1]
 
 
+@pytest.fixture(scope="module")
+def loads():
+    assert PREAMP_NETLIST.is_file(), "run make schematics first"
+    return bias_deck.receivers(PREAMP_NETLIST)
+
+
+def test_op_passes_each_outputs_voltage_through(tmp_path):
+    result = run("bias.py", tmp_path, op_case())
+    assert result.returncode == 0
+    found, raw = figures(result.stdout), values_of(op_case())
+    for output in block.OUTPUTS:
+        name = f"output_v_{output.port.lower()}"
+        assert found[name] == pytest.approx(raw[name], rel=1e-5)
+
+
 def test_op_deck_checks_every_device_but_dummies_and_switches(parts):
     checked = bias_deck.checked(parts)
     names = {part.name for part in checked}
@@ -276,16 +293,16 @@ def test_op_deck_checks_every_device_but_dummies_and_switches(parts):
     assert names == {device.name for device in expected}
 
 
-def test_op_deck_prints_each_checked_device(parts):
-    text = bias_deck.deck(parts)
+def test_op_deck_prints_each_checked_device(parts, loads):
+    text = bias_deck.deck(parts, loads)
     for part in bias_deck.checked(parts):
         assert f"print vds_mv_{part.name}" in text
         assert f"print vdsat_mv_{part.name}" in text
     assert "set num_threads=1" in text
 
 
-def test_startup_deck_starts_from_the_zero_current_state(parts):
-    text = bias_startup_deck.deck(parts)
+def test_startup_deck_starts_from_the_zero_current_state(parts, loads):
+    text = bias_startup_deck.deck(parts, loads)
     for net in block.ZERO_STATE_HIGH:
         assert f".ic v(xzero.{net.lower()})={{vdd}}" in text
     assert "pwl(0 0 1e-06 {vdd})" in text and "pwl(0 0 0.0001 {vdd})" in text
@@ -301,9 +318,68 @@ def test_deck_of_a_block_with_other_ports_fails(tmp_path):
     assert "are not the block's" in result.stdout
 
 
-def test_deck_without_the_reference_device_fails(parts):
+def test_deck_without_the_reference_device_fails(parts, loads):
     with pytest.raises(bias_deck.DeckError, match="0 devices named core_sources_b"):
-        bias_deck.deck([part for part in parts if part.name != "core_sources_b"])
+        bias_deck.deck([part for part in parts if part.name != "core_sources_b"], loads)
+
+
+# Loads
+
+def test_each_preamplifier_output_feeds_a_copy_of_its_reference_input(parts, loads):
+    text = bias_deck.deck(parts, loads)
+    for port, stage in bias_deck.RECEIVERS.items():
+        node = f"{port.lower()}_dut"
+        lines = [line for line in text.splitlines() if line.startswith("XM") and line.split()[0].endswith(f"_{node}")]
+        print(f"  {port}: {len(lines)} devices of {stage}'s reference input")
+
+        # Find the stacked diode on the port and the mirror unit's diode under it
+        stack = [line for line in lines if line.startswith(f"XM{stage}_cascode_bias_")
+                 and line.split()[1:4] == [f"{node}_input", f"{node}_input", f"{node}_bias"]]
+        unit = [line for line in lines if line.startswith(f"XM{stage}_reference_")
+                and line.split()[1:4] == [f"{node}_bias", f"{node}_bias", "0"]]
+        assert stack and unit
+        assert f"Vload_{node} {node} {node}_input 0" in text
+        assert f"Eload_{node}" not in text
+    assert "1e6 * i(vload_preamp_first_dut)" in text
+
+
+def test_the_other_outputs_stay_at_half_the_supply(parts, loads):
+    text = bias_deck.deck(parts, loads)
+    for output in block.OUTPUTS:
+        if output.port not in bias_deck.RECEIVERS:
+            node = f"{output.port.lower()}_dut"
+            assert f"Eload_{node} {node} 0 vdd 0 {bias_deck.LOAD:g}" in text
+    assert bias_deck.LOAD == 0.5
+
+
+def test_the_startup_deck_loads_every_instance_the_same_way(parts, loads):
+    text = bias_startup_deck.deck(parts, loads)
+    for name in ("fast", "slow", "zero"):
+        assert f"Vload_vcm_buffer_{name} vcm_buffer_{name} vcm_buffer_{name}_input 0" in text
+        assert f"Eload_filter_{name} filter_{name} 0 vdd_{name} 0 0.5" in text
+
+
+def preamp_netlist(tmp_path, change):
+    path = tmp_path / "fe_preamp.spice"
+    path.write_text(change(PREAMP_NETLIST.read_text()))
+    return path
+
+
+def test_a_preamp_without_a_reference_group_fails(tmp_path):
+    drop_stack = lambda text: re.sub(r"^XMsecond_cascode_bias_.*\n(\+.*\n)*", "", text, flags=re.MULTILINE)
+    with pytest.raises(bias_deck.DeckError, match="has no second_cascode_bias"):
+        bias_deck.receivers(preamp_netlist(tmp_path, drop_stack))
+
+
+def test_a_reference_input_that_reaches_another_net_fails(tmp_path):
+    rewire = lambda text: re.sub(r"^(XMbuffer_reference_2 )BUFFER_BIAS", r"\1BUFFER_TAIL", text, flags=re.MULTILINE)
+    with pytest.raises(bias_deck.DeckError, match="reaches BUFFER_TAIL"):
+        bias_deck.receivers(preamp_netlist(tmp_path, rewire))
+
+
+def test_a_missing_preamp_netlist_fails(tmp_path):
+    with pytest.raises(bias_deck.DeckError, match="no netlist of fe_preamp"):
+        bias_deck.receivers(tmp_path / "fe_preamp.spice")
 
 
 # Rows

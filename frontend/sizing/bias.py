@@ -61,7 +61,9 @@ class Output:
 # List the sized devices.
 # The nfet mirror units run at gm/ID 17, which puts their 2.5 uA in four fingers of
 # 1.24 um; an odd ratio needs four fingers a unit, and every mirror on one input line
-# must have the same unit for the input current to split evenly.
+# must have the same unit for the input current to split evenly. The pfet mirror units
+# run at gm/ID 16, near weak inversion, because fe_preamp's reference inputs sit as high
+# as 1.42 V (ss, -50 C), which leaves the mirror device and its cascode 290 mV at 1.71 V.
 DEVICES = (
     Budget("core_source", "pfet_01v8_lvt", CORE_CURRENT, 2.0, 10,
            "pfet current source of each core branch", step=4),
@@ -75,7 +77,7 @@ DEVICES = (
            "copy of half a core source that feeds the nfet cascode bias"),
     Budget("nfet_mirror", "nfet_01v8", UNIT_CURRENT, 2.0, 17,
            "one unit of the nfet mirrors' lower row, also the pfet cascode bias sink", step=4),
-    Budget("pfet_mirror", "pfet_01v8", UNIT_CURRENT, 1.0, 12,
+    Budget("pfet_mirror", "pfet_01v8", UNIT_CURRENT, 1.0, 16,
            "one unit of the pfet mirrors' upper row"),
 )
 
@@ -95,6 +97,11 @@ COPIES = (
 SEGMENT = "-width 1.41 -length 46"
 SHIFT = 3
 HEADROOM = 4
+
+# Lower the pfet cascode diode's source by seven segments at a unit's current, 3.5 Delta VBE.
+# The pfet mirror devices then hold 145 mV at -50 C and 235 mV at 85 C, and the
+# cascodes keep the rest; ten segments left the cascodes no headroom at 1.71 V.
+PCASCODE_DROP = 7
 
 # Lift the mirror feed's drain by seven segments at the core current.
 # The nfet mirrors' input sits near 0.65 V and the core branches near 1.05 V at tt,
@@ -116,7 +123,7 @@ PORTS = ("VDD", "VSS") + tuple(output.port for output in OUTPUTS)
 
 # Give every mirror of a line the same unit, and tie each primitive's source and body to its rail
 NFET_MIRROR = "-device nfet_01v8 -w 1.24 -l 2 -cascode_l 1 -fingers 4"
-PFET_MIRROR = "-device pfet_01v8 -w 1.86 -l 1 -cascode_l 0.5 -fingers 2"
+PFET_MIRROR = "-device pfet_01v8 -w 2.23 -l 1 -cascode_l 0.5 -fingers 6"
 NFET_RAILS = {"S": "VSS", "B": "VSS"}
 PFET_RAILS = {"S": "VDD", "B": "VDD"}
 
@@ -178,12 +185,12 @@ GROUPS = (
     # Distribution: the pfet cascode bias and the pfet output mirrors
     Group("pcascode_sink", "mos", "-device nfet_01v8 -w 1.24 -l 2 -fingers 4",
           {"D": "PCASCODE", "G": "NMIRROR", **NFET_RAILS}, "draws the pfet cascode bias current", ("nfet_mirror",)),
-    Group("pcascode_diode", "mos", "-device pfet_01v8 -w 1.86 -l 0.5 -fingers 2",
+    Group("pcascode_diode", "mos", "-device pfet_01v8 -w 2.23 -l 0.5 -fingers 6",
           {"D": "PCASCODE", "G": "PCASCODE", "S": "PCASCODE_LEVEL", "B": "VDD"},
           "copy of a cascode unit that sets PCASCODE", ("pfet_cascode",)),
-    Group("pcascode_resistor", "resarray", f"{SEGMENT} -segments 10 -taps 5",
+    Group("pcascode_resistor", "resarray", f"{SEGMENT} -segments {PCASCODE_DROP} -taps {PCASCODE_DROP // 2}",
           {"F": "PCASCODE_LEVEL", "T1": "PCASCODE_TAP", "H": "VDD", "B": "VSS"},
-          "lowers the diode's source by five times Delta VBE"),
+          f"lowers the diode's source by {PCASCODE_DROP / 2:g} times Delta VBE"),
 ) + tuple(source_mirror(output) for output in OUTPUTS if output.direction == "source") + (
 
     # Start-up: an inverter on BRANCH_A turns the injector on while the core is off

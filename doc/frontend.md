@@ -54,7 +54,9 @@ The three segments below each tap lift the amplifier's inputs, so its tail keeps
 
 The start-up circuit is an inverter on BRANCH_A and an nfet injector on VG. While the core carries no current, BRANCH_A is low, the inverter's output START is high, and the injector pulls VG down until the core conducts. In operation START is at ground and the injector is off.
 
-A third pfet_01v8_lvt source on VG feeds the nfet mirror line through seven segments, which lift its drain to the core branches' level. Without them its larger Vds copies the core current 2 to 4 % high. The nfet line's cascoded mirrors sink the pfet mirror line's input and one output, SAMPLER_SINK. The pfet line's cascoded mirrors source the other five outputs. Each line's cascode gate is set by a diode-connected copy of a cascode unit whose source sits ten segments from the rail at half the core current. That places the inner nodes of every mirror five times ΔVBE from its rail, about 270 mV at tt, which follows the mirror devices' Vdsat with temperature.
+A third pfet_01v8_lvt source on VG feeds the nfet mirror line through seven segments, which lift its drain to the core branches' level. Without them its larger Vds copies the core current 2 to 4 % high. The nfet line's cascoded mirrors sink the pfet mirror line's input and one output, SAMPLER_SINK. The pfet line's cascoded mirrors source the other five outputs. Each line's cascode gate is set by a diode-connected copy of a cascode unit whose source sits a few segments from the rail at half the core current. The inner nodes of each mirror then sit that many segments' drop from its rail, which follows the mirror devices' Vdsat with temperature. On the nfet line the drop is ten segments, five times ΔVBE or about 270 mV at tt.
+
+The pfet outputs to fe_preamp need the lower drop. Each of its reference inputs is a diode stacked on a mirror unit's diode, so it sits at up to 1.42 V, and at 1.71 V a pfet output keeps only about 290 mV for its mirror device and its cascode. The pfet mirror units therefore run near weak inversion, at gm/ID 16 in six fingers, and the pfet cascode diode's source sits seven segments below VDD, about 195 mV at tt. That splits the room between the two devices at -50 C, where it is least, and leaves the cascode more at 85 C. The block serves the stacked input as fe_preamp draws it, because a draft of the preamplifier with its inputs at one Vgs raised the x40 spike residue at ss_hot past its row.
 
 ### Ports
 
@@ -69,7 +71,7 @@ A third pfet_01v8_lvt source on VG feeds the nfet mirror line through seven segm
 | SAMPLER_SOURCE | sources | 10 uA | nfet tail of the fe_cds OTA |
 | SAMPLER_SINK | sinks | 10 uA | pfet sources of the fe_cds OTA |
 
-Each output is twice the core's branch current, so every output is PTAT too. Mirror it up in the receiving block with a diode of your own.
+Each output is twice the core's branch current, so every output is PTAT too. Mirror it up in the receiving block with a diode of your own. The three outputs to fe_preamp hold their current at that block's reference inputs, whose voltage the results give at every corner and crossing. Keep the input of a new receiving block no higher than those.
 
 ### Devices
 
@@ -92,13 +94,13 @@ The groups and their sizes are in `frontend/sizing/bias.py`. `python3 -m fronten
 | sink_pmirror | mirror | `-device nfet_01v8 -w 1.24 -l 2 -cascode_l 1 -fingers 4 -ratio 5` | sinks the five pfet mirrors' inputs |
 | sink_sampler | mirror | `-device nfet_01v8 -w 1.24 -l 2 -cascode_l 1 -fingers 4 -ratio 4` | sinks 10 uA from SAMPLER_SINK |
 | pcascode_sink | mos | `-device nfet_01v8 -w 1.24 -l 2 -fingers 4` | draws the pfet cascode bias current |
-| pcascode_diode | mos | `-device pfet_01v8 -w 1.86 -l 0.5 -fingers 2` | copy of a cascode unit that sets PCASCODE |
-| pcascode_resistor | resarray | `-width 1.41 -length 46 -segments 10 -taps 5` | lowers the diode's source by five times ΔVBE |
-| source_preamp_first | mirror | `-device pfet_01v8 -w 1.86 -l 1 -cascode_l 0.5 -fingers 2 -ratio 4` | sources 10 uA into PREAMP_FIRST |
-| source_preamp_second | mirror | `-device pfet_01v8 -w 1.86 -l 1 -cascode_l 0.5 -fingers 2 -ratio 4` | sources 10 uA into PREAMP_SECOND |
-| source_vcm_buffer | mirror | `-device pfet_01v8 -w 1.86 -l 1 -cascode_l 0.5 -fingers 2 -ratio 4` | sources 10 uA into VCM_BUFFER |
-| source_filter | mirror | `-device pfet_01v8 -w 1.86 -l 1 -cascode_l 0.5 -fingers 2 -ratio 4` | sources 10 uA into FILTER |
-| source_sampler | mirror | `-device pfet_01v8 -w 1.86 -l 1 -cascode_l 0.5 -fingers 2 -ratio 4` | sources 10 uA into SAMPLER_SOURCE |
+| pcascode_diode | mos | `-device pfet_01v8 -w 2.23 -l 0.5 -fingers 6` | copy of a cascode unit that sets PCASCODE |
+| pcascode_resistor | resarray | `-width 1.41 -length 46 -segments 7 -taps 3` | lowers the diode's source by 3.5 times ΔVBE |
+| source_preamp_first | mirror | `-device pfet_01v8 -w 2.23 -l 1 -cascode_l 0.5 -fingers 6 -ratio 4` | sources 10 uA into PREAMP_FIRST |
+| source_preamp_second | mirror | `-device pfet_01v8 -w 2.23 -l 1 -cascode_l 0.5 -fingers 6 -ratio 4` | sources 10 uA into PREAMP_SECOND |
+| source_vcm_buffer | mirror | `-device pfet_01v8 -w 2.23 -l 1 -cascode_l 0.5 -fingers 6 -ratio 4` | sources 10 uA into VCM_BUFFER |
+| source_filter | mirror | `-device pfet_01v8 -w 2.23 -l 1 -cascode_l 0.5 -fingers 6 -ratio 4` | sources 10 uA into FILTER |
+| source_sampler | mirror | `-device pfet_01v8 -w 2.23 -l 1 -cascode_l 0.5 -fingers 6 -ratio 4` | sources 10 uA into SAMPLER_SOURCE |
 | startup_pullup | mos | `-device pfet_01v8 -w 1.2 -l 4 -fingers 2` | inverter pfet, long and weak |
 | startup_pulldown | mos | `-device nfet_01v8 -w 1.2 -l 2 -fingers 2` | inverter nfet |
 | startup_injector | mos | `-device nfet_01v8 -w 1.2 -l 2 -fingers 2` | pulls VG down while START is high |
@@ -116,7 +118,9 @@ Each instance of the drawing is one kit device per part of a primitive, with one
 
 ### Benches
 
-Both benches load every output at half the supply, a source output into a node that sinks its current and the sink output out of one. They run at each of the three corners at every combination of -50 C, 27 C and 85 C with 1.71 V, 1.80 V and 1.89 V.
+Both benches load each output as its receiving block does. PREAMP_FIRST, PREAMP_SECOND and VCM_BUFFER each feed a copy of the fe_preamp reference input that takes them: the mirror unit's diode and the diode stacked on it, every finger and dummy, through a 0 V source that gives the current. The deck writers take these devices from fe_preamp's netlist, `build/frontend/fe_preamp.spice`, so the load follows any change of the preamplifier, and it holds the input's own voltage at each corner's process, at each temperature and at the block's own output current. `signoff` notes the copies as kit devices that are in no layout. FILTER and SAMPLER_SOURCE feed a node at half the supply that sinks their current, and SAMPLER_SINK draws its current from one, because their blocks are not built yet.
+
+The benches run at each of the three corners at every combination of -50 C, 27 C and 85 C with 1.71 V, 1.80 V and 1.89 V.
 
 | bench | what it does | rows |
 |---|---|---|
@@ -143,39 +147,39 @@ To run the benches while you work, or the whole configuration:
 
 ### Results
 
-Every row holds on the schematic at every corner and crossing. They stand open in `signoff/pending` only because fe_bias has no layout yet. The figures below come from `signoff run signoff/frontend.toml`, whose runs are in `build/signoff/frontend/spec/bias/` and `build/signoff/frontend/spec/bias_startup/`, one folder for each corner and crossing.
+Every row holds on the schematic at every corner and crossing. They stand open in `signoff/pending` only because fe_bias has no layout yet. The figures below come from the signoff run of 23 December 2026 on branch biasload, whose runs are in `build/signoff/frontend/spec/bias/` and `build/signoff/frontend/spec/bias_startup/`, one folder for each corner and crossing. The preamplifier inputs' column is the voltage of the three copies of fe_preamp's reference input, which is the same at all three and does not depend on the supply.
 
-| corner | temperature (C) | VDD (V) | reference (uA) | against the hand figure | largest output error | least Vds - Vdsat (mV) | least at | power (mW) | start-up (us) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -50 | 1.71 | 3.846 | +1.31 % | +1.56 % | 96 | pfet output mirrors | 0.117 | 0.24 |
-| tt | -50 | 1.80 | 3.847 | +1.33 % | +1.49 % | 100 | pfet output mirrors | 0.123 | 0.24 |
-| tt | -50 | 1.89 | 3.848 | +1.35 % | +1.45 % | 103 | pfet output mirrors | 0.129 | 0.24 |
-| tt | 27 | 1.71 | 5.023 | +1.53 % | +0.61 % | 129 | pfet output mirrors | 0.151 | 0.28 |
-| tt | 27 | 1.80 | 5.024 | +1.55 % | +0.57 % | 133 | pfet output mirrors | 0.159 | 0.28 |
-| tt | 27 | 1.89 | 5.024 | +1.56 % | +0.55 % | 137 | pfet output mirrors | 0.167 | 0.28 |
-| tt | 85 | 1.71 | 5.816 | +1.76 % | +0.04 % | 124 | amplifier tail | 0.174 | 0.30 |
-| tt | 85 | 1.80 | 5.817 | +1.77 % | +0.05 % | 124 | amplifier tail | 0.183 | 0.30 |
-| tt | 85 | 1.89 | 5.818 | +1.79 % | +0.05 % | 125 | amplifier tail | 0.193 | 0.30 |
-| ss_hot | -50 | 1.71 | 3.405 | +1.30 % | +1.55 % | 100 | pfet output mirrors | 0.103 | 0.26 |
-| ss_hot | -50 | 1.80 | 3.406 | +1.32 % | +1.48 % | 103 | pfet output mirrors | 0.109 | 0.24 |
-| ss_hot | -50 | 1.89 | 3.407 | +1.34 % | +1.45 % | 107 | pfet output mirrors | 0.114 | 0.24 |
-| ss_hot | 27 | 1.71 | 4.445 | +1.48 % | +0.54 % | 134 | pfet output mirrors | 0.134 | 0.28 |
-| ss_hot | 27 | 1.80 | 4.446 | +1.50 % | +0.51 % | 138 | pfet output mirrors | 0.141 | 0.28 |
-| ss_hot | 27 | 1.89 | 4.447 | +1.52 % | +0.49 % | 141 | pfet output mirrors | 0.148 | 0.28 |
-| ss_hot | 85 | 1.71 | 5.146 | +1.68 % | -0.08 % | 115 | amplifier tail | 0.154 | 0.34 |
-| ss_hot | 85 | 1.80 | 5.146 | +1.70 % | -0.06 % | 115 | amplifier tail | 0.162 | 0.32 |
-| ss_hot | 85 | 1.89 | 5.147 | +1.72 % | -0.04 % | 116 | amplifier tail | 0.170 | 0.32 |
-| ff_cold | -50 | 1.71 | 4.477 | +1.35 % | +1.54 % | 91 | pfet output mirrors | 0.136 | 0.22 |
-| ff_cold | -50 | 1.80 | 4.477 | +1.37 % | +1.46 % | 94 | pfet output mirrors | 0.143 | 0.22 |
-| ff_cold | -50 | 1.89 | 4.478 | +1.39 % | +1.41 % | 97 | pfet output mirrors | 0.150 | 0.22 |
-| ff_cold | 27 | 1.71 | 5.849 | +1.61 % | +0.66 % | 123 | pfet output mirrors | 0.176 | 0.26 |
-| ff_cold | 27 | 1.80 | 5.850 | +1.63 % | +0.61 % | 127 | pfet output mirrors | 0.185 | 0.24 |
-| ff_cold | 27 | 1.89 | 5.851 | +1.64 % | +0.58 % | 130 | pfet output mirrors | 0.195 | 0.24 |
-| ff_cold | 85 | 1.71 | 6.774 | +1.87 % | +0.11 % | 129 | amplifier tail | 0.203 | 0.28 |
-| ff_cold | 85 | 1.80 | 6.776 | +1.90 % | +0.11 % | 129 | amplifier tail | 0.214 | 0.28 |
-| ff_cold | 85 | 1.89 | 6.777 | +1.92 % | +0.10 % | 130 | amplifier tail | 0.224 | 0.26 |
+| corner | temperature (C) | VDD (V) | reference (uA) | against the hand figure | largest output error | preamplifier inputs (V) | least Vds - Vdsat (mV) | least at | power (mW) | start-up (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -50 | 1.71 | 3.846 | +1.31 % | +1.56 % | 1.396 | 77 | pfet output mirror devices | 0.117 | 0.24 |
+| tt | -50 | 1.80 | 3.847 | +1.33 % | +1.49 % | 1.396 | 80 | pfet output mirror devices | 0.123 | 0.24 |
+| tt | -50 | 1.89 | 3.848 | +1.35 % | +1.45 % | 1.396 | 83 | pfet output mirror devices | 0.129 | 0.22 |
+| tt | 27 | 1.71 | 5.023 | +1.53 % | +0.61 % | 1.303 | 105 | pfet output mirror devices | 0.151 | 0.28 |
+| tt | 27 | 1.80 | 5.024 | +1.55 % | +0.57 % | 1.303 | 109 | pfet output mirror devices | 0.159 | 0.28 |
+| tt | 27 | 1.89 | 5.024 | +1.56 % | +0.55 % | 1.303 | 111 | pfet output mirror devices | 0.167 | 0.28 |
+| tt | 85 | 1.71 | 5.816 | +1.76 % | +0.04 % | 1.240 | 124 | amplifier tail | 0.174 | 0.30 |
+| tt | 85 | 1.80 | 5.817 | +1.77 % | +0.05 % | 1.240 | 124 | amplifier tail | 0.183 | 0.30 |
+| tt | 85 | 1.89 | 5.818 | +1.79 % | +0.05 % | 1.240 | 125 | amplifier tail | 0.193 | 0.30 |
+| ss_hot | -50 | 1.71 | 3.405 | +1.30 % | +1.55 % | 1.421 | 79 | pfet output mirror devices | 0.103 | 0.24 |
+| ss_hot | -50 | 1.80 | 3.406 | +1.32 % | +1.48 % | 1.421 | 82 | pfet output mirror devices | 0.109 | 0.24 |
+| ss_hot | -50 | 1.89 | 3.407 | +1.34 % | +1.45 % | 1.421 | 85 | pfet output mirror devices | 0.114 | 0.24 |
+| ss_hot | 27 | 1.71 | 4.445 | +1.48 % | +0.54 % | 1.325 | 107 | pfet output mirror devices | 0.134 | 0.28 |
+| ss_hot | 27 | 1.80 | 4.446 | +1.50 % | +0.51 % | 1.325 | 110 | pfet output mirror devices | 0.141 | 0.30 |
+| ss_hot | 27 | 1.89 | 4.447 | +1.52 % | +0.49 % | 1.325 | 113 | pfet output mirror devices | 0.148 | 0.28 |
+| ss_hot | 85 | 1.71 | 5.146 | +1.68 % | -0.11 % | 1.259 | 115 | amplifier tail | 0.154 | 0.34 |
+| ss_hot | 85 | 1.80 | 5.146 | +1.70 % | -0.08 % | 1.259 | 115 | amplifier tail | 0.162 | 0.32 |
+| ss_hot | 85 | 1.89 | 5.147 | +1.72 % | -0.06 % | 1.260 | 116 | amplifier tail | 0.170 | 0.32 |
+| ff_cold | -50 | 1.71 | 4.477 | +1.35 % | +1.54 % | 1.375 | 75 | pfet output mirror devices | 0.136 | 0.24 |
+| ff_cold | -50 | 1.80 | 4.477 | +1.37 % | +1.46 % | 1.375 | 78 | pfet output mirror devices | 0.143 | 0.22 |
+| ff_cold | -50 | 1.89 | 4.478 | +1.39 % | +1.41 % | 1.375 | 80 | pfet output mirror devices | 0.150 | 0.22 |
+| ff_cold | 27 | 1.71 | 5.849 | +1.61 % | +0.66 % | 1.285 | 103 | pfet output mirror devices | 0.176 | 0.26 |
+| ff_cold | 27 | 1.80 | 5.850 | +1.63 % | +0.61 % | 1.285 | 106 | pfet output mirror devices | 0.185 | 0.24 |
+| ff_cold | 27 | 1.89 | 5.851 | +1.64 % | +0.58 % | 1.285 | 108 | pfet output mirror devices | 0.195 | 0.24 |
+| ff_cold | 85 | 1.71 | 6.774 | +1.87 % | +0.11 % | 1.224 | 125 | pfet output mirror devices | 0.203 | 0.28 |
+| ff_cold | 85 | 1.80 | 6.776 | +1.90 % | +0.11 % | 1.224 | 128 | pfet output mirror devices | 0.214 | 0.28 |
+| ff_cold | 85 | 1.89 | 6.777 | +1.92 % | +0.11 % | 1.224 | 130 | amplifier tail | 0.225 | 0.28 |
 
-The reference current runs 1.3 % to 1.9 % above the hand figure at every point. That is the large pnp device's own ΔVBE error at 5 uA, which the pnp array bench measures. The output errors are largest at -50 C. The least Vds - Vdsat falls on the pfet output mirrors' lower devices at -50 C and 27 C, and on the amplifier's tail at 85 C. Each run's temperature sweep prints the reference current from -50 C to 85 C as `curve_ua_*` in its `run.log`, and it rises steadily in every run.
+The reference current runs 1.3 % to 1.9 % above the hand figure at every point. That is the large pnp device's own ΔVBE error at 5 uA, which the pnp array bench measures. The output errors are largest at -50 C. The least Vds - Vdsat falls on the mirror devices of the pfet outputs to fe_preamp, except at 85 C on tt and ss_hot and at 85 C with 1.89 V on ff_cold, where it falls on the amplifier's tail. It is least at -50 C and 1.71 V, where the preamplifier's inputs sit highest. Each run's temperature sweep prints the reference current from -50 C to 85 C as `curve_ua_*` in its `run.log`, and it rises steadily in every run.
 
 The power at the worst crossing, ff_cold's low resistors at 85 C and 1.89 V, is 1.41 times the power at tt. The plan's factor is 1.364 times 1.05, 1.43.
 
@@ -207,7 +211,7 @@ Each reference current enters a diode stacked on a mirror unit's diode. The mirr
 | VCM | input | 0.9 V reference, the buffer's input through the on-chip filter |
 | G40 | input | low for x5, high for x40 |
 | PHI_RESTORE | input | ties IN to VCM_OUT while high |
-| PREAMP_FIRST, PREAMP_SECOND, VCM_BUFFER | input | 10 uA at 300.15 K, proportional to T, sourced by fe_bias into the x5 stage's, the x1/x8 stage's and the buffer's reference; each port sits at 1.30 V at tt, 1.28 V at ss_hot and 1.36 V at ff_cold |
+| PREAMP_FIRST, PREAMP_SECOND, VCM_BUFFER | input | 10 uA at 300.15 K, proportional to T, sourced by fe_bias into the x5 stage's, the x1/x8 stage's and the buffer's reference; each port sits at 1.30 V at tt, 1.28 V at ss_hot and 1.36 V at ff_cold, and at 1.43 V at ss with -50 C, the highest of the crossings |
 | OUT | output | the preamplifier's output, which the filter takes against VCM_OUT |
 | VCM_OUT | output | the buffer's output, the strings' feet and the restore's reference |
 
@@ -291,7 +295,5 @@ The noise integral refers the output's noise to IN by the gain at 100 kHz, becau
 ### What is open
 
 `signoff/pending` lists every row, because no layout exists, and the power budget, which the schematic misses. The supply power is 2.09 mW at tt against the plan's 1.9 mW. The x5 pair and the buffer's take 240 uA of tail each for their noise, and the class A outputs source 200 uA, 100 uA and 240 uA. The buffer's source must stay well above the 116 uA of the strings at full scale at x5, which it sources, and the x5 stage's above the 100 uA of its own string.
-
-Each reference input sits at 1.30 V at tt, a diode above the mirror's gate line, and fe_bias's cascoded outputs must stay saturated there at 1.71 V. A draft with the inputs at one Vgs and the cascodes biased by a branch of their own doubled the spike residue at ss_hot.
 
 With PHI_RESTORE high the block has a second operating point, in which the railed x5 stage overdrives the buffer through its string and the restore closes the loop. The benches start near the common mode and never see it, and no bench powers the block up yet.

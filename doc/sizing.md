@@ -107,7 +107,7 @@ A sized device drawn as its fingers keeps its budget. The test `test_sized_devic
 | core_source, pfet_01v8_lvt | 8 x 2 | 2 | 5 | 0 | 0.0 % |
 | amplifier_input, nfet_01v8_lvt | 2 x 1.71 | 2 | 2.5 | +1 | -0.4 % |
 | nfet_mirror, nfet_01v8 | 4 x 1.24 | 2 | 2.5 | +2 | -2.6 % |
-| pfet_mirror, pfet_01v8 | 2 x 1.86 | 1 | 2.5 | -3 | +0.1 % |
+| pfet_mirror, pfet_01v8 | 6 x 2.23 | 1 | 2.5 | +4 | +0.2 % |
 | pfet_01v8, sized by Vdsat 0.15 V | 10 x 1.86 | 0.7 | 20 | +3 | +0.1 % |
 | nfet_01v8, sized by gm 600 uS | 4 x 1.61 | 0.35 | 50 | -9 | -1.0 % |
 
@@ -128,7 +128,7 @@ The devices of `fe_bias` are listed in `frontend/sizing/bias.py`, with the primi
 | nfet_mirror | one unit of the nfet mirrors' lower row, also the amplifier's tail and the pfet cascode bias sink |
 | pfet_mirror | one unit of the pfet mirrors' upper row |
 
-The nfet mirror units run at gm/ID 17 and a step of four fingers, which puts their 2.5 uA in four fingers of 1.24 um. Every mirror on one input line has the same unit, so the input current splits evenly. The cascode rows use the units' fingers at their own length, 1 um for the nfet and 0.5 um for the pfet.
+The nfet mirror units run at gm/ID 17 and a step of four fingers, which puts their 2.5 uA in four fingers of 1.24 um. The pfet mirror units run at gm/ID 16, which puts their 2.5 uA in six fingers of 2.23 um. They sit near weak inversion because fe_preamp's reference inputs leave each pfet output only about 290 mV for its mirror device and its cascode at 1.71 V. Every mirror on one input line has the same unit, so the input current splits evenly. The cascode rows use the units' fingers at their own length, 1 um for the nfet and 0.5 um for the pfet.
 
 `python3 -m frontend.sizing bias` sizes them from the committed tables and prints W, L, fingers, ID, gm/ID, Vgs and Vdsat at each corner, and the largest Vdsat of each device with its corner. It then checks each group of the block against its sized device: the finger width must be the sized one, the fingers a whole multiple of the sized count, and the length the budget's. It names every group that differs and exits with 1. The headroom itself is the operating-point bench's, which measures Vds at every corner and crossing.
 
