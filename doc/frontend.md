@@ -56,7 +56,7 @@ The start-up circuit is an inverter on BRANCH_A and an nfet injector on VG. Whil
 
 A third pfet_01v8_lvt source on VG feeds the nfet mirror line through seven segments, which lift its drain to the core branches' level. Without them its larger Vds copies the core current 2 to 4 % high. The nfet line's cascoded mirrors sink the pfet mirror line's input and one output, SAMPLER_SINK. The pfet line's cascoded mirrors source the other five outputs. Each line's cascode gate is set by a diode-connected copy of a cascode unit whose source sits a few segments from the rail at half the core current. The inner nodes of each mirror then sit that many segments' drop from its rail, which follows the mirror devices' Vdsat with temperature. On the nfet line the drop is ten segments, five times ΔVBE or about 270 mV at tt.
 
-The pfet outputs to fe_preamp need the lower drop. Each of its reference inputs is a diode stacked on a mirror unit's diode, so it sits at up to 1.42 V, and at 1.71 V a pfet output keeps only about 290 mV for its mirror device and its cascode. The pfet mirror units therefore run near weak inversion, at gm/ID 16 in six fingers, and the pfet cascode diode's source sits seven segments below VDD, about 195 mV at tt. That splits the room between the two devices at -50 C, where it is least, and leaves the cascode more at 85 C. The block serves the stacked input as fe_preamp draws it, because a draft of the preamplifier with its inputs at one Vgs raised the x40 spike residue at ss_hot past its row.
+The pfet line takes a lower drop, for its outputs to fe_preamp. Each of that block's reference inputs is a diode stacked on a mirror unit's diode, which sits highest at -50 C, so at 1.71 V a pfet output keeps only about 290 mV for its mirror device and its cascode. The pfet mirror units therefore run near weak inversion, at gm/ID 16 in six fingers, and the pfet cascode diode's source sits seven segments below VDD, about 195 mV at tt. That splits the room between the two devices at -50 C, where it is least, and leaves the cascode more at 85 C. The block serves the stacked input as fe_preamp draws it, because a draft of the preamplifier with its inputs at one Vgs raised the x40 spike residue at ss_hot past its row.
 
 ### Ports
 
