@@ -112,16 +112,16 @@ A missing output file, a missing cell or figure, a value that is no finite numbe
 
 ### Results
 
-The figures below come from `signoff run signoff/crispcells.toml`, run on the committed sources. ΔVBE is in mV.
+The figures below come from `signoff run signoff/crispcells.toml` in the CI run of 23 December 2026 on a clean clone. ΔVBE is in mV.
 
 | cell | ΔVBE at tt | error at tt (%) | ΔVBE at ss_hot | error at ss_hot (%) | ΔVBE at ff_cold | error at ff_cold (%) |
 |---|---|---|---|---|---|---|
 | (kT/q) ln 8, the hand figure | 53.785 | | 64.178 | | 39.987 | |
 | pnparray_small | 56.013 | +4.14 | 66.733 | +3.98 | 41.404 | +3.54 |
-| pnparray_medium | 54.594 | +1.50 | 65.268 | +1.70 | 40.485 | +1.24 |
-| pnparray_large | 54.594 | +1.50 | 65.268 | +1.70 | 40.485 | +1.24 |
+| pnparray_medium | 54.594 | +1.50 | 65.268 | +1.70 | 40.502 | +1.29 |
+| pnparray_large | 54.594 | +1.50 | 65.268 | +1.70 | 40.502 | +1.29 |
 | pnparray_corner_many | 56.013 | +4.14 | 66.733 | +3.98 | 41.404 | +3.54 |
-| pnparray_corner_largest | 54.594 | +1.50 | 65.268 | +1.70 | 40.485 | +1.24 |
+| pnparray_corner_largest | 54.594 | +1.50 | 65.268 | +1.70 | 40.502 | +1.29 |
 
 The corners run at 27 C (tt), 85 C (ss_hot) and -50 C (ff_cold).
 
