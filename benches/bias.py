@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.common import BenchError, fail, log_path  # noqa: E402
+from benches.common import BenchError, fail, log_path, read_figures  # noqa: E402
 from frontend.sizing import bias  # noqa: E402
 
 # Boltzmann's constant over the electron charge, in V/K, and 0 C in K
@@ -32,31 +32,7 @@ FIGURE = re.compile(r"^\s*((?:supply|temperature|segment|reference|injector|chec
 
 def read_values(path):
     """Return {figure: value} for every raw figure line of an ngspice log."""
-    if not path.is_file():
-        raise BenchError(f"no ngspice output {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise BenchError(f"{path}: not a text file ({problem})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        name = name.lower()
-
-        # Refuse a value that is no finite number, or a second value
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a finite number")
-        if name in values:
-            raise BenchError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
-    return values
+    return read_figures(path, FIGURE)
 
 
 def corner_temperature(given):

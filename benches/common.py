@@ -15,8 +15,12 @@ class BenchError(Exception):
     pass
 
 
-def read_capacitances(path):
-    """Return {figure: fF} for every capacitance line of an ngspice log."""
+def read_figures(path, pattern, positive=(), meaning="a positive value", names=None):
+    """Return {figure: value} for every line of an ngspice log that the pattern matches.
+
+    A figure whose name starts with a positive prefix ("" for all) must be above zero, or its error names
+    it not the meaning. Where names are given, only those figures are read and each must be there.
+    """
     if not path.is_file():
         raise BenchError(f"no ngspice output {path}")
     try:
@@ -25,23 +29,36 @@ def read_capacitances(path):
         raise BenchError(f"{path}: not a text file ({problem})") from None
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
-        match = CAPACITANCE.match(line)
+        match = pattern.match(line)
         if not match:
             continue
-        name, word = match.groups()
-        name = name.lower()
+        name, word = match.group(1).lower(), match.group(2)
+        if names is not None and name not in names:
+            continue
 
-        # Refuse a value that is not one finite positive number, or a second one
+        # Refuse a garbled, non-positive, non-finite or repeated value
         try:
             value = float(word)
         except ValueError:
             raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a positive capacitance")
+        if name.startswith(tuple(positive)) and not (math.isfinite(value) and value > 0):
+            raise BenchError(f"{path}:{number}: {name} is {word}, not {meaning}")
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {name} is {word}, not a finite number")
         if name in values:
             raise BenchError(f"{path}:{number}: {name} is printed twice")
         values[name] = value
+
+    # Check that every named figure is there
+    missing = [name for name in names or () if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no value for {', '.join(missing)}")
     return values
+
+
+def read_capacitances(path):
+    """Return {figure: fF} for every capacitance line of an ngspice log."""
+    return read_figures(path, CAPACITANCE, positive=("",), meaning="a positive capacitance")
 
 
 def log_path(given):

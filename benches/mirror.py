@@ -1,15 +1,14 @@
 """Current mirror ratio error."""
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import mirror_deck  # noqa: E402
+from benches import common, mirror_deck  # noqa: E402
+from benches.common import BenchError  # noqa: E402
 from cells import table  # noqa: E402
 
 RAW = ("iref_ua", "iout_ua", "vin_v", "vc_v", "vx_v", "vdsat_mirror_v", "vdsat_cascode_v", "gm_id")
@@ -23,42 +22,14 @@ FIGURE = re.compile(rf"^\s*({SUPPLY}|(?:{'|'.join(RAW)}|vy\d+_v)_\w+)\s*=\s*(.*?
 STALE = 1e-6
 
 
-class BenchError(Exception):
-    pass
-
-
 def output_levels(mirror):
     """The raw names of the output units' nodes Y1 to YN."""
     return tuple(f"vy{unit}_v" for unit in range(1, mirror.ratio + 1))
 
 
 def read_values(path):
-    """Return {figure: value} for every raw figure line of an ngspice log."""
-    if not path.is_file():
-        raise BenchError(f"no ngspice output {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise BenchError(f"{path}: not a text file ({problem})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        name = name.lower()
-
-        # Refuse a value that is not one finite positive number, or a second one
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a positive value")
-        if name in values:
-            raise BenchError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
-    return values
+    """Return {figure: value} for every raw figure line of an ngspice log, each one positive."""
+    return common.read_figures(path, FIGURE, positive=("",))
 
 
 def cell_figures(cell, mirror, values, path):
@@ -101,20 +72,10 @@ def cell_figures(cell, mirror, values, path):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Print the ratio error and headroom of each mirror cell.")
-    parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
-    parser.add_argument("--table", default=str(table.TABLE), help="cell table")
-    options = parser.parse_args(arguments)
+    options = common.post_arguments("Print the ratio error and headroom of each mirror cell.", arguments, table.TABLE)
     try:
-        # Find the deck's output
-        if options.log:
-            path = Path(options.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise BenchError("SIGNOFF_DIR is not set and no --log was given")
-
         # Compute every mirror cell of the table before printing any
+        path = common.log_path(options.log)
         cells = mirror_deck.mirror_cells(options.table)
         values = read_values(path)
         if SUPPLY not in values:
@@ -123,8 +84,7 @@ def main(arguments=None):
         for cell, mirror in cells.items():
             figures.update(cell_figures(cell, mirror, values, path))
     except (BenchError, table.TableError) as problem:
-        print(f"mirror: FAIL: {problem}", file=sys.stderr)
-        return 1
+        return common.fail("mirror", problem)
 
     # Print the figures
     print(f"mirror: {len(cells)} cells from {path}", file=sys.stderr)

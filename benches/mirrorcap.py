@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import mirror_deck  # noqa: E402
+from benches import common, mirror_deck  # noqa: E402
+from benches.common import BenchError  # noqa: E402
 from cells import table  # noqa: E402
 
 FREQUENCY = 1e6
@@ -28,10 +29,6 @@ SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e
 # Match the lines of a failed ngspice run
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|too (few|many) parameters", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(Exception):
-    pass
 
 
 def matched(mirror):
@@ -195,23 +192,7 @@ def deck(cells, header, probes, vdd):
 
 def read_capacitances(path):
     """Return {figure: fF} of the deck's output, refusing a garbled, non-positive or repeated value."""
-    text = path.read_text()
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, word = match.group(1).lower(), match.group(2)
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a positive capacitance")
-        if name in values:
-            raise BenchError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
-    return values
+    return common.read_figures(path, FIGURE, positive=("",), meaning="a positive capacitance")
 
 
 def simulate(folder, cells, subcircuits, header, vdd):

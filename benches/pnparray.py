@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import pnparray_deck  # noqa: E402
-from benches.common import BenchError, fail, log_path  # noqa: E402
+from benches.common import BenchError, fail, log_path, read_figures  # noqa: E402
 from cells import table  # noqa: E402
 
 RAW = ("veb1_mv", "veb8_mv", "dvbe_mv")
@@ -28,34 +28,8 @@ FIGURE = re.compile(rf"^\s*({TEMPERATURE}|(?:{'|'.join(RAW)})_\w+)\s*=\s*(.*?)\s
 
 
 def read_values(path):
-    """Return {figure: value} for every raw figure line of an ngspice log."""
-    if not path.is_file():
-        raise BenchError(f"no ngspice output {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise BenchError(f"{path}: not a text file ({problem})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        name = name.lower()
-
-        # Refuse a value that is no finite number, an emitter voltage that is not positive, or a second value
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a finite number")
-        if name.startswith("veb") and value <= 0:
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a forward-biased junction")
-        if name in values:
-            raise BenchError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
-    return values
+    """Return {figure: value} for every raw figure line of an ngspice log, each emitter voltage positive."""
+    return read_figures(path, FIGURE, positive=("veb",), meaning="a forward-biased junction")
 
 
 def corner_temperature(given):

@@ -29,31 +29,7 @@ VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
 
 def read_values(path, names):
     """Return {name: value} of the named 'name = number' lines of an ngspice log."""
-    if not path.is_file():
-        raise common.BenchError(f"no ngspice output {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise common.BenchError(f"{path}: not a text file ({problem})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = VALUE.match(line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name, word = match.group(1).lower(), match.group(2)
-        try:
-            value = float(word)
-        except ValueError:
-            raise common.BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value):
-            raise common.BenchError(f"{path}:{number}: {name} is {word}")
-        if name in values:
-            raise common.BenchError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise common.BenchError(f"{path}: no value for {', '.join(missing)}")
-    return values
+    return common.read_figures(path, VALUE, names=names)
 
 
 def read_table(path, columns):

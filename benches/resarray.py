@@ -1,6 +1,5 @@
 """Resistor array tap ratio error."""
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -18,32 +17,8 @@ STALE = 1e-9
 
 
 def read_values(path):
-    """Return {figure: value} for every raw figure line of an ngspice log."""
-    if not path.is_file():
-        raise common.BenchError(f"no ngspice output {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise common.BenchError(f"{path}: not a text file ({problem})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        name = name.lower()
-
-        # Refuse a value that is not one finite positive number, or a second one
-        try:
-            value = float(word)
-        except ValueError:
-            raise common.BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value) or value <= 0:
-            raise common.BenchError(f"{path}:{number}: {name} is {word}, not a positive value")
-        if name in values:
-            raise common.BenchError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
-    return values
+    """Return {figure: value} for every raw figure line of an ngspice log, each one positive."""
+    return common.read_figures(path, FIGURE, positive=("",))
 
 
 def cell_figures(cell, array, values, path):

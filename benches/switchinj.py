@@ -1,54 +1,22 @@
 """Switch charge injection ratio."""
 
-import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import switchinj_deck  # noqa: E402
+from benches import common, switchinj_deck  # noqa: E402
+from benches.common import BenchError  # noqa: E402
 from cells import table  # noqa: E402
 
 # Match a figure line with any value, so that a garbled value is caught
 FIGURE = re.compile(r"^\s*((?:charge_fc|ron_ohm)_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_figures(path):
     """Return {figure: value} for every charge and on-resistance line of an ngspice log."""
-    if not path.is_file():
-        raise BenchError(f"no ngspice output {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise BenchError(f"{path}: not a text file ({problem})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        name = name.lower()
-
-        # Refuse a value that is no finite number, an on-resistance that is not positive, or a second value
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a finite number")
-        if name.startswith("ron_ohm_") and value <= 0:
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a positive resistance")
-        if name in values:
-            raise BenchError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
-    return values
+    return common.read_figures(path, FIGURE, positive=("ron_ohm_",), meaning="a positive resistance")
 
 
 def charge(values, cell, path):
@@ -66,20 +34,11 @@ def ratio(with_dummies, without):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Print the charge injection ratio of each switch with and without dummies.")
-    parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
-    parser.add_argument("--table", default=str(table.TABLE), help="cell table")
-    options = parser.parse_args(arguments)
+    options = common.post_arguments("Print the charge injection ratio of each switch with and without dummies.",
+                                    arguments, table.TABLE)
     try:
-        # Find the deck's output
-        if options.log:
-            path = Path(options.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise BenchError("SIGNOFF_DIR is not set and no --log was given")
-
         # Require every switch cell of the table before printing any ratio
+        path = common.log_path(options.log)
         cells = switchinj_deck.switch_cells(options.table)
         pairs = switchinj_deck.twins(cells)
         if not pairs:
@@ -92,8 +51,7 @@ def main(arguments=None):
                 raise BenchError(f"{path}: {bare} injects no charge, so the ratio of {cell} to it has no value")
             ratios[cell] = ratio(charges[cell], charges[bare])
     except (BenchError, table.TableError) as problem:
-        print(f"switchinj: FAIL: {problem}", file=sys.stderr)
-        return 1
+        return common.fail("switchinj", problem)
 
     # Print the ratios
     print(f"switchinj: {len(charges)} cells from {path}", file=sys.stderr)
