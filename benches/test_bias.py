@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import bias, bias_deck, bias_startup, bias_startup_deck
+from benches import bias, bias_deck, bias_startup, bias_startup_deck, testing
 from frontend.schematic import devices
 from frontend.sizing import bias as block
 
@@ -26,28 +26,12 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 
-def figures(text):
-    """Return {name: value} for each 'name = number' line."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def run(script, folder, text, temperature="27", table=None):
     """Run a post script as signoff does, on text written to run.log, at a corner's temperature in C."""
-    (folder / "run.log").write_text(text)
     if table is not None:
         (folder / bias_startup_deck.TABLE).write_text(table)
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
-    environment["SIGNOFF_DIR"] = str(folder)
-    if temperature is not None:
-        environment["SIGNOFF_TEMP"] = temperature
-    result = subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(f"{script} at {temperature} C: exit {result.returncode}\n{result.stderr}")
+    result = testing.run_post(script, folder, text=text, temperature=temperature)
+    print(result.stderr)
     return result
 
 
@@ -77,7 +61,7 @@ def values_of(text):
 def test_op_figures_match_a_hand_computation(tmp_path):
     result = run("bias.py", tmp_path, op_case())
     assert result.returncode == 0
-    found, raw = figures(result.stdout), values_of(op_case())
+    found, raw = testing.figures(result.stdout), values_of(op_case())
 
     # Compute the hand figure with the constants in SI units
     hand = BOLTZMANN * (raw["temperature_c"] + 273.15) / CHARGE * math.log(8) / raw["segment_ohm"] * 1e6
@@ -99,7 +83,7 @@ def test_headroom_picks_the_least_device_in_either_order(tmp_path, device):
     text = replace(text, f"vds_mv_{device}", raw[f"vdsat_mv_{device}"] + 10)
     result = run("bias.py", tmp_path, text)
     assert result.returncode == 0
-    assert figures(result.stdout)["headroom_mv"] == pytest.approx(10, abs=1e-3)
+    assert testing.figures(result.stdout)["headroom_mv"] == pytest.approx(10, abs=1e-3)
     assert f"in {device}" in result.stderr
 
 
@@ -110,7 +94,7 @@ def test_output_error_picks_the_largest_in_either_order(tmp_path, port):
     text = replace(text, f"output_ua_{port.lower()}", 2 * raw["reference_ua"] * 0.9)
     result = run("bias.py", tmp_path, text)
     assert result.returncode == 0
-    assert figures(result.stdout)["output_error_pct"] == pytest.approx(10, rel=1e-4)
+    assert testing.figures(result.stdout)["output_error_pct"] == pytest.approx(10, rel=1e-4)
     assert f"in {port}" in result.stderr
 
 
@@ -120,7 +104,7 @@ def test_a_device_below_its_vdsat_gives_a_negative_headroom(tmp_path):
     text = replace(text, "vds_mv_amplifier_tail_device", raw["vdsat_mv_amplifier_tail_device"] - 5)
     result = run("bias.py", tmp_path, text)
     assert result.returncode == 0
-    assert figures(result.stdout)["headroom_mv"] == pytest.approx(-5, abs=1e-3)
+    assert testing.figures(result.stdout)["headroom_mv"] == pytest.approx(-5, abs=1e-3)
 
 
 @pytest.mark.parametrize("offset, passes", [(0.009, True), (0.011, False)])
@@ -177,7 +161,7 @@ def startup_case():
 def test_startup_figures_of_the_case(tmp_path):
     result = run("bias_startup.py", tmp_path, startup_case(), table=startup_table())
     assert result.returncode == 0
-    found = figures(result.stdout)
+    found = testing.figures(result.stdout)
     for run_name in bias_startup.RUNS:
         assert found[f"delay_us_{run_name}"] < 5
     assert found["delay_us_worst"] == max(found[f"delay_us_{run_name}"] for run_name in bias_startup.RUNS)
@@ -192,7 +176,7 @@ def late(at):
 def test_startup_picks_the_slowest_run_in_either_order(tmp_path, run_name, at):
     result = run("bias_startup.py", tmp_path, startup_case(), table=startup_table({run_name: late(at)}))
     assert result.returncode == 0
-    found = figures(result.stdout)
+    found = testing.figures(result.stdout)
     arrives = bias_startup_deck.ramp_time(run_name)
     data = np.loadtxt(CASES / "startup_table.txt")
     settled_at = data[data[:, 0] >= at][0, 0]
@@ -209,7 +193,7 @@ def test_a_step_just_past_the_band_counts(tmp_path, factor, counted):
     table = "\n".join(" ".join(f"{value:.10e}" for value in row) for row in data) + "\n"
     result = run("bias_startup.py", tmp_path, startup_case(), table=table)
     assert result.returncode == 0
-    delay = figures(result.stdout)["delay_us_zero"]
+    delay = testing.figures(result.stdout)["delay_us_zero"]
     assert (delay >= 10) == counted
 
 
@@ -276,7 +260,7 @@ def loads():
 def test_op_passes_each_outputs_voltage_through(tmp_path):
     result = run("bias.py", tmp_path, op_case())
     assert result.returncode == 0
-    found, raw = figures(result.stdout), values_of(op_case())
+    found, raw = testing.figures(result.stdout), values_of(op_case())
     for output in block.OUTPUTS:
         name = f"output_v_{output.port.lower()}"
         assert found[name] == pytest.approx(raw[name], rel=1e-5)

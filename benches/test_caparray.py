@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import caparray, caparray_deck
+from benches import caparray, caparray_deck, testing
 from cells import table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,30 +23,12 @@ PAIR_CELL = "caparray_pair_medium"
 
 def run_post(folder, table=CASE_TABLE, log_case=None):
     """Run the post script as signoff does, on a case copied to run.log."""
-    if log_case is not None:
-        shutil.copy(CASES / log_case, folder / "run.log")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(
-        [sys.executable, "benches/caparray.py", "--table", str(table)],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(f"post on {log_case}: exit {result.returncode}")
-    return result
-
-
-def figures(text):
-    """Return {name: value} for each 'name = number' line."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    case = CASES / log_case if log_case is not None else None
+    return testing.run_post("caparray.py", folder, ["--table", str(table)], case=case)
 
 
 def post_figures(folder, log_case):
-    result = run_post(folder, log_case=log_case)
-    assert result.returncode == 0, result.stderr
-    return figures(result.stdout)
+    return testing.passed_figures(run_post(folder, log_case=log_case))
 
 
 def rows():
@@ -169,7 +150,7 @@ def test_bad_output_fails_with_no_figure(tmp_path, log_case, message):
     result = run_post(tmp_path, log_case=log_case)
     assert result.returncode != 0
     assert message in result.stderr
-    assert not figures(result.stdout), f"figures printed despite the failure: {result.stdout}"
+    assert not testing.figures(result.stdout), f"figures printed despite the failure: {result.stdout}"
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -192,7 +173,7 @@ def test_bad_table_fails_with_no_figure(tmp_path, edit, message):
     result = run_post(tmp_path, table=edited, log_case="exact.txt")
     assert result.returncode != 0
     assert message in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 def test_missing_signoff_folder_fails():
@@ -201,7 +182,7 @@ def test_missing_signoff_folder_fails():
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 def deck_copies(text, cell, array):
@@ -289,7 +270,7 @@ def test_stand_in_run_gives_its_capacitors(tmp_path):
     assert result.returncode == 0 and "rror" not in result.stdout + result.stderr, result.stdout[-2000:]
     post = run_post(tmp_path)
     assert post.returncode == 0, post.stderr
-    found = figures(post.stdout)
+    found = testing.figures(post.stdout)
     parts = stand_in_capacitors()
 
     # Compare every bit with the sum of its capacitors

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import mirror, mirror_deck, mirrorcap
+from benches import mirror, mirror_deck, mirrorcap, testing
 from cells import table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,30 +24,12 @@ COMPARED_CELL = "mirror_nfet_medium"
 
 def run_post(folder, table=CASE_TABLE, log_case=None):
     """Run the post script as signoff does, on a case copied to run.log."""
-    if log_case is not None:
-        shutil.copy(CASES / log_case, folder / "run.log")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(
-        [sys.executable, "benches/mirror.py", "--table", str(table)],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(f"post on {log_case}: exit {result.returncode}")
-    return result
-
-
-def figures(text):
-    """Return {name: value} for each 'name = number' line."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    case = CASES / log_case if log_case is not None else None
+    return testing.run_post("mirror.py", folder, ["--table", str(table)], case=case)
 
 
 def post_figures(folder, log_case):
-    result = run_post(folder, log_case=log_case)
-    assert result.returncode == 0, result.stderr
-    return figures(result.stdout)
+    return testing.passed_figures(run_post(folder, log_case=log_case))
 
 
 def rows():
@@ -110,7 +92,7 @@ def test_an_operating_point_beyond_the_supply_gives_nan(tmp_path):
     assert "mirror_corner_unity: vin_v = 2.5 from the rail, beyond the supply of 1.8 V" in result.stderr
     assert "mirror_pfet_medium: vy3_v = 1.8 from the rail, beyond the supply of 1.8 V" in result.stderr
     assert "mirror_nfet_small" not in result.stderr
-    found = figures(result.stdout)
+    found = testing.figures(result.stdout)
     for cell in ("mirror_corner_unity", "mirror_pfet_medium"):
         for name in ("ratio_error_pct", "ratio_error_signed_pct", "margin_mv"):
             assert found[f"{name}_{cell}"] != found[f"{name}_{cell}"], f"{name} of {cell} is not nan"
@@ -137,7 +119,7 @@ def test_bad_output_fails_with_no_figure(tmp_path, log_case, message):
     result = run_post(tmp_path, log_case=log_case)
     assert result.returncode != 0
     assert message in result.stderr
-    assert not figures(result.stdout), f"figures printed despite the failure: {result.stdout}"
+    assert not testing.figures(result.stdout), f"figures printed despite the failure: {result.stdout}"
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -155,7 +137,7 @@ def test_bad_table_fails_with_no_figure(tmp_path, edit, message):
     result = run_post(tmp_path, table=edited, log_case="order.txt")
     assert result.returncode != 0
     assert message in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 def test_missing_signoff_folder_fails():
@@ -164,7 +146,7 @@ def test_missing_signoff_folder_fails():
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 def test_reference_current_follows_the_longer_device():
@@ -249,7 +231,7 @@ def simulate(folder, netlist, table_path):
     post = subprocess.run([sys.executable, "benches/mirror.py", "--table", str(table_path), "--log", str(log)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert post.returncode == 0, post.stderr
-    return mirror.read_values(log), figures(post.stdout)
+    return mirror.read_values(log), testing.figures(post.stdout)
 
 
 def test_stand_in_cells_sit_where_the_bias_puts_them(tmp_path):
@@ -333,7 +315,7 @@ def run_capacitance(folder, netlist, table_path=CASE_TABLE, header_text=".param 
 def test_capacitance_mismatch_just_past_and_just_inside_the_limit(tmp_path):
     result = run_capacitance(tmp_path, CAPACITORS)
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = testing.figures(result.stdout)
     bound = limit("mirror_cap_", "max")
 
     # Check a unit's node larger and past, X larger and inside, X larger and past
@@ -375,7 +357,7 @@ def test_bad_netlist_fails_with_no_figure(tmp_path, edit, message):
     result = run_capacitance(tmp_path / "run", netlist)
     assert result.returncode != 0
     assert message in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 @pytest.mark.parametrize("setting, message", [
@@ -388,7 +370,7 @@ def test_missing_setting_fails_with_no_figure(tmp_path, setting, message):
     result = run_capacitance(tmp_path, CAPACITORS, environment=setting)
     assert result.returncode != 0
     assert message in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 def test_relative_paths_are_taken_from_where_the_script_starts(tmp_path):
@@ -399,14 +381,14 @@ def test_relative_paths_are_taken_from_where_the_script_starts(tmp_path):
                              "--netlist", "cells.spice", "--header", "header.spice", "--dir", "run", "--vdd", "1.8"],
                             cwd=tmp_path, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["cap_ff_x_mirror_nfet_small"] == pytest.approx(10, rel=1e-6)
+    assert testing.figures(result.stdout)["cap_ff_x_mirror_nfet_small"] == pytest.approx(10, rel=1e-6)
 
 
 def test_failed_simulation_fails_with_no_figure(tmp_path):
     result = run_capacitance(tmp_path, CAPACITORS, header_text=".include /nonexistent/models.spice\n")
     assert result.returncode != 0
     assert "ngspice failed" in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -452,7 +434,7 @@ def test_extracted_wiring_equals_the_hand_sum(tmp_path):
     alone = run_capacitance(tmp_path / "wiring", wiring, table.TABLE, header, cells=[COMPARED_CELL])
     whole = run_capacitance(tmp_path / "whole", netlist, table.TABLE, header, cells=[COMPARED_CELL])
     assert alone.returncode == 0 and whole.returncode == 0, alone.stderr + whole.stderr
-    measured, total = figures(alone.stdout), figures(whole.stdout)
+    measured, total = testing.figures(alone.stdout), testing.figures(whole.stdout)
     print(f"{COMPARED_CELL} X: hand sum {hand:.4f} fF of {len(attached)} capacitors, wiring alone simulated "
           f"{measured[f'cap_ff_x_{COMPARED_CELL}']:.4f} fF, with the devices {total[f'cap_ff_x_{COMPARED_CELL}']:.4f} fF")
 

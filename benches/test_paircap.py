@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import paircap, paircap_deck
+from benches import paircap, paircap_deck, testing
 from cells import table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,24 +21,8 @@ HAND_CELL = "pair_nfet_interdigitated_medium"
 
 def run_post(folder, table=CASE_TABLE, log_case=None):
     """Run the post script as signoff does, on a case copied to run.log."""
-    if log_case is not None:
-        shutil.copy(CASES / log_case, folder / "run.log")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(
-        [sys.executable, "benches/paircap.py", "--table", str(table)],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(f"post on {log_case}: exit {result.returncode}")
-    return result
-
-
-def figures(text):
-    """Return {name: value} for each 'name = number' line."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    case = CASES / log_case if log_case is not None else None
+    return testing.run_post("paircap.py", folder, ["--table", str(table)], case=case)
 
 
 def spec_limit():
@@ -66,7 +49,7 @@ def test_just_past_and_just_inside_the_limit(tmp_path):
     limit = spec_limit()
     result = run_post(tmp_path, log_case="limit.txt")
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = testing.figures(result.stdout)
 
     # Check the drain of the first cell just past the limit
     assert found["drain_mismatch_pct_pair_first"] == pytest.approx(100 * 0.101 / 9.9995, rel=1e-5)
@@ -80,7 +63,7 @@ def test_just_past_and_just_inside_the_limit(tmp_path):
 def test_the_worse_of_drain_and_gate_is_picked(tmp_path):
     result = run_post(tmp_path, log_case="order.txt")
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = testing.figures(result.stdout)
     larger, smaller = 100 * 0.4 / 7.8, 100 * 0.1 / 4.95
 
     # Check a worse drain in the first cell
@@ -109,7 +92,7 @@ def test_bad_output_fails_with_no_figure(tmp_path, log_case, message):
     result = run_post(tmp_path, log_case=log_case)
     assert result.returncode != 0
     assert message in result.stderr
-    assert not figures(result.stdout), f"figures printed despite the failure: {result.stdout}"
+    assert not testing.figures(result.stdout), f"figures printed despite the failure: {result.stdout}"
 
 
 def test_missing_signoff_folder_fails():
@@ -118,7 +101,7 @@ def test_missing_signoff_folder_fails():
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 def test_every_pair_cell_has_a_spec_row():

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import pnparray, pnparray_deck
+from benches import pnparray, pnparray_deck, testing
 from cells import table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,33 +26,12 @@ CHARGE = 1.602176634e-19
 
 def run_post(folder, log_case=None, temperature="27", table_path=CASE_TABLE):
     """Run the post script as signoff does, on a case copied to run.log, at a corner's temperature in C."""
-    if log_case is not None:
-        shutil.copy(CASES / log_case, folder / "run.log")
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
-    environment["SIGNOFF_DIR"] = str(folder)
-    if temperature is not None:
-        environment["SIGNOFF_TEMP"] = temperature
-    result = subprocess.run(
-        [sys.executable, "benches/pnparray.py", "--table", str(table_path)],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(f"post on {log_case} at {temperature} C: exit {result.returncode}")
-    return result
-
-
-def figures(text):
-    """Return {name: value} for each 'name = number' line."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    case = CASES / log_case if log_case is not None else None
+    return testing.run_post("pnparray.py", folder, ["--table", str(table_path)], case=case, temperature=temperature)
 
 
 def post_figures(folder, log_case):
-    result = run_post(folder, log_case)
-    assert result.returncode == 0, result.stderr
-    return figures(result.stdout)
+    return testing.passed_figures(run_post(folder, log_case))
 
 
 def rows():
@@ -91,7 +69,7 @@ def test_worst_cell_in_either_order(tmp_path, log_case, worst):
     """The larger error wins whichever cell has it, and a negative one counts by its size."""
     result = run_post(tmp_path, log_case)
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = testing.figures(result.stdout)
     assert found["error_pct_worst"] == pytest.approx(3.0, abs=1e-6)
     assert f"pnparray: worst {worst}" in result.stderr
 
@@ -116,7 +94,7 @@ def test_corner_in_kelvin_fails(tmp_path):
     result = run_post(tmp_path, "worst_first.txt", temperature="300.15")
     assert result.returncode != 0
     assert "the deck ran at 27 C where the corner gives 300.15 C" in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 @pytest.mark.parametrize("temperature, message", [
@@ -129,7 +107,7 @@ def test_bad_corner_temperature_fails(tmp_path, temperature, message):
     result = run_post(tmp_path, "worst_first.txt", temperature=temperature)
     assert result.returncode != 0
     assert message in result.stderr
-    assert not figures(result.stdout)
+    assert not testing.figures(result.stdout)
 
 
 @pytest.mark.parametrize("log_case, message", [
@@ -147,7 +125,7 @@ def test_bad_output_fails_with_no_figure(tmp_path, log_case, message):
     result = run_post(tmp_path, log_case)
     assert result.returncode != 0
     assert message in result.stderr
-    assert not figures(result.stdout), f"figures printed despite the failure: {result.stdout}"
+    assert not testing.figures(result.stdout), f"figures printed despite the failure: {result.stdout}"
 
 
 def test_missing_signoff_folder_fails():

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import preamp_deck
+from benches import preamp_deck, testing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "preamp"
@@ -20,11 +19,7 @@ CONFIGURATION = ROOT / "signoff" / "frontend.toml"
 
 def run_post(bench, folder):
     """Run the post script as signoff does, in a run folder."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "benches/preamp.py", bench], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    print(f"post {bench} on {folder.name}: exit {result.returncode}")
-    return result
+    return testing.run_post("preamp.py", folder, [bench], timeout=120)
 
 
 def copy_case(case, tmp_path):
@@ -39,10 +34,7 @@ def copy_case(case, tmp_path):
 def case_figures(bench, case, tmp_path):
     """Copy a case to a run folder, run the post script on it and return its figures."""
     folder = copy_case(case, tmp_path)
-    result = run_post(bench, folder)
-    assert result.returncode == 0, result.stderr
-    return {match.group(1): float(match.group(2))
-            for match in re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+    return testing.passed_figures(run_post(bench, folder))
 
 
 def case_fails(bench, case, tmp_path, change=None):
