@@ -87,7 +87,8 @@ build/tables/.done: frontend/sizing/sweep.py frontend/sizing/kit.py $(VENV)/.don
 # The drawing must equal the committed one, which signoff/frontend.toml holds,
 # and the list of its groups is what tests/tcl/bias_groups.tcl draws.
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BIAS_SOURCES := frontend/sizing/bias.py frontend/schematic/devices.py frontend/schematic/draw.py cells/pattern.py
+BIAS_SOURCES := frontend/sizing/bias.py frontend/schematic/devices.py frontend/schematic/draw.py \
+	frontend/schematic/xschem.py cells/pattern.py
 .PHONY: frontend
 frontend: build/frontend/bias.sp build/frontend/bias_startup.sp
 schematics: frontend
@@ -109,8 +110,8 @@ build/frontend/bias_startup.sp: build/frontend/fe_bias.spice build/frontend/fe_p
 
 # Draw the preamplifier's schematic afresh, which must equal the committed one,
 # and netlist the committed drawing with xschem
-build/frontend/fe_preamp.sch: frontend/sizing/preamp.py frontend/schematic/fe_preamp.py cells/schematic.py cells/pattern.py \
-		frontend/tables/*.csv $(VENV)/.done
+build/frontend/fe_preamp.sch: frontend/sizing/preamp.py frontend/schematic/fe_preamp.py frontend/schematic/xschem.py \
+		cells/schematic.py cells/pattern.py frontend/tables/*.csv $(VENV)/.done
 	@mkdir -p build/frontend
 	$(PYTHON) -m frontend.schematic.fe_preamp $@
 
@@ -123,6 +124,6 @@ build/frontend/fe_preamp.spice: frontend/schematic/fe_preamp.sch
 
 # Write the preamplifier's decks, which signoff runs on the netlist
 build/benches/preamp.done: benches/preamp_deck.py frontend/sizing/preamp.py frontend/schematic/fe_preamp.py \
-		frontend/tables/*.csv cells/schematic.py cells/pattern.py $(VENV)/.done
+		frontend/schematic/xschem.py frontend/tables/*.csv cells/schematic.py cells/pattern.py $(VENV)/.done
 	$(PYTHON) benches/preamp_deck.py build/benches
 	@touch $@
