@@ -2,25 +2,18 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.common import BenchError, fail, log_path, read_figures  # noqa: E402
+from benches.common import (BenchError, TEMPERATURE_TOLERANCE, THERMAL, ZERO_CELSIUS, corner_temperature, fail,  # noqa: E402
+                            log_path, read_figures)
 from frontend.sizing import bias  # noqa: E402
-
-# Boltzmann's constant over the electron charge, in V/K, and 0 C in K
-THERMAL = 8.617333262e-5
-ZERO_CELSIUS = 273.15
 
 # Emitter area ratio of the core's pnp pair
 RATIO = 8
-
-# Largest difference between the deck's temperature and the corner's, in C
-TEMPERATURE_TOLERANCE = 0.01
 
 # Raw figures that the deck prints once each
 SINGLE = ("supply_v", "temperature_c", "supply_ua", "segment_ohm", "reference_ua", "injector_ua", "checked_devices")
@@ -33,20 +26,6 @@ FIGURE = re.compile(r"^\s*((?:supply|temperature|segment|reference|injector|chec
 def read_values(path):
     """Return {figure: value} for every raw figure line of an ngspice log."""
     return read_figures(path, FIGURE)
-
-
-def corner_temperature(given):
-    """The corner's temperature in C: the one given, or $SIGNOFF_TEMP."""
-    word = given if given is not None else os.environ.get("SIGNOFF_TEMP")
-    if word is None:
-        raise BenchError("SIGNOFF_TEMP is not set and no --temp was given")
-    try:
-        value = float(word)
-    except ValueError:
-        raise BenchError(f"the corner's temperature '{word}' is no number") from None
-    if not math.isfinite(value) or value <= -ZERO_CELSIUS:
-        raise BenchError(f"the corner's temperature {word} C is not above absolute zero")
-    return value
 
 
 def single(values, path):

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import bias, bias_startup_deck  # noqa: E402
-from benches.common import BenchError, fail, log_path  # noqa: E402
+from benches.common import BenchError, TEMPERATURE_TOLERANCE, corner_temperature, fail, log_path  # noqa: E402
 
 # Runs of the deck in the order of the table's columns
 RUNS = tuple(name for name, _ in bias_startup_deck.RAMPS) + ("zero",)
@@ -104,9 +104,9 @@ def main(arguments=None):
     try:
         path = log_path(options.log)
         table = Path(options.table) if options.table else path.parent / bias_startup_deck.TABLE
-        corner = bias.corner_temperature(options.temp)
+        corner = corner_temperature(options.temp)
         values = read_values(path)
-        if abs(values["temperature_c"] - corner) > bias.TEMPERATURE_TOLERANCE:
+        if abs(values["temperature_c"] - corner) > TEMPERATURE_TOLERANCE:
             raise BenchError(f"{path}: the deck ran at {values['temperature_c']:g} C where the corner "
                              f"gives {corner:g} C")
         hand = bias.hand_ua(values["temperature_c"], values["segment_ohm"])

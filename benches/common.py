@@ -11,6 +11,14 @@ from pathlib import Path
 CAPACITANCE = re.compile(r"^\s*(cap_ff_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
 
 
+# Boltzmann's constant over the electron charge, in V/K, and 0 C in K
+THERMAL = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+
+# Largest difference between the deck's temperature and the corner's, in C
+TEMPERATURE_TOLERANCE = 0.01
+
+
 class BenchError(Exception):
     pass
 
@@ -105,6 +113,20 @@ def deck_main(name, description, select, write, table_module, arguments=None):
     output.write_text(write(cells, options.include, options.vdd))
     print(f"{name} deck: {output} with {len(cells)} cells")
     return 0
+
+
+def corner_temperature(given):
+    """The corner's temperature in C: the one given, or $SIGNOFF_TEMP."""
+    word = given if given is not None else os.environ.get("SIGNOFF_TEMP")
+    if word is None:
+        raise BenchError("SIGNOFF_TEMP is not set and no --temp was given")
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"the corner's temperature '{word}' is no number") from None
+    if not math.isfinite(value) or value <= -ZERO_CELSIUS:
+        raise BenchError(f"the corner's temperature {word} C is not above absolute zero")
+    return value
 
 
 def fail(name, problem):

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,18 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import pnparray_deck  # noqa: E402
-from benches.common import BenchError, fail, log_path, read_figures  # noqa: E402
+from benches.common import (BenchError, TEMPERATURE_TOLERANCE, THERMAL, ZERO_CELSIUS, corner_temperature, fail,  # noqa: E402
+                            log_path, read_figures)
 from cells import table  # noqa: E402
 
 RAW = ("veb1_mv", "veb8_mv", "dvbe_mv")
 TEMPERATURE = "temp_c"
-
-# Boltzmann's constant over the electron charge, in V/K, and 0 C in K
-THERMAL = 8.617333262e-5
-ZERO_CELSIUS = 273.15
-
-# Largest difference between the deck's temperature and the corner's, in C
-TEMPERATURE_TOLERANCE = 0.01
 
 # Match a raw figure line with any value, so that a garbled value is caught
 FIGURE = re.compile(rf"^\s*({TEMPERATURE}|(?:{'|'.join(RAW)})_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
@@ -30,20 +23,6 @@ FIGURE = re.compile(rf"^\s*({TEMPERATURE}|(?:{'|'.join(RAW)})_\w+)\s*=\s*(.*?)\s
 def read_values(path):
     """Return {figure: value} for every raw figure line of an ngspice log, each emitter voltage positive."""
     return read_figures(path, FIGURE, positive=("veb",), meaning="a forward-biased junction")
-
-
-def corner_temperature(given):
-    """The corner's temperature in C: the one given, or $SIGNOFF_TEMP."""
-    word = given if given is not None else os.environ.get("SIGNOFF_TEMP")
-    if word is None:
-        raise BenchError("SIGNOFF_TEMP is not set and no --temp was given")
-    try:
-        value = float(word)
-    except ValueError:
-        raise BenchError(f"the corner's temperature '{word}' is no number") from None
-    if not math.isfinite(value) or value <= -ZERO_CELSIUS:
-        raise BenchError(f"the corner's temperature {word} C is not above absolute zero")
-    return value
 
 
 def deck_temperature(values, corner, path):
