@@ -72,11 +72,7 @@ def main(arguments=None):
     except devices.GroupError as problem:
         print(f"schematic: FAIL: {problem}")
         return 1
-    output = Path(options.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text_of_drawing)
-    print(f"schematic: {output} with {len(bias.GROUPS)} groups")
-    return 0
+    return xschem.write(options.output, text_of_drawing, bias.GROUPS)
 
 
 if __name__ == "__main__":

@@ -117,11 +117,7 @@ def main(arguments=None):
     except (GroupError, preamp.SizingError) as problem:
         print(f"schematic: FAIL: {problem}")
         return 1
-    output = Path(parsed.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text_of_drawing)
-    print(f"schematic: {output} with {len(design.groups)} groups")
-    return 0
+    return xschem.write(parsed.output, text_of_drawing, design.groups)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """xschem drawing helpers."""
 
+from pathlib import Path
+
 # Pin positions of the kit's symbols, and the side of each pin's label
 PLACES = {
     "nmos": {"D": (20, -30, 1), "G": (-20, 0, 0), "S": (20, 30, 1), "B": (20, 0, 1)},
@@ -76,3 +78,12 @@ def drawing(cell, command, sizing, ports, groups, instances, height, text=text):
             y += ROW
         y += GAP
     return "\n".join(lines) + "\n"
+
+
+def write(output, drawing_text, groups):
+    """Write the drawing of the groups and return the exit status."""
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(drawing_text)
+    print(f"schematic: {output} with {len(groups)} groups")
+    return 0
