@@ -26,8 +26,9 @@ class BenchError(Exception):
 def read_figures(path, pattern, positive=(), meaning="a positive value", names=None):
     """Return {figure: value} for every line of an ngspice log that the pattern matches.
 
-    A figure whose name starts with a positive prefix ("" for all) must be above zero, or its error names
-    it not the meaning. Where names are given, only those figures are read and each must be there.
+    A figure whose name starts with one of the positive prefixes ("" for every figure) must be above zero,
+    and its error calls any other value not the meaning. Where names are given, only those figures are read
+    and each must be there.
     """
     if not path.is_file():
         raise BenchError(f"no ngspice output {path}")
