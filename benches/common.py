@@ -11,12 +11,25 @@ from pathlib import Path
 CAPACITANCE = re.compile(r"^\s*(cap_ff_\w+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
 
 
+# Boltzmann's constant over the electron charge, in V/K, and 0 C in K
+THERMAL = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+
+# Largest difference between the deck's temperature and the corner's, in C
+TEMPERATURE_TOLERANCE = 0.01
+
+
 class BenchError(Exception):
     pass
 
 
-def read_capacitances(path):
-    """Return {figure: fF} for every capacitance line of an ngspice log."""
+def read_figures(path, pattern, positive=(), meaning="a positive value", names=None):
+    """Return {figure: value} for every line of an ngspice log that the pattern matches.
+
+    A figure whose name starts with one of the positive prefixes ("" for every figure) must be above zero,
+    and its error calls any other value not the meaning. Where names are given, only those figures are read
+    and each must be there.
+    """
     if not path.is_file():
         raise BenchError(f"no ngspice output {path}")
     try:
@@ -25,23 +38,36 @@ def read_capacitances(path):
         raise BenchError(f"{path}: not a text file ({problem})") from None
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
-        match = CAPACITANCE.match(line)
+        match = pattern.match(line)
         if not match:
             continue
-        name, word = match.groups()
-        name = name.lower()
+        name, word = match.group(1).lower(), match.group(2)
+        if names is not None and name not in names:
+            continue
 
-        # Refuse a value that is not one finite positive number, or a second one
+        # Refuse a garbled, non-positive, non-finite or repeated value
         try:
             value = float(word)
         except ValueError:
             raise BenchError(f"{path}:{number}: {name} has no number: '{word}'") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{path}:{number}: {name} is {word}, not a positive capacitance")
+        if name.startswith(tuple(positive)) and not (math.isfinite(value) and value > 0):
+            raise BenchError(f"{path}:{number}: {name} is {word}, not {meaning}")
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {name} is {word}, not a finite number")
         if name in values:
             raise BenchError(f"{path}:{number}: {name} is printed twice")
         values[name] = value
+
+    # Check that every named figure is there
+    missing = [name for name in names or () if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no value for {', '.join(missing)}")
     return values
+
+
+def read_capacitances(path):
+    """Return {figure: fF} for every capacitance line of an ngspice log."""
+    return read_figures(path, CAPACITANCE, positive=("",), meaning="a positive capacitance")
 
 
 def log_path(given):
@@ -88,6 +114,20 @@ def deck_main(name, description, select, write, table_module, arguments=None):
     output.write_text(write(cells, options.include, options.vdd))
     print(f"{name} deck: {output} with {len(cells)} cells")
     return 0
+
+
+def corner_temperature(given):
+    """The corner's temperature in C: the one given, or $SIGNOFF_TEMP."""
+    word = given if given is not None else os.environ.get("SIGNOFF_TEMP")
+    if word is None:
+        raise BenchError("SIGNOFF_TEMP is not set and no --temp was given")
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"the corner's temperature '{word}' is no number") from None
+    if not math.isfinite(value) or value <= -ZERO_CELSIUS:
+        raise BenchError(f"the corner's temperature {word} C is not above absolute zero")
+    return value
 
 
 def fail(name, problem):
