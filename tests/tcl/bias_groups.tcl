@@ -5,20 +5,14 @@ namespace eval groups {
     variable failed 0
 }
 
-# Count the full DRC errors of the loaded cell and of a margin around it
+# Load the shared full DRC
+source [file join [file dirname [file normalize [info script]]] full_drc.tcl]
+
+# Count the full DRC errors of the loaded cell
 proc groups::errors {} {
-    drc euclidean on
-    drc style drc(full)
-    select top cell
-    lassign [select bbox] left bottom right top
-    select clear
-    box values ${left}i ${bottom}i ${right}i ${top}i
-    box grow center 10um
-    drc check
-    drc catchup
     set total 0
-    foreach entry [drc listall count total] {
-        incr total [lindex $entry end]
+    foreach rule [full_drc::rules] {
+        incr total [lindex $rule 0]
     }
     return $total
 }

@@ -8,6 +8,9 @@ namespace eval sweep {
     variable cells 0
 }
 
+# Load the shared full DRC
+source [file join $sweep::here full_drc.tcl]
+
 # Count a case and print its line
 proc sweep::record {name problems seconds} {
     variable passed
@@ -21,44 +24,6 @@ proc sweep::record {name problems seconds} {
         puts "FAIL $name ($took): [join $problems {; }]"
     }
     flush stdout
-}
-
-# Run the full DRC over the loaded cell and list its errors by rule.
-# The cell is flat, as in sign-off, so that a generated device is judged
-# with the paint around it. Markers lie beside the shapes they flag, so
-# the checked area reaches well past the cell.
-proc sweep::errors {} {
-    drc euclidean on
-    drc style drc(full)
-    if {[drc list style] ne "drc(full)"} {
-        error "the DRC style is [drc list style], not drc(full)"
-    }
-    select top cell
-    lassign [select bbox] left bottom right top
-    select clear
-    box values ${left}i ${bottom}i ${right}i ${top}i
-    box grow center 10um
-    drc check
-    drc catchup
-
-    # Count the errors
-    set total 0
-    foreach entry [drc listall count total] {
-        incr total [lindex $entry end]
-    }
-
-    # Name their rules, with values in um
-    set units [units]
-    units microns print
-    set rules {}
-    foreach {why boxes} [drc listall why] {
-        lappend rules [list [llength $boxes] $why]
-    }
-    units {*}$units
-    if {$total > 0 && [llength $rules] == 0} {
-        lappend rules [list $total "errors with no rule named"]
-    }
-    return $rules
 }
 
 # Drop the errors of some rules, named by their tags such as LU.2
@@ -108,7 +73,7 @@ proc sweep::check {procedure arguments {ignored {}}} {
         } else {
             flatten ${cell}_flat
             load ${cell}_flat -silent
-            set problems [described [without [errors] $ignored]]
+            set problems [described [without [full_drc::rules] $ignored]]
         }
     }] 0]
     set name "$procedure $arguments"
@@ -139,7 +104,7 @@ proc sweep::detects {name} {
         }
         flatten ${cell}_flat
         load ${cell}_flat -silent
-        set rules [errors]
+        set rules [full_drc::rules]
     }] 0]
     set tags {}
     foreach rule $rules {
