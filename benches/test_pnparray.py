@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -129,9 +128,7 @@ def test_bad_output_fails_with_no_figure(tmp_path, log_case, message):
 
 
 def test_missing_signoff_folder_fails():
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, "benches/pnparray.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+    result = testing.run_without_folder("pnparray.py")
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
 

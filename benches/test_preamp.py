@@ -243,9 +243,7 @@ def test_g40_figures(tmp_path):
 
 
 def test_post_script_fails_without_a_run_folder():
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, "benches/preamp.py", "gain"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+    result = testing.run_without_folder("preamp.py", ["gain"])
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
 
 

@@ -42,6 +42,15 @@ def run_post(script, folder, arguments=(), case=None, text=None, temperature=Non
     return result
 
 
+def run_without_folder(script, arguments=(), timeout=60):
+    """Run a post script with no SIGNOFF_DIR, as outside signoff."""
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, f"benches/{script}", *arguments], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=timeout)
+    print(f"{' '.join([script, *arguments])} without a run folder: exit {result.returncode}")
+    return result
+
+
 def passed_figures(result):
     """Return the figures of a post script run that must pass."""
     assert result.returncode == 0, result.stderr
