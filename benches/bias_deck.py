@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches import common  # noqa: E402
 from frontend.schematic import devices, netlist  # noqa: E402
 from frontend.sizing import bias  # noqa: E402
 
@@ -165,16 +166,6 @@ def replica(parts, follow):
     ]
 
 
-def preamble(include, vdd):
-    """The parameter and netlist of a run outside signoff."""
-    lines = []
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
-    if include is not None:
-        lines.append(f".include {include}")
-    return lines
-
-
 def deck(parts, loads, include=None, vdd=None):
     """The operating point deck for the block's devices."""
     reference, injector = named(parts, REFERENCE), named(parts, INJECTOR)
@@ -187,14 +178,14 @@ def deck(parts, loads, include=None, vdd=None):
         "* Delta VBE segment, its foot on the same voltage, gives R for the hand figure,",
         "* and the source Btemperature gives the temperature that the simulator uses.",
     ]
-    lines += preamble(include, vdd)
+    lines += common.preamble(include, vdd)
 
     # Place the block, its supply, the replica and the temperature source
     lines += [""] + instance("dut", "vdd", loads) + ["Vsupply vdd 0 {vdd}"]
     lines += replica(parts, "xdut.emitter_eight") + ["Btemperature temperature 0 V=temper"]
 
     # Find the operating point and print the raw figures
-    lines += ["", ".control", "set num_threads=1", "set noaskquit", "set numdgt=10", "op"]
+    lines += common.control(10) + ["op"]
     values = [
         ("supply_v", "v(vdd)"),
         ("temperature_c", "v(temperature)"),

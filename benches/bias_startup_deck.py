@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import bias_deck  # noqa: E402
+from benches import bias_deck, common  # noqa: E402
 from frontend.sizing import bias  # noqa: E402
 
 # Supply ramps from 0 V, in s, and the instance of each
@@ -39,7 +39,7 @@ def deck(parts, loads, include=None, vdd=None):
         "* outputs as the operating point deck does. A replica of the core's Delta VBE",
         "* segment gives R for the hand figure.",
     ]
-    lines += bias_deck.preamble(include, vdd)
+    lines += common.preamble(include, vdd)
 
     # Place the instances and their supplies
     for name in names:
@@ -58,7 +58,7 @@ def deck(parts, loads, include=None, vdd=None):
 
     # Run the ramps and write the reference currents to a table
     probes = [bias_deck.probe(f"x{name}", reference, "id") for name in names]
-    lines += ["", ".control", "set num_threads=1", "set noaskquit", "set numdgt=10"]
+    lines += common.control(10)
     lines.append("save " + " ".join(probes + ["v(segment_top)", "v(segment_foot)", "v(temperature)"]))
     lines.append(f"tran {STEP:g} {stop:g} 0 {STEP:g}")
     lines.append(f"linearize {' '.join(probes)}")

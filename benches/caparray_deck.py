@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.common import deck_main  # noqa: E402
+from benches import common  # noqa: E402
 from cells import table  # noqa: E402
 
 FREQUENCY = "1meg"
@@ -133,8 +133,7 @@ def measures(cell, array):
     """Control lines that print each capacitance of one cell in fF."""
     lines = []
     for name, source, sign in measured(cell, array):
-        lines.append(f"let {name} = {sign}imag(i(v{source})) / (2 * pi * hertz) * 1e15")
-        lines.append(f"print {name}")
+        lines += common.printed(name, f"{sign}imag(i(v{source})) / (2 * pi * hertz) * 1e15")
     return lines
 
 
@@ -150,22 +149,14 @@ def deck(cells, include=None, vdd=None):
     ]
 
     # Add the parameter and netlist of a run outside signoff
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
-    if include is not None:
-        lines.append(f".include {include}")
+    lines += common.preamble(include, vdd)
 
     # Drive each port in its own copy of the cell
     for cell, array in cells.items():
         lines += [""] + instances(cell, array)
 
     # Measure at one frequency and print each capacitance
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set noaskquit",
-        "set numdgt=8",
+    lines += common.control(8) + [
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
         "let hertz = real(frequency)",
     ]
@@ -176,7 +167,7 @@ def deck(cells, include=None, vdd=None):
 
 
 def main(arguments=None):
-    return deck_main("caparray", "Write the capacitor array deck from the cell table.", caparray_cells, deck, table, arguments)
+    return common.deck_main("caparray", "Write the capacitor array deck from the cell table.", caparray_cells, deck, table, arguments)
 
 
 if __name__ == "__main__":

@@ -79,6 +79,26 @@ def log_path(given):
     raise BenchError("SIGNOFF_DIR is not set and no --log was given")
 
 
+def preamble(include, vdd):
+    """The parameter and netlist of a run outside signoff."""
+    lines = []
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    if include is not None:
+        lines.append(f".include {include}")
+    return lines
+
+
+def control(digits):
+    """The start of a control block, one thread and no prompt at its end, printing so many digits."""
+    return ["", ".control", "set num_threads=1", "set noaskquit", f"set numdgt={digits}"]
+
+
+def printed(name, expression):
+    """Control lines that work out one figure and print it."""
+    return [f"let {name} = {expression}", f"print {name}"]
+
+
 def post_arguments(description, arguments, table_path):
     """Read a post script's options: --log and --table."""
     parser = argparse.ArgumentParser(description=description)

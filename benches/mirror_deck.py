@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches import common  # noqa: E402
 from cells import table  # noqa: E402
 
 PORTS = ("IN", "OUT", "VC", "S", "B")
@@ -170,8 +171,7 @@ def measures(cell, mirror):
     ]
     lines = []
     for figure, expression in values:
-        lines.append(f"let {figure}_{name} = {expression}")
-        lines.append(f"print {figure}_{name}")
+        lines += common.printed(f"{figure}_{name}", expression)
     return lines
 
 
@@ -188,10 +188,7 @@ def deck(cells, include=None, vdd=None):
     ]
 
     # Add the parameter and netlist of a run outside signoff
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
-    if include is not None:
-        lines.append(f".include {include}")
+    lines += common.preamble(include, vdd)
 
     # Set the supply
     lines += ["", "Vsupply vdd 0 {vdd}"]
@@ -201,12 +198,7 @@ def deck(cells, include=None, vdd=None):
         lines += [""] + instances(cell, mirror)
 
     # Find the operating point and print the raw figures
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set noaskquit",
-        "set numdgt=10",
+    lines += common.control(10) + [
         "op",
         "let supply_v = v(vdd)",
         "print supply_v",

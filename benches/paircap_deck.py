@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.common import deck_main  # noqa: E402
+from benches import common  # noqa: E402
 from cells import table  # noqa: E402
 
 FREQUENCY = "1meg"
@@ -55,8 +55,7 @@ def measures(cell):
         figure = f"cap_ff_{driven.lower()}_{cell}"
 
         # Reverse the source's current, which ngspice counts flowing out of the net
-        lines.append(f"let {figure} = -imag(i(v{name})) / (2 * pi * hertz) * 1e15")
-        lines.append(f"print {figure}")
+        lines += common.printed(figure, f"-imag(i(v{name})) / (2 * pi * hertz) * 1e15")
     return lines
 
 
@@ -71,10 +70,7 @@ def deck(cells, include=None, vdd=None):
     ]
 
     # Add the parameter and netlist of a run outside signoff
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
-    if include is not None:
-        lines.append(f".include {include}")
+    lines += common.preamble(include, vdd)
 
     # Set the supply and the drain bias
     lines += ["", "Vsupply vdd 0 {vdd}", "Vdrain drain 0 {vdd/2}"]
@@ -84,12 +80,7 @@ def deck(cells, include=None, vdd=None):
         lines += [""] + instances(cell, kind)
 
     # Measure at one frequency and print each capacitance
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set noaskquit",
-        "set numdgt=8",
+    lines += common.control(8) + [
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
         "let hertz = real(frequency)",
     ]
@@ -100,7 +91,7 @@ def deck(cells, include=None, vdd=None):
 
 
 def main(arguments=None):
-    return deck_main("paircap", "Write the pair capacitance deck from the cell table.", pair_cells, deck, table, arguments)
+    return common.deck_main("paircap", "Write the pair capacitance deck from the cell table.", pair_cells, deck, table, arguments)
 
 
 if __name__ == "__main__":

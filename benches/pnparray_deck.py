@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.common import deck_main  # noqa: E402
+from benches import common  # noqa: E402
 from cells import table  # noqa: E402
 
 DEVICES = ("pnp_05v5_W0p68L0p68", "pnp_05v5_W3p40L3p40")
@@ -70,8 +70,7 @@ def measures(cell):
     ]
     lines = []
     for figure, expression in values:
-        lines.append(f"let {figure}_{node} = {expression}")
-        lines.append(f"print {figure}_{node}")
+        lines += common.printed(f"{figure}_{node}", expression)
     return lines
 
 
@@ -88,21 +87,13 @@ def deck(cells, include=None, vdd=None):
     ]
 
     # Add the parameter and netlist of a run outside signoff
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
-    if include is not None:
-        lines.append(f".include {include}")
+    lines += common.preamble(include, vdd)
     lines += ["", "Btemper temper_c 0 v=temper"]
     for cell, array in cells.items():
         lines += [""] + instances(cell, array)
 
     # Find the operating point and print the raw figures
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set noaskquit",
-        "set numdgt=10",
+    lines += common.control(10) + [
         "op",
         "let temp_c = v(temper_c)",
         "print temp_c",
@@ -114,7 +105,7 @@ def deck(cells, include=None, vdd=None):
 
 
 def main(arguments=None):
-    return deck_main("pnparray", "Write the pnp array deck from the cell table.", pnparray_cells, deck, table, arguments)
+    return common.deck_main("pnparray", "Write the pnp array deck from the cell table.", pnparray_cells, deck, table, arguments)
 
 
 if __name__ == "__main__":

@@ -92,15 +92,12 @@ def deck(cells, include=None, vdd=None):
     ]
 
     # Add the parameter and netlist of a run outside signoff
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
-    if include is not None:
-        lines.append(f".include {include}")
+    lines += common.preamble(include, vdd)
     for cell, array in cells.items():
         lines += [""] + instances(cell, array)
 
     # Find the operating point and print the raw figures
-    lines += ["", ".control", "set num_threads=1", "set noaskquit", "set numdgt=10", "op"]
+    lines += common.control(10) + ["op"]
     for cell, array in cells.items():
         lines += measures(cell, array)
     lines += [".endc", "", ".end"]

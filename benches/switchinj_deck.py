@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches import common  # noqa: E402
 from cells import table  # noqa: E402
 
 PORTS = ("A", "B", "CLK", "VDD", "VSS")
@@ -82,10 +83,7 @@ def deck(cells, include=None, vdd=None):
     ]
 
     # Add the parameter and netlist of a run outside signoff
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
-    if include is not None:
-        lines.append(f".include {include}")
+    lines += common.preamble(include, vdd)
 
     # Set the supply, the levels and the clock
     lines += [
@@ -99,10 +97,9 @@ def deck(cells, include=None, vdd=None):
         lines += [""] + instances(cell, options)
 
     # Measure the on-resistance, then the charge
-    lines += ["", ".control", "set num_threads=1", "set noaskquit", "set numdgt=8", "op"]
+    lines += common.control(8) + ["op"]
     for cell in cells:
-        lines.append(f"let ron_ohm_{name(cell)} = {RON_DROP} / abs(i(vron_{name(cell)}))")
-        lines.append(f"print ron_ohm_{name(cell)}")
+        lines += common.printed(f"ron_ohm_{name(cell)}", f"{RON_DROP} / abs(i(vron_{name(cell)}))")
     lines.append(f"tran {STEP} {AFTER}")
     for cell in cells:
         node = f"b_{name(cell)}"
@@ -110,8 +107,7 @@ def deck(cells, include=None, vdd=None):
         lines.append(f"meas tran after_{name(cell)} find v({node}) at={AFTER}")
 
         # Give 1 pF times the change of B in fC
-        lines.append(f"let charge_fc_{name(cell)} = (after_{name(cell)} - before_{name(cell)}) * 1e3")
-        lines.append(f"print charge_fc_{name(cell)}")
+        lines += common.printed(f"charge_fc_{name(cell)}", f"(after_{name(cell)} - before_{name(cell)}) * 1e3")
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
