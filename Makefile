@@ -30,27 +30,27 @@ build/schematic/.done: cells/table.tsv cells/table.py cells/pattern.py cells/sch
 	@touch $@
 
 # Write the pair capacitance deck, which signoff runs, from the same table
-build/benches/paircap.sp: cells/table.tsv cells/table.py benches/paircap_deck.py
+build/benches/paircap.sp: cells/table.tsv cells/table.py benches/paircap_deck.py benches/common.py
 	python3 benches/paircap_deck.py $@
 
 # Write the capacitor array deck, which signoff runs, from the same table
-build/benches/caparray.sp: cells/table.tsv cells/table.py benches/caparray_deck.py
+build/benches/caparray.sp: cells/table.tsv cells/table.py benches/caparray_deck.py benches/common.py
 	python3 benches/caparray_deck.py $@
 
 # Write the switch charge injection deck, which signoff runs, from the same table
-build/benches/switchinj.sp: cells/table.tsv cells/table.py benches/switchinj_deck.py
+build/benches/switchinj.sp: cells/table.tsv cells/table.py benches/switchinj_deck.py benches/common.py
 	python3 benches/switchinj_deck.py $@
 
 # Write the current mirror deck, which signoff runs, from the same table
-build/benches/mirror.sp: cells/table.tsv cells/table.py benches/mirror_deck.py
+build/benches/mirror.sp: cells/table.tsv cells/table.py benches/mirror_deck.py benches/common.py
 	python3 benches/mirror_deck.py $@
 
 # Write the pnp array deck, which signoff runs, from the same table
-build/benches/pnparray.sp: cells/table.tsv cells/table.py benches/pnparray_deck.py
+build/benches/pnparray.sp: cells/table.tsv cells/table.py benches/pnparray_deck.py benches/common.py
 	python3 benches/pnparray_deck.py $@
 
 # Write the resistor array deck, which signoff runs, from the same table
-build/benches/resarray.sp: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py benches/resarray_deck.py
+build/benches/resarray.sp: cells/table.tsv cells/table.py cells/pattern.py cells/schematic.py benches/resarray_deck.py benches/common.py
 	python3 benches/resarray_deck.py $@
 
 # Install the Python packages that the checks and tests import
@@ -83,44 +83,38 @@ build/tables/.done: frontend/sizing/sweep.py frontend/sizing/kit.py $(VENV)/.don
 	$(PYTHON) -m frontend.sizing.sweep build/tables
 	@touch $@
 
-# Draw the bias block's schematic, netlist it with xschem and write its decks.
+# Draw the bias block's schematic afresh and write its decks.
 # The drawing must equal the committed one, which signoff/frontend.toml holds,
 # and the list of its groups is what tests/tcl/bias_groups.tcl draws.
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BIAS_SOURCES := frontend/sizing/bias.py frontend/schematic/devices.py frontend/schematic/draw.py \
 	frontend/schematic/xschem.py cells/pattern.py
 .PHONY: frontend
-frontend: build/frontend/bias.sp build/frontend/bias_startup.sp
+frontend: build/frontend/fe_bias.sch build/frontend/bias.sp build/frontend/bias_startup.sp
 schematics: frontend
 
 build/frontend/fe_bias.sch: $(BIAS_SOURCES)
 	python3 -m frontend.schematic.draw $@ --groups build/frontend/groups.txt
 
-build/frontend/fe_bias.spice: build/frontend/fe_bias.sch
-	cd build/frontend && xschem -q -x -n -s --tcl 'set top_is_subckt 1' --rcfile $(XSCHEM_RC) -o . fe_bias.sch \
-		> xschem.log 2>&1 || { cat xschem.log; exit 1; }
-	@grep -q '^\.subckt fe_bias ' $@ || { echo "xschem wrote no subcircuit fe_bias"; cat build/frontend/xschem.log; exit 1; }
-
-build/frontend/bias.sp: build/frontend/fe_bias.spice build/frontend/fe_preamp.spice benches/bias_deck.py
+build/frontend/bias.sp: build/frontend/fe_bias.spice build/frontend/fe_preamp.spice benches/bias_deck.py benches/common.py
 	python3 benches/bias_deck.py $@ --netlist $<
 
-build/frontend/bias_startup.sp: build/frontend/fe_bias.spice build/frontend/fe_preamp.spice benches/bias_deck.py \
+build/frontend/bias_startup.sp: build/frontend/fe_bias.spice build/frontend/fe_preamp.spice benches/bias_deck.py benches/common.py \
 		benches/bias_startup_deck.py
 	python3 benches/bias_startup_deck.py $@ --netlist $<
 
-# Draw the preamplifier's schematic afresh, which must equal the committed one,
-# and netlist the committed drawing with xschem
+# Draw the preamplifier's schematic afresh, which must equal the committed one
 build/frontend/fe_preamp.sch: frontend/sizing/preamp.py frontend/schematic/fe_preamp.py frontend/schematic/xschem.py \
 		cells/schematic.py cells/pattern.py frontend/tables/*.csv $(VENV)/.done
 	@mkdir -p build/frontend
 	$(PYTHON) -m frontend.schematic.fe_preamp $@
 
-build/frontend/fe_preamp.spice: frontend/schematic/fe_preamp.sch
+# Netlist each block's committed drawing with xschem in batch
+build/frontend/%.spice: frontend/schematic/%.sch
 	@mkdir -p build/frontend
 	xschem --rcfile $(XSCHEM_RC) --tcl "set top_is_subckt 1" -n -s -q --no_x -o build/frontend \
-		-N fe_preamp.spice frontend/schematic/fe_preamp.sch > build/frontend/fe_preamp_netlist.log 2>&1 || \
-		{ cat build/frontend/fe_preamp_netlist.log; exit 1; }
-	@grep -q '^.subckt fe_preamp ' $@ || { echo "netlist: $@ holds no subcircuit fe_preamp"; exit 1; }
+		-N $*.spice $< > build/frontend/$*_netlist.log 2>&1 || { cat build/frontend/$*_netlist.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ holds no subcircuit $*"; exit 1; }
 
 # Write the preamplifier's decks, which signoff runs on the netlist
 build/benches/preamp.done: benches/preamp_deck.py frontend/sizing/preamp.py frontend/schematic/fe_preamp.py \

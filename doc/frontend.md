@@ -109,7 +109,7 @@ The five pfet output mirrors share one line of options. The inverter pfet and nf
 
 ### Making the schematic
 
-`make schematics` draws `build/frontend/fe_bias.sch` from the groups, has xschem write its netlist `build/frontend/fe_bias.spice` in batch, and writes the two bench decks from that netlist. The drawing is committed as `frontend/schematic/fe_bias.sch`, and says that it is generated. When you change a group, draw it again and commit it with the change.
+`make schematics` draws `build/frontend/fe_bias.sch` afresh from the groups, has xschem write the netlist `build/frontend/fe_bias.spice` of the committed drawing `frontend/schematic/fe_bias.sch` in batch, and writes the two bench decks from that netlist. The committed drawing says that it is generated, and `signoff/frontend.toml` holds it equal to the fresh one. When you change a group, draw it again and commit it with the change.
 
     python3 -m frontend.schematic.draw
     make schematics
