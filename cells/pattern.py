@@ -212,6 +212,23 @@ PNPARRAY_EMITTERS = {"1": "E1", "N": "E8", "d": "B"}
 
 # Tapped resistor arrays
 
+# Widths of res_high_po in um, as the table writes them
+RESARRAY_WIDTHS = ("0.35", "0.69", "1.41", "2.85", "5.73")
+
+
+def resarray_options(options):
+    """Width, length, segments, taps and dummies of a resistor array's table options, checked."""
+    try:
+        width, length = options["width"], float(options["length"])
+        segments, dummies = int(options["segments"]), int(options.get("dummies", "1"))
+        taps = [int(word) for word in options["taps"].split()]
+    except (KeyError, ValueError):
+        raise PatternError(f"no -width, -length, -segments, -taps and -dummies that can be read ({options})") from None
+    if width not in RESARRAY_WIDTHS or not length > 0 or dummies < 1:
+        raise PatternError(f"no -width of {', '.join(RESARRAY_WIDTHS)}, positive -length and -dummies from 1 ({options})")
+    return width, length, segments, taps, dummies
+
+
 def resarray_parts(segments, taps):
     """Segments of each part of a string, from the foot: below the first tap, between taps and above the last."""
     taps = list(taps)

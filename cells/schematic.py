@@ -140,19 +140,12 @@ def mirror(cell, options):
 
 # Tapped resistor arrays
 
-RESARRAY_WIDTHS = ("0.35", "0.69", "1.41", "2.85", "5.73")
-
-
 def resarray_options(options):
     """Width, length, segments, taps and dummies of a resistor array line, checked."""
     try:
-        width, length = options["width"], float(options["length"])
-        segments, dummies = int(options["segments"]), int(options.get("dummies", "1"))
-        taps = [int(word) for word in options["taps"].split()]
-    except (KeyError, ValueError):
-        raise table.TableError(f"no -width, -length, -segments, -taps and -dummies that can be read ({options})") from None
-    if width not in RESARRAY_WIDTHS or not length > 0 or dummies < 1:
-        raise table.TableError(f"no -width of {', '.join(RESARRAY_WIDTHS)}, positive -length and -dummies from 1 ({options})")
+        width, length, segments, taps, dummies = pattern.resarray_options(options)
+    except pattern.PatternError as problem:
+        raise table.TableError(str(problem)) from None
     pattern.resarray_parts(segments, taps)
     return width, length, segments, taps, dummies
 

@@ -27,7 +27,6 @@ CAPM = (89, 44)
 POLY_RESISTOR = (66, 13)
 PNPID = (82, 44)
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po_"
-RESISTOR_WIDTHS = ("0.35", "0.69", "1.41", "2.85", "5.73")
 
 
 class GeometryError(Exception):
@@ -99,6 +98,22 @@ def read_extraction(path):
     return Extraction(devices, ports, scale)
 
 
+def record_fields(fields):
+    """The corner, the name=value parameters and the terminal fields of a device record.
+
+    The substrate's net follows the parameters and is skipped; each
+    terminal then gives its net, length and attributes.
+    """
+    left, bottom = int(fields[3]), int(fields[4])
+    index = 7
+    parameters = {}
+    while "=" in fields[index]:
+        name, value = fields[index].split("=", 1)
+        parameters[name] = int(value)
+        index += 1
+    return left, bottom, parameters, fields[index + 1:]
+
+
 def read_device(line, number):
     """One transistor, MiM capacitor or res_high_po record.
 
@@ -116,16 +131,7 @@ def read_device(line, number):
         kind, wanted = "mim", 2
     else:
         raise ValueError(f"a {fields[1]} device {fields[2]}, where only transistors, MiM capacitors and res_high_po are expected")
-    left, bottom = int(fields[3]), int(fields[4])
-    index = 7
-    parameters = {}
-    while "=" in fields[index]:
-        name, value = fields[index].split("=", 1)
-        parameters[name] = int(value)
-        index += 1
-
-    # Skip the substrate; terminals follow as net, length, attributes
-    terminals = fields[index + 1:]
+    left, bottom, parameters, terminals = record_fields(fields)
     if len(terminals) != 3 * wanted:
         raise ValueError(f"expected {wanted} terminals, found {len(terminals) / 3:g}")
     x = left + parameters["l"] / 2.0
@@ -143,14 +149,7 @@ def read_resistor(fields, number):
     as terminals. Its width is that of its ends; an end that Magic merged
     into the other, as on a dummy with both ends on B, has length 0.
     """
-    left, bottom = int(fields[3]), int(fields[4])
-    index = 7
-    parameters = {}
-    while "=" in fields[index]:
-        name, value = fields[index].split("=", 1)
-        parameters[name] = int(value)
-        index += 1
-    terminals = fields[index + 1:]
+    left, bottom, parameters, terminals = record_fields(fields)
     if len(terminals) != 9:
         raise ValueError(f"expected a body and 2 ends, found {len(terminals) / 3:g} terminals")
     width = (int(terminals[4]) + int(terminals[7])) / 2.0
@@ -1018,14 +1017,9 @@ def check_pnparray(cell, options, extraction, layout, top):
 def resarray_options(options):
     """Read a resistor array's table options: width, length, segments, taps and dummies."""
     try:
-        width, length = options["width"], float(options["length"])
-        segments, dummies = int(options["segments"]), int(options.get("dummies", "1"))
-        taps = [int(word) for word in options["taps"].split()]
-    except (KeyError, ValueError):
+        return pattern.resarray_options(options)
+    except pattern.PatternError:
         raise GeometryError(f"the table gives no width, length, segments, taps and dummies that can be read ({options})") from None
-    if width not in RESISTOR_WIDTHS or not length > 0 or dummies < 1:
-        raise GeometryError(f"the table gives no width, length, segments, taps and dummies that can be read ({options})")
-    return width, length, segments, taps, dummies
 
 
 def row_axis(devices):

@@ -14,9 +14,6 @@ PINS = {"mos": ("D", "G", "S", "B"), "pnp": ("C", "B", "E"), "res": ("M", "P", "
 # Instance prefix of each kind
 PREFIX = {"mos": "M", "pnp": "Q", "res": "R"}
 
-# Resistor widths that the kit's fixed-width res_high_po models give
-RESISTOR_WIDTHS = ("0.35", "0.69", "1.41", "2.85", "5.73")
-
 
 class GroupError(Exception):
     pass
@@ -205,8 +202,8 @@ def pnparray(group):
 def resarray(group):
     values = options(group.options, group.name)
     width = values.get("width", "")
-    if width not in RESISTOR_WIDTHS:
-        raise GroupError(f"{group.name}: -width {width or '(none)'} is not one of {', '.join(RESISTOR_WIDTHS)}")
+    if width not in pattern.RESARRAY_WIDTHS:
+        raise GroupError(f"{group.name}: -width {width or '(none)'} is not one of {', '.join(pattern.RESARRAY_WIDTHS)}")
     length = number(values, "length", group.name)
     segments = number(values, "segments", group.name, True)
     dummies = int(values.get("dummies", "1"))
