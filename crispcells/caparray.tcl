@@ -116,21 +116,7 @@ proc crispcells::caparray_row {weights} {
     }
 
     # Put each slot's two positions into the row
-    set row [lrepeat $total {}]
-    set half [expr {$total / 2}]
-    if {$total % 2} {
-        lset row $half [lindex $centre 0]
-    }
-    dict for {slot bits} $owner {
-        if {$total % 2} {
-            set right [expr {$half + $slot}]
-        } else {
-            set right [expr {$half - 1 + $slot}]
-        }
-        lset row [expr {$half - $slot}] [lindex $bits 0]
-        lset row $right [lindex $bits 1]
-    }
-    return $row
+    return [slot_row $total [lindex $centre 0] $owner]
 }
 
 # Make the unit cell with Magic's generator and measure it.

@@ -149,3 +149,24 @@ proc crispcells::add_instance {cell name x y {orientation ""}} {
     getcell $cell {*}$orientation child 0 0
     identify $name
 }
+
+# Fill a symmetric row of size positions from its slots, numbered
+# outward from the centre from 1, each holding the entries of its left
+# and its right position. An odd row's centre position takes centre.
+proc crispcells::slot_row {size centre owner} {
+    set row [lrepeat $size {}]
+    set half [expr {$size / 2}]
+    if {$size % 2} {
+        lset row $half $centre
+    }
+    dict for {slot pair} $owner {
+        if {$size % 2} {
+            set right [expr {$half + $slot}]
+        } else {
+            set right [expr {$half - 1 + $slot}]
+        }
+        lset row [expr {$half - $slot}] [lindex $pair 0]
+        lset row $right [lindex $pair 1]
+    }
+    return $row
+}

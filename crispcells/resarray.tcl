@@ -160,20 +160,7 @@ proc crispcells::resarray_row {segments taps} {
     }
 
     # Put each slot's two positions into the row
-    set row [lrepeat $segments {}]
-    if {$segments % 2} {
-        lset row $half $centre
-    }
-    dict for {slot pair} $owner {
-        if {$segments % 2} {
-            set upper [expr {$half + $slot}]
-        } else {
-            set upper [expr {$half - 1 + $slot}]
-        }
-        lset row [expr {$half - $slot}] [lindex $pair 0]
-        lset row $upper [lindex $pair 1]
-    }
-    return $row
+    return [slot_row $segments $centre $owner]
 }
 
 # List the positions of the segments from the foot to the head.
