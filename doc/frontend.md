@@ -210,7 +210,7 @@ Each reference current enters a diode stacked on a mirror unit's diode. The mirr
 | IN | input | CCD output through the external 20 pF coupling capacitor |
 | VCM | input | 0.9 V reference, the buffer's input through the on-chip filter |
 | G40 | input | low for x5, high for x40 |
-| PHI_RESTORE | input | ties IN to VCM_OUT while high |
+| PHI_RESTORE | input | ties IN to VCM_OUT while high, and after a long time low see [What is open](#what-is-open) |
 | PREAMP_FIRST, PREAMP_SECOND, VCM_BUFFER | input | 10 uA at 300.15 K, proportional to T, sourced by fe_bias into the x5 stage's, the x1/x8 stage's and the buffer's reference; each port sits at 1.30 V at tt, 1.28 V at ss_hot and 1.36 V at ff_cold, and at 1.43 V at ss with -50 C, the highest of the crossings |
 | OUT | output | the preamplifier's output, which the filter takes against VCM_OUT |
 | VCM_OUT | output | the buffer's output, the strings' feet and the restore's reference |
@@ -296,4 +296,8 @@ The noise integral refers the output's noise to IN by the gain at 100 kHz, becau
 
 `signoff/pending` lists every row, because no layout exists, and the power budget, which the schematic misses. The supply power is 2.09 mW at tt against the plan's 1.9 mW. The x5 pair and the buffer's take 240 uA of tail each for their noise, and the class A outputs source 200 uA, 100 uA and 240 uA. The buffer's source must stay well above the 116 uA of the strings at full scale at x5, which it sources, and the x5 stage's above the 100 uA of its own string.
 
-With PHI_RESTORE high the block has a second operating point, in which the railed x5 stage overdrives the buffer through its string and the restore closes the loop. The benches start near the common mode and never see it, and no bench powers the block up yet.
+With PHI_RESTORE high the block has a second operating point, in which the railed x5 stage overdrives the buffer through its string and the restore closes the loop.
+
+With PHI_RESTORE low, IN floats on the coupling capacitor and leaks away from VCM. At ss_hot, and at ff with 85 C and 1.89 V, the block's operating point is then the railed state, with the x5 stage's output and OUT at the low rail and VCM_OUT pulled below VCM. At tt and ff_cold it stays out of that state. When the restore starts again, the first pixels fail the gain rows, with the wrong sign at ss_hot, until the restore brings the block out. VCM_OUT then returns to VCM only as fast as the buffer's input filter allows, and until it does, the reset and signal samples of a dark pixel differ at x40. Don't use the pixels that you read in that time.
+
+The benches start near the common mode and never see either state. No bench powers the block up yet, and none measures how long the block takes to recover after an idle.
